@@ -1,0 +1,52 @@
+# tailored-rc-deltasigma build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := $(basename $(notdir $(wildcard cir/*.sch)))
+COMPOSITES := $(basename $(notdir $(wildcard cir/*.spice)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(COMPOSITES:%=build/netlist/%.spice)
+CONFIG := signoff/modulator.toml
+
+.PHONY: all netlist rtl typ test clean
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# Netlist one leaf cell at a time, because xschem runs started together can fail
+build/netlist/%.spice: cir/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@echo "netlisting $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+# The integrators carry their own copy of the ota subcircuit
+build/netlist/int1.spice build/netlist/int2.spice: cir/ota.sch cir/ota.sym
+
+build/netlist/%.spice: cir/%.spice
+	@mkdir -p build/netlist
+	cp $< $@
+
+# Rewrite the leaf schematics from their generators
+# This is not part of all, because the .sch files are committed.
+GENERATORS := $(filter-out cir/gen/sheet.py,$(wildcard cir/gen/*.py))
+
+.PHONY: schematics
+schematics:
+	@for generator in $(GENERATORS); do python3 $$generator || exit 1; done
+
+# Compile the controller for co-simulation
+rtl: build/rtl/cal_ctrl.vvp
+
+build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s cal_ctrl_cosim -o $@ $^
+
+# Calibrate and convert at the typical corner
+typ: all
+	signoff sim $(CONFIG) system --corner tt
+
+test: all
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build spec

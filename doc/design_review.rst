@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of the modulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences and the CPU time of the longest run), recomputed its budgets, and kept only faults that they could show with a failing case. A second reading of the plan and the specification added cases C1 to C4. The table keeps each fault, its fix and the run that covers it. A run marked *pending* is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The relax delay and the ota's finite bandwidth add about 35 ns to the oscillator period at ss_cold. The search then trims the bank to the delay as well, and the integrators' RC ends 5 to 7% low although the frequency is right.
+     - high
+     - The period equation includes both terms. The oscillator integrator is a copy of int1 with the same ota, the tap ratio is set with the typical delays included, and the relax delay is held under 2 ns at ss_cold.
+     - ``rc_error_pct`` of the system bench, every corner
+   * - R2
+     - With the banks blocking DC, the static DAC current or a small offset drives int1 to a rail, so every small-signal figure would be read on a saturated opamp.
+     - high
+     - Every .ac bench holds its operating point with a bench-only servo on the differential output, averages both DAC states where the DAC is present, and prints its figure only when the differential output is within 50 mV of zero.
+     - opamp, psrr and stability benches
+   * - R3
+     - At ff, -40 C, with res and cap low, the RC product is 27.9% low, beyond the reach of a bank of 36 fixed and 31 switched units.
+     - medium
+     - Fixed with C2 below. The bank now reaches 1.39 times nominal capacitance.
+     - ``make corners-extra`` (*pending*)
+   * - R4
+     - The virtual grounds of int1 sit at the sensor common mode, as low as 0.76 V at 1.62 V. An lvt input stack of 0.73 V leaves 30 mV.
+     - medium
+     - The input pair's V_gs plus the tail's saturation voltage is held at 0.68 V or less at ss_cold.
+     - opamp bench at ss_cold with the sensor at vdd/2 - 50 mV
+   * - R5
+     - A dead oscillator made every trial time out with a saturated count, so the search dropped every bit and raised eoc with code 0 and nothing to warn the SoC.
+     - medium
+     - A trial with no oscillator edge for 2048 cycles ends the search, loads the nominal code and raises ``cal_fail``.
+     - ``cal_fail`` is in the controller; stopped-oscillator case of the logic bench (*pending*)
+   * - R6
+     - With R_z = R_u/3 and I2 = 6 uA the loop coefficients were B/A = 2.21 and k0/A = 0.745 instead of 2 and 0.875, costing 2 to 5 dB of SQNR with extra loop delay.
+     - medium
+     - int2 carries R_z = R_u/2 (5 kOhm) in series with its bank, and the DAC's second cell gives I2 = 4.52 uA.
+     - sndr bench at every corner (*pending*)
+   * - R7
+     - Measurement copies of the oscillator and both integrators on the code pins made the calibrate-and-convert run take 20 to 30 minutes a corner.
+     - medium
+     - The system bench runs two decks: the whole circuit with no copies, then a short deck at the code that it found and at the nominal code.
+     - CI run time, stated in the README
+   * - R8
+     - The input current flows through R_in and the 500 Ohm source, so full scale is 2.2 to 2.7% low against vref.
+     - medium
+     - The density is compared with the differential voltage at the pins, in % of the 1 Vpp span, and the datasheet states the source-impedance gain error.
+     - ``function_typ`` and ``function_corners``
+   * - R9
+     - With the sensor common mode following vdd/2, supply ripple reaches the input, and one R_u of mismatch fails 50 dB in 43% of 20 samples.
+     - medium
+     - The psrr bench ripples only the IP's vdd, with the sensor common mode on a clean source, and R_in is eight R_u a side for a side-to-side sigma under 0.15%.
+     - ``int1_psrr`` at 20 mismatch samples
+   * - C1
+     - A servo of two inductors from output to virtual ground forces the virtual grounds to the CMFB level (0.81 V at 1.62 V) instead of the sensor's 0.76 V, so gain and bandwidth were read with 50 mV of headroom that the product lacks.
+     - medium
+     - The servo acts on the differential output only, and the figures are printed only when the virtual-ground common mode is within 5 mV of the sensor's.
+     - opamp bench at ss_cold
+   * - C2
+     - At ff, -40 C, inside the specified range, the RC is 27.9% low and needs 1.39 times nominal capacitance. A bank of 36 fixed and 31 switched units stops at 1.30, so calibration ends 6% off with ``cal_fail`` low.
+     - medium
+     - The bank has 31 fixed and 31 switched units of 87.1 fF, with nominal at 44.7 units (between codes 13 and 14), so it spans 0.69 to 1.39 of nominal. The timeout and the uncalibrated figures use the nominal code 14.
+     - ``make corners-extra`` (*pending*)
+   * - C3
+     - With no minimum reset time, a SoC that releases rst_n as soon as vdd is valid starts the search while the bias is still settling, and a slow first trial drops bit 4 for good.
+     - medium
+     - rst_n must stay low until 10 us after vdd and vref are valid. The system bench ramps the supply from 0 V and releases reset exactly 10 us later.
+     - system bench, every corner
+   * - C4
+     - The period scales with the distance between the two trip points, so window-comparator offset is calibrated into the integrators' RC and had no budget and no mismatch run.
+     - medium
+     - A 3-sigma window error of 0.8% is allocated in the RC budget and the window comparators are sized for it within the delay limit.
+     - window-width mismatch run (*pending*)

@@ -1,0 +1,64 @@
+# tailored-rc-deltasigma
+
+tailored-rc-deltasigma is a second-order continuous-time delta-sigma modulator for the sensor channel of a mixed-signal SoC on SKY130. It samples at 32 MHz with an oversampling ratio of 64, so its signal band is 250 kHz, and it is specified for 62 dB SNDR at -6 dBFS. Full scale is 1 Vpp differential at the input pins. The loop is a cascade of two active-RC integrators with distributed feedback, a StrongARM quantizer and a 1-bit non-return-to-zero current DAC.
+
+At every power-up the modulator tunes its own RC time constant. A relaxation oscillator, built from a copy of the first integrator, runs at 2 MHz when the RC product is nominal. A SAR controller counts 32 MHz clock cycles over eight oscillator periods, compares the count with 128, and sets a 5-bit MIM bank that is shared by the oscillator and both integrators. The code is then held on the output pins and the oscillator is powered down.
+
+```
+ inp/inn --R_in-->[ int1 ]--x1--R2-->[ int2 ]--x2-->[ comparator ]--q-->[ dac ]--> bs
+ (sensor)           ^ I1               ^ I2          StrongARM,          latch on
+                    |                  |             NOR SR latch        clk fall
+                    +------------------+----------------------------------+
+ clk --> clock buffer (in the comparator) --> comparator, dac latch, cal_ctrl
+ vref --> bias (V-to-I, filtered mirrors, vcm = vdd/2) --> every block
+ oscillator (copy of int1 + relax) --osc--> cal_ctrl --code[4:0]--> int1, int2, oscillator, pins
+                                            cal_ctrl --> eoc, cal_fail, osc_en, lf_reset
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, shared with the SoC logic |
+| inp, inn | input | sensor, 1 Vpp differential full scale, common mode vdd/2 +- 50 mV |
+| vref | input | 0.5 V reference, equal to the full-scale differential peak |
+| clk | input | 32 MHz sampling clock |
+| rst_n | input | power-up reset, must stay low until 10 us after vdd and vref are valid |
+| bs | output | bitstream, 1 for a positive input, valid while eoc is high |
+| eoc | output | calibration finished |
+| cal_fail | output | the oscillator gave no edge for 2048 cycles in a trial, and the nominal code 14 is loaded |
+| code[4:0] | output | calibrated bank code, held until the next reset |
+
+The bank of each integrator holds 31 fixed units and binary groups of 1 to 16 units of 87.1 fF, and nominal RC lies at 44.7 units (between codes 13 and 14). The bank therefore corrects an RC product from 28% low to 45% high. The 500 Ohm source impedance of the sensor adds to the 20 kOhm input resistor, so full scale referred to the source is 2.2 to 2.7% lower than vref across corners. The density figures compare the bitstream with the voltage at the pins.
+
+## Using it
+
+You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d_cosim), xschem, Icarus Verilog, Python 3 with numpy and scipy, and `signoff`, the project's sign-off tool. Two commands cover normal work:
+
+    make typ     # build everything from source, then calibrate and convert at typical
+    make test    # build, then run the measurement tests
+
+`make typ` netlists every schematic, compiles the calibration controller for co-simulation, and runs the system bench at tt through `signoff sim`. It calibrates from a supply ramp with rst_n released 10 us later, converts a quarter of full scale for 512 cycles, and prints the code, the density error, the power, the oscillator frequency error and the RC errors of both integrators.
+
+`signoff run signoff/modulator.toml` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met or not built yet are listed in `signoff/pending` with their reasons, and the run then ends SIGNOFF OPEN.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cir | xschem leaf cells (ota, int1, int2, comparator, dac, relax, bias, ctrlbuf) and the composite SPICE cells oscillator and rcdsm |
+| cir/gen | the Python scripts that write the leaf schematics |
+| rtl | the calibration controller cal_ctrl and its co-simulation wrapper |
+| benches | ngspice testbenches and the system bench script |
+| measure | frequency, slope and bitstream measurements used by the system bench |
+| tests | tests of the measurements |
+| signoff | the sign-off configuration, the copy of the locked limits and the pending list |
+| doc | the design review, block descriptions and design notes |
+
+## Continuous integration
+
+`.ci/run` installs the Python packages, builds everything from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI_TIME
