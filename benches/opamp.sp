@@ -72,15 +72,14 @@ ac dec 20 1 1g
 let gain = (v(x1p)-v(x1n))/(v(vg1p)-v(vg1n))
 let gain_mag = db(gain)
 meas ac gain_low find gain_mag at=100
-meas ac ugb when gain_mag=0 cross=1
-let ugb_mhz = ugb/1e6
-
-* report the gain-bandwidth below the crossing as a cross-check
-* Above about 100 MHz the bank couples vg to the output directly, so the
-* crossing of |v(out)/v(vg)| lies above the gain-bandwidth of the amplifier.
+* Take the unity-gain bandwidth from the gain at 10 MHz on the -20 dB/decade slope
+* Above about 100 MHz the bank couples vg straight to the output, so |v(out)/v(vg)|
+* levels off near 0 dB and its crossing would read several times too high.
 meas ac gain_10meg find gain_mag at=10meg
-let gbw_mhz = 10*10^(gain_10meg/20)
-echo "opamp: gain times frequency at 10 MHz is $&gbw_mhz MHz"
+let ugb_mhz = 10*10^(gain_10meg/20)
+meas ac crossing when gain_mag=0 cross=1
+let crossing_mhz = crossing/1e6
+echo "opamp: |v(out)/v(vg)| crosses 0 dB at $&crossing_mhz MHz, above the amplifier's bandwidth"
 
 if $op_valid = 1
   echo "gain_db = $&gain_low"

@@ -121,6 +121,10 @@ let t_ph = t_ph-360*floor((t_ph+180)/360)
 meas ac t_ugf when t_mag=1 fall=last
 meas ac t_phase find t_ph when t_mag=1 fall=last
 let pm = 180+t_phase
+* Express the margin in -180 to 180 degrees, because a wrapped phase just past -180 reads near 360
+if pm > 180
+  let pm = pm-360
+end
 let ugf_mhz = t_ugf/1e6
 if $op_valid = 1
   echo "pm_dm_deg = $&pm"
@@ -158,6 +162,10 @@ let t_ph = t_ph-360*floor((t_ph+180)/360)
 meas ac t_ugf when t_mag=1 fall=last
 meas ac t_phase find t_ph when t_mag=1 fall=last
 let pm = 180+t_phase
+* Express the margin in -180 to 180 degrees, because a wrapped phase just past -180 reads near 360
+if pm > 180
+  let pm = pm-360
+end
 let ugf_mhz = t_ugf/1e6
 if $op_valid = 1
   echo "pm_dm_deg = $&pm"
@@ -193,6 +201,10 @@ let t_ph = t_ph-360*floor((t_ph+180)/360)
 meas ac t_ugf when t_mag=1 fall=last
 meas ac t_phase find t_ph when t_mag=1 fall=last
 let pm = 180+t_phase
+* Express the margin in -180 to 180 degrees, because a wrapped phase just past -180 reads near 360
+if pm > 180
+  let pm = pm-360
+end
 let ugf_mhz = t_ugf/1e6
 if $op_valid = 1
   echo "pm_cm_deg = $&pm"
@@ -228,6 +240,10 @@ let t_ph = t_ph-360*floor((t_ph+180)/360)
 meas ac t_ugf when t_mag=1 fall=last
 meas ac t_phase find t_ph when t_mag=1 fall=last
 let pm = 180+t_phase
+* Express the margin in -180 to 180 degrees, because a wrapped phase just past -180 reads near 360
+if pm > 180
+  let pm = pm-360
+end
 let ugf_mhz = t_ugf/1e6
 if $op_valid = 1
   echo "pm_cm_deg = $&pm"
@@ -256,6 +272,9 @@ foreach bias_state 1 0
     if bias_fu > 0
       meas ac bias_pu find bias_ph at = bias_fu
       let bias_pm = 180 + bias_pu
+      if bias_pm > 180
+        let bias_pm = bias_pm - 360
+      end
       echo "bias loop: unity gain at $&bias_fu Hz"
       echo "pm_cm_deg = $&bias_pm"
     else

@@ -1,0 +1,47 @@
+# oscillator
+
+The oscillator is a composite of a copy of int1 and the relax cell. It is written by hand in cir/oscillator.spice and contains only those two instances. int1 takes drvp and drvn on its inputs and the code on its bank, and its lf_reset is tied low because the composite has no inverted enable. The oscillator's ota takes ib_osc and the comparator takes ib_relax, and the bias cell turns both off while osc_en is low.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| en | input | osc_en from the calibration logic |
+| ib_ota | input | 12.5 uA for the integrator's ota (ib_osc) |
+| ib_relax | input | 12.5 uA for the comparator |
+| vcm | input | common-mode reference from the bias cell |
+| c0 to c4 | input | bank code, c0 is the LSB |
+| osc | output | square wave, about 2 MHz at the calibrated code |
+
+## Period and tap ratio
+
+The integrator ramps vd at the loaded drive divided by (R_in + R_tap) C, where R_tap is the 7.5 kOhm tap resistance of the drive ladder, between thresholds of plus and minus 0.2738 vdd. Against the effective drive of about 0.327 V at the integrator input the tap ratio is r = 1.51. The threshold ladder was chosen from runs at codes 13 and 14 so that the period interpolated to 44.7 units is 500 ns.
+
+| Code | Period | Frequency |
+|---|---|---|
+| 0 | 355.8 ns | 2.811 MHz |
+| 13 | 493.4 ns | 2.027 MHz |
+| 13.7 (interpolated) | 500.8 ns | 1.997 MHz |
+| 14 | 504.0 ns | 1.984 MHz |
+| 16 | 523.6 ns | 1.910 MHz |
+| 31 | 684.0 ns | 1.462 MHz |
+
+These are tt figures on the schematic at 1.8 V. Code 16 comes from the supply testbench and the other codes from a scratch deck with the bias cell, with the period averaged after the first two periods. At code 16 the frequency is 1.521 MHz at ss_cold and 2.467 MHz at ff_hot (supply testbench, middle supply).
+
+## Testbenches
+
+The supply testbench (benches/supply.sp) runs three oscillators at code 16, each with its own bias cell, on vdd_min, vdd and vdd_max. It times three periods after the second rising edge of each and prints shift_pct, the spread of the three frequencies over the frequency at vdd.
+
+The startup testbench (benches/startup.sp) ramps the supply from 0 V to vdd in 1 us with vref following it and rst_n released at 10 us. It prints ready_us, the later of two times: the last time any bias output left 1% of its final value, and the third edge of a run of clean oscillator periods. The two oscillator bias currents are judged on 0.5 us averages, because every oscillator edge kicks them by about 15% for a few nanoseconds.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| supply.shift_pct | 0.66% | 0.92% | 0.67% | at most 1% |
+| startup.ready_us | 2.61 us | 3.88 us | 2.40 us | at most 10 us |
+
+One signoff run takes about 3.5 minutes for supply and 2.5 to 4 minutes for startup.
+
+## Start-up behaviour
+
+The comparator chatters near 700 MHz while the integrator's output common mode is far from vcm. This happens during the supply ramp and for about 0.6 us after en rises at ss_cold, and it stops by itself. The calibration waits 128 clock cycles before its first count, so the chatter falls inside that wait.
