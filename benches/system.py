@@ -87,8 +87,10 @@ vreset rst_n 0 pwl(0 0 2u 0 2.01u {vdd})
 vhigh high 0 {vdd}
 vlow low 0 0
 
-* Reset the integrators until the step starts
-vclear clear 0 pwl(0 {vdd} {step} {vdd} {step_end} 0)
+* Reset the integrators from after the bias has settled until the step starts
+* Closing the reset before the bias has settled can latch an integrator with its outputs at ground,
+* so the reset follows the order of the controller.
+vclear clear 0 pwl(0 0 3u 0 3.01u {vdd} {step} {vdd} {step_end} 0)
 
 * Integrator drive, 500 Ohm a side
 vstep_p step_p 0 {{vdd/2 + 0.1}}
@@ -100,7 +102,7 @@ set wr_singlescale
 set wr_vecnames
 option klu
 save {saves}
-tran 0.1n 16u 0 0.5n
+tran 0.1n 14u 0 0.5n
 wrdata measure.txt {saves}
 .endc
 .end
@@ -193,7 +195,7 @@ def convert(work):
 def measure(work, code):
     values = settings(work)
     vdd = values["vdd"]
-    codes = {"cal": code, "nom": NOMINAL_CODE}
+    codes = {"cal": code} if code == NOMINAL_CODE else {"cal": code, "nom": NOMINAL_CODE}
     blocks = "".join(BLOCK.format(tag=tag, code=value, bits=code_bits(value)) for tag, value in codes.items())
     blocks += "vclkload clkload 0 0\n"
     saves = " ".join(f"v(osc_{tag}) v(in1p_{tag}) v(in1n_{tag}) v(x1p_{tag}) v(x1n_{tag}) "
@@ -201,13 +203,13 @@ def measure(work, code):
     step = 8e-6
     deck = work / "measure.sp"
     deck.write_text(MEASURE.format(**values, blocks=blocks, saves=saves, step=step, step_end=step + 1e-9))
-    say(f"running oscillator and step responses at codes {code} and {NOMINAL_CODE}")
+    say(f"running oscillator and step responses at codes {sorted(set(codes.values()))}")
     run_ngspice(deck, work / "measure.log")
     data = read_wrdata(work / "measure.txt")
     time = data["time"]
     results = {}
     for tag in codes:
-        hertz = frequency(time, data[f"v(osc_{tag})"], vdd / 2, skip=2, start=4e-6)
+        hertz = frequency(time, data[f"v(osc_{tag})"], vdd / 2, skip=2, start=5e-6)
         taus = []
         for stage, nominal in (("1", TAU1), ("2", TAU2)):
             drive = mean_in_window(time, data[f"v(in{stage}p_{tag})"] - data[f"v(in{stage}n_{tag})"],
@@ -218,11 +220,12 @@ def measure(work, code):
         results[tag] = (hertz, taus)
         say(f"code {codes[tag]}: {hertz / 1e6:.4f} MHz, int1 tau {taus[0] * TAU1 * 1e9:.2f} ns, "
             f"int2 tau {taus[1] * TAU2 * 1e9:.2f} ns")
+    nominal = results.get("nom", results["cal"])
     print(f"freq_error_pct = {(results['cal'][0] / TARGET_HZ - 1) * 100:.4f}")
-    print(f"freq_uncal_pct = {(results['nom'][0] / TARGET_HZ - 1) * 100:.4f}")
+    print(f"freq_uncal_pct = {(nominal[0] / TARGET_HZ - 1) * 100:.4f}")
     for ratio in results["cal"][1]:
         print(f"rc_error_pct = {(ratio - 1) * 100:.4f}")
-    for ratio in results["nom"][1]:
+    for ratio in nominal[1]:
         print(f"rc_uncal_pct = {(ratio - 1) * 100:.4f}")
 
 
