@@ -92,9 +92,9 @@ vlow low 0 0
 * so the reset follows the order of the controller.
 vclear clear 0 pwl(0 0 3u 0 3.01u {vdd} {step} {vdd} {step_end} 0)
 
-* Integrator drive, 500 Ohm a side
-vstep_p step_p 0 {{vdd/2 + 0.1}}
-vstep_n step_n 0 {{vdd/2 - 0.1}}
+* Integrator drive, 500 Ohm a side, applied as the reset opens
+vstep_p step_p 0 pwl(0 {half_vdd} {step} {half_vdd} {step_end} {{{half_vdd} + 0.1}})
+vstep_n step_n 0 pwl(0 {half_vdd} {step} {half_vdd} {step_end} {{{half_vdd} - 0.1}})
 {blocks}
 .control
 set num_threads=1
@@ -202,7 +202,8 @@ def measure(work, code):
                      f"v(in2p_{tag}) v(in2n_{tag}) v(x2p_{tag}) v(x2n_{tag})" for tag in codes)
     step = 8e-6
     deck = work / "measure.sp"
-    deck.write_text(MEASURE.format(**values, blocks=blocks, saves=saves, step=step, step_end=step + 1e-9))
+    deck.write_text(MEASURE.format(**values, blocks=blocks, saves=saves, step=step, step_end=step + 1e-9,
+                                   half_vdd=vdd / 2))
     say(f"running oscillator and step responses at codes {sorted(set(codes.values()))}")
     run_ngspice(deck, work / "measure.log")
     data = read_wrdata(work / "measure.txt")
