@@ -87,12 +87,12 @@ vreset rst_n 0 pwl(0 0 2u 0 2.01u {vdd})
 vhigh high 0 {vdd}
 vlow low 0 0
 
-* Reset the integrators from after the bias has settled until the step starts
-* Closing the reset before the bias has settled can latch an integrator with its outputs at ground,
-* so the reset follows the order of the controller.
-vclear clear 0 pwl(0 0 3u 0 3.01u {vdd} {step} {vdd} {step_end} 0)
+* Start the integrators at vcm with no reset
+* With its reset closed an integrator can latch with its outputs near ground, so the bench sets the
+* initial state instead and leaves lf_reset open.
+.ic {ics}
 
-* Integrator drive, 500 Ohm a side, applied as the reset opens
+* Integrator drive, 500 Ohm a side
 vstep_p step_p 0 pwl(0 {half_vdd} {step} {half_vdd} {step_end} {{{half_vdd} + 0.1}})
 vstep_n step_n 0 pwl(0 {half_vdd} {step} {half_vdd} {step_end} {{{half_vdd} - 0.1}})
 {blocks}
@@ -114,10 +114,10 @@ xbias_{tag} vdd 0 vref rst_n high vcm_{tag} ib1_{tag} ib2_{tag} ibo_{tag} ibr_{t
 xoscillator_{tag} vdd 0 high ibo_{tag} ibr_{tag} vcm_{tag} {bits} osc_{tag} oscillator
 rin1p_{tag} step_p in1p_{tag} 500
 rin1n_{tag} step_n in1n_{tag} 500
-xint1_{tag} vdd 0 in1p_{tag} in1n_{tag} vg1p_{tag} vg1n_{tag} x1p_{tag} x1n_{tag} vcm_{tag} ib1_{tag} {bits} clear int1
+xint1_{tag} vdd 0 in1p_{tag} in1n_{tag} vg1p_{tag} vg1n_{tag} x1p_{tag} x1n_{tag} vcm_{tag} ib1_{tag} {bits} low int1
 rin2p_{tag} step_p in2p_{tag} 500
 rin2n_{tag} step_n in2n_{tag} 500
-xint2_{tag} vdd 0 in2p_{tag} in2n_{tag} vg2p_{tag} vg2n_{tag} x2p_{tag} x2n_{tag} vcm_{tag} ib2_{tag} {bits} clear int2
+xint2_{tag} vdd 0 in2p_{tag} in2n_{tag} vg2p_{tag} vg2n_{tag} x2p_{tag} x2n_{tag} vcm_{tag} ib2_{tag} {bits} low int2
 xload_{tag} vdd 0 x2p_{tag} x2n_{tag} clkload clkload_{tag} qload_{tag} comparator
 xr1p_{tag}a x1p_{tag} r1p_{tag}a 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 xr1p_{tag}b r1p_{tag}a r1p_{tag}b 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
@@ -201,9 +201,10 @@ def measure(work, code):
     saves = " ".join(f"v(osc_{tag}) v(in1p_{tag}) v(in1n_{tag}) v(x1p_{tag}) v(x1n_{tag}) "
                      f"v(in2p_{tag}) v(in2n_{tag}) v(x2p_{tag}) v(x2n_{tag})" for tag in codes)
     step = 8e-6
+    ics = " ".join(f"v(x{stage}{side}_{tag})={vdd / 2}" for tag in codes for stage in "12" for side in "pn")
     deck = work / "measure.sp"
     deck.write_text(MEASURE.format(**values, blocks=blocks, saves=saves, step=step, step_end=step + 1e-9,
-                                   half_vdd=vdd / 2))
+                                   half_vdd=vdd / 2, ics=ics))
     say(f"running oscillator and step responses at codes {sorted(set(codes.values()))}")
     run_ngspice(deck, work / "measure.log")
     data = read_wrdata(work / "measure.txt")
