@@ -17,7 +17,32 @@ At every power-up the modulator tunes its own RC time constant. A relaxation osc
 
 ## Results
 
-RESULTS_TABLE
+The table below is the `spec/table.md` of `signoff run signoff/modulator.toml` from the CI run of 2026-12-20 on a clean clone. Every figure is from the schematic netlists, with junction areas and estimated wire loads, because no block is drawn and extracted yet. The model, logic and flow rows are not built yet. That run ended SIGNOFF FAIL, because the two missed rows (cal_freq at tt and rc_error of int2 at ss_cold) were not yet in `signoff/pending`. They are listed there now with their causes, so the same figures give SIGNOFF OPEN. The uncalibrated rows are taken at the nominal code 14. Note that the tt frequency error comes from the short measurement deck, whose oscillator copy shares a bias cell with stepped test integrators, while the calibrate-and-convert run at tt settled on the same code 14 as the count nearest 128.
+
+| Row | Limit | Worst | Unit | Corner | Status |
+|---|---|---|---|---|---|
+| Calibrated oscillator frequency error from 2 MHz, transistors | at least -4, at most 4 | 5.326 | % | tt | missed on the schematic |
+| Calibrated oscillator frequency error, stretch | at least -2, at most 2 | 5.326 | % | tt | missed on the schematic (stretch) |
+| Oscillator frequency error at the mid code before calibration, reported beside the calibrated error | no limit | 5.326 | % | tt | measured on the schematic (stretch) |
+| Integrator RC product after calibration against nominal, each integrator, transistors | at least -5, at most 5 | -9.7757 | % | ss_cold | missed on the schematic |
+| Integrator RC product at the mid code before calibration, reported beside the calibrated error | no limit | 2.5414 | % | tt | measured on the schematic (stretch) |
+| Bitstream density error at a DC input of a quarter of full scale after calibration, typical, transistors | at least -1, at most 1 | 0.1096 | %FS | tt | met on the schematic |
+| Bitstream density error at a DC input of a quarter of full scale after calibration, every corner, transistors | at least -1, at most 1 | 0.1469 | %FS | ff_hot | met on the schematic |
+| Power while modulating, typical, 1.8 V, 27 C, transistors | at most 7 | 1.9884 | mW | tt | met on the schematic |
+| Oscillator frequency shift at a fixed code across 1.62 to 1.98 V, transistors | at most 1 | 0.99597 | % | ss_cold | met on the schematic |
+| First-integrator differential PSRR at 100 kHz under mismatch, typical, extracted | at least 50 | 72.414 | dB | tt sample 2 | met on the schematic |
+| First-integrator opamp DC gain, slow and cold at 1.62 V, extracted | at least 60 | 67.656 | dB | ss_cold | met on the schematic |
+| First-integrator opamp unity-gain bandwidth, slow and cold at 1.62 V, extracted | at least 64 | 100.78 | MHz | ss_cold | met on the schematic |
+| Phase margin of every differential feedback loop, transistors | at least 50 | 53.624 | deg | ff_hot | met on the schematic |
+| Phase margin of every common-mode and bias feedback loop, transistors | at least 45 | 52.945 | deg | ff_hot | met on the schematic |
+| Time from the supply ramp to settled bias and a running oscillator, transistors | at most 10 | 3.877 | us | ss_cold | met on the schematic |
+| SNDR at -6 dBFS in 250 kHz after calibration, model with corner parameters | at least 62 |  | dB |  | not measured |
+| SNDR at -6 dBFS in 250 kHz after calibration, model, stretch | at least 68 |  | dB |  | not measured (stretch) |
+| Model against transistors, bitstream density over 512 cycles at a quarter of full scale | at most 1 |  | %FS |  | not measured |
+| Failures of the self-checking controller bench around the model | at most 0 |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  | not measured |
+| Worst setup and hold slack of the routed controller at slow and fast corners, 32 MHz, 5% derate | at least 0 |  | ns |  | not measured |
+| Routing violations of the controller after the stock flow | at most 0 |  |  |  | not measured |
 
 ## Ports
 
@@ -61,4 +86,4 @@ You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, builds everything from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. CI_TIME
+`.ci/run` installs the Python packages, builds everything from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The CI run of 2026-12-20 took 62 minutes on 8 cores, most of it in the three corners of the system bench, which run side by side.

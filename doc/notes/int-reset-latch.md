@@ -8,4 +8,6 @@ The controller now holds lf_reset low while rst_n is low and closes it on the fi
 
 A supply dip deep enough to collapse the bias while lf_reset is high can still reach the latched state. It clears at the next reset, and no bench covers it yet.
 
-The same state is reached when the reset closes while an integrator is saturated. In the first version of the system bench's measurement deck the test integrators were driven with 0.2 V from the start, sat at 1.78 V and 0.014 V, and latched at about 15 mV when their reset closed at 3 us. The deck now applies the drive only as the reset opens. In the modulator the loop holds both integrators in range before rst_n is released, but an input overload at that moment could still latch them. This stays open until the reset path is changed.
+The same state was reached in the system bench's measurement deck, which first closed the test integrators' reset while they were saturated and then, in a second version, closed it 1 us after the bias fast-settle ended with zero input. In both cases the outputs fell to about 15 mV and the slope measured after the step was near zero, so the bench failed. With the reset closed, each virtual ground follows its output, and the input pair's tail loses headroom as the common mode falls, which is positive common-mode feedback that the weak common-mode amplifier does not overcome. The measurement deck now starts the integrators from an initial condition at vdd/2 and leaves their reset open.
+
+In the modulator the integrators recover within about 100 ns of the reset opening at eoc, before the density window starts 32 cycles later, so the calibrate-and-convert run is not affected. The reset path itself is still open: a reset that holds the virtual grounds at their own common mode, or a stronger common-mode amplifier, is needed.
