@@ -26,14 +26,6 @@ build/netlist/%.spice: cir/%.spice
 	@mkdir -p build/netlist
 	cp $< $@
 
-# Rewrite the leaf schematics from their generators
-# This is not part of all, because the .sch files are committed.
-GENERATORS := $(filter-out cir/gen/sheet.py,$(wildcard cir/gen/*.py))
-
-.PHONY: schematics
-schematics:
-	@for generator in $(GENERATORS); do python3 $$generator || exit 1; done
-
 # Compile the controller for co-simulation
 rtl: build/rtl/cal_ctrl.vvp
 

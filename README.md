@@ -76,7 +76,6 @@ You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d
 | Folder | Contents |
 |---|---|
 | cir | xschem leaf cells (ota, int1, int2, comparator, dac, relax, bias, ctrlbuf) and the composite SPICE cells oscillator and rcdsm |
-| cir/gen | the Python scripts that write the leaf schematics |
 | rtl | the calibration controller cal_ctrl and its co-simulation wrapper |
 | benches | ngspice testbenches and the system bench script |
 | measure | frequency, slope and bitstream measurements used by the system bench |
