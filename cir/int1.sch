@@ -427,11 +427,11 @@ C {devices/capa.sym} 3400 850 0 0 {name=CWVN m=1 value=10f}
 C {lab_pin.sym} 3400 820 0 1 {name=l307 lab=vgn}
 C {lab_pin.sym} 3400 880 0 1 {name=l308 lab=vss}
 T {wire estimate} 3460 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3400 1200 0 0 {name=CWOP m=1 value=30f}
+C {devices/capa.sym} 3400 1200 0 0 {name=CWOP m=1 value=40f}
 C {lab_pin.sym} 3400 1170 0 1 {name=l309 lab=outp}
 C {lab_pin.sym} 3400 1230 0 1 {name=l310 lab=vss}
 T {wire estimate} 3460 1190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3400 1350 0 0 {name=CWON m=1 value=30f}
+C {devices/capa.sym} 3400 1350 0 0 {name=CWON m=1 value=40f}
 C {lab_pin.sym} 3400 1320 0 1 {name=l311 lab=outn}
 C {lab_pin.sym} 3400 1380 0 1 {name=l312 lab=vss}
 T {wire estimate} 3460 1340 0 0 0.2 0.2 {}

@@ -294,11 +294,3 @@ C {lab_pin.sym} 3320 230 0 1 {name=l193 lab=cmr}
 C {lab_pin.sym} 3280 200 0 0 {name=l194 lab=cmr}
 C {lab_pin.sym} 3320 170 0 1 {name=l195 lab=vdd}
 C {lab_pin.sym} 3320 200 0 1 {name=l196 lab=vdd}
-C {devices/capa.sym} 3300 400 0 0 {name=CWP m=1 value=10f}
-C {lab_pin.sym} 3300 370 0 1 {name=l197 lab=outp}
-C {lab_pin.sym} 3300 430 0 1 {name=l198 lab=vss}
-T {wire estimate} 3360 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3300 600 0 0 {name=CWN m=1 value=10f}
-C {lab_pin.sym} 3300 570 0 1 {name=l199 lab=outn}
-C {lab_pin.sym} 3300 630 0 1 {name=l200 lab=vss}
-T {wire estimate} 3360 590 0 0 0.2 0.2 {}
