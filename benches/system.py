@@ -6,11 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import (MeasurementError, read_wrdata, frequency, slope, time_constant,  # noqa: E402
-                     sample_at_edges, density, density_error_pct, mean_in_window)
+from measure import (MeasurementError, read_wrdata, crossings, slope, time_constant,  # noqa: E402
+                     sample_at_edges, density, density_error_pct, mean_in_window, trial_counts)
 
 PERIOD = 1 / 32e6
 CYCLES = 512
@@ -69,12 +71,15 @@ option klu
 * Loosen the absolute tolerances to 10 uV and 100 pA, far below the mV and uA signals, because they
 * cut the run time of the whole circuit by about 40%
 option abstol=1e-10 vntol=1e-5 chgtol=1e-13
-save v(clk) v(bs) v(inp) v(inn) v(eoc) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsupply)
+save {saves}
 tran 0.1n {stop} 0 1n
-wrdata convert.txt v(clk) v(bs) v(inp) v(inn) v(eoc) v(cal_fail) v(code0) v(code1) v(code2) v(code3) v(code4) i(vsupply)
+wrdata convert.txt {saves}
 .endc
 .end
 """
+
+CONVERT_SAVES = ("v(clk) v(xdut.clkb) v(xdut.osc) v(bs) v(inp) v(inn) v(eoc) v(cal_fail) "
+                 "v(code0) v(code1) v(code2) v(code3) v(code4) i(vsupply)")
 
 MEASURE = """system oscillator and integrator time constants
 .include {header}
@@ -83,18 +88,21 @@ MEASURE = """system oscillator and integrator time constants
 
 vsupply vdd 0 {vdd}
 vreference vref 0 0.5
-vreset rst_n 0 pwl(0 0 2u 0 2.01u {vdd})
+vreset rst_n 0 pwl(0 0 {release} 0 {release_end} {vdd})
 vhigh high 0 {vdd}
 vlow low 0 0
 
-* Start the integrators at vcm with no reset
-* With its reset closed an integrator can latch with its outputs near ground, so the bench sets the
-* initial state instead and leaves lf_reset open.
-.ic {ics}
+* Hold the integrators in reset until the step, so they start from their operating point
+vclear clear 0 pwl(0 {vdd} {clear} {vdd} {clear_end} 0)
 
 * Integrator drive, 500 Ohm a side
-vstep_p step_p 0 pwl(0 {half_vdd} {step} {half_vdd} {step_end} {{{half_vdd} + 0.1}})
-vstep_n step_n 0 pwl(0 {half_vdd} {step} {half_vdd} {step_end} {{{half_vdd} - 0.1}})
+vstep_p step_p 0 pwl(0 {half_vdd} {step} {half_vdd} {step_end} {{{half_vdd} + {swing}}})
+vstep_n step_n 0 pwl(0 {half_vdd} {step} {half_vdd} {step_end} {{{half_vdd} - {swing}}})
+
+* Oscillator at the nominal code on a bias cell of its own
+xbias_osc vdd 0 vref rst_n high vcm_osc ib1_osc ib2_osc ibo_osc ibr_osc vbp_osc vbpc_osc vbn_osc vbnc_osc bias
+xoscillator vdd 0 high ibo_osc ibr_osc vcm_osc {nominal_bits} osc oscillator
+cosc osc 0 10f
 {blocks}
 .control
 set num_threads=1
@@ -102,30 +110,40 @@ set wr_singlescale
 set wr_vecnames
 option klu
 save {saves}
-tran 0.1n 14u 0 0.5n
+tran 0.1n {stop} 0 0.5n
 wrdata measure.txt {saves}
 .endc
 .end
 """
 
-BLOCK = """
-* Code {code}, with the next stage of int1 as three R_u to vcm and a comparator after int2
-xbias_{tag} vdd 0 vref rst_n high vcm_{tag} ib1_{tag} ib2_{tag} ibo_{tag} ibr_{tag} vbp_{tag} vbpc_{tag} vbn_{tag} vbnc_{tag} bias
-xoscillator_{tag} vdd 0 high ibo_{tag} ibr_{tag} vcm_{tag} {bits} osc_{tag} oscillator
-rin1p_{tag} step_p in1p_{tag} 500
-rin1n_{tag} step_n in1n_{tag} 500
-xint1_{tag} vdd 0 in1p_{tag} in1n_{tag} vg1p_{tag} vg1n_{tag} x1p_{tag} x1n_{tag} vcm_{tag} ib1_{tag} {bits} low int1
-rin2p_{tag} step_p in2p_{tag} 500
-rin2n_{tag} step_n in2n_{tag} 500
-xint2_{tag} vdd 0 in2p_{tag} in2n_{tag} vg2p_{tag} vg2n_{tag} x2p_{tag} x2n_{tag} vcm_{tag} ib2_{tag} {bits} low int2
-xload_{tag} vdd 0 x2p_{tag} x2n_{tag} clkload clkload_{tag} qload_{tag} comparator
-xr1p_{tag}a x1p_{tag} r1p_{tag}a 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
-xr1p_{tag}b r1p_{tag}a r1p_{tag}b 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
-xr1p_{tag}c r1p_{tag}b vcm_{tag} 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
-xr1n_{tag}a x1n_{tag} r1n_{tag}a 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
-xr1n_{tag}b r1n_{tag}a r1n_{tag}b 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
-xr1n_{tag}c r1n_{tag}b vcm_{tag} 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+# Each integrator sits on a bias cell of its own, loaded by its next stage
+INTEGRATOR = """
+* {name} at code {code}
+xbias_{tag} vdd 0 vref rst_n low vcm_{tag} ib1_{tag} ib2_{tag} ibo_{tag} ibr_{tag} vbp_{tag} vbpc_{tag} vbn_{tag} vbnc_{tag} bias
+rin_p_{tag} step_p in_p_{tag} 500
+rin_n_{tag} step_n in_n_{tag} 500
+x{name}_{tag} vdd 0 in_p_{tag} in_n_{tag} vg_p_{tag} vg_n_{tag} out_p_{tag} out_n_{tag} vcm_{tag} ib{stage}_{tag} {bits} clear {name}
+{load}
 """
+
+# R2 of int2 into its virtual ground held at vcm
+INT1_LOAD = """xr2p_{tag}a out_p_{tag} r2p_{tag}a 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xr2p_{tag}b r2p_{tag}a r2p_{tag}b 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xr2p_{tag}c r2p_{tag}b vcm_{tag} 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xr2n_{tag}a out_n_{tag} r2n_{tag}a 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xr2n_{tag}b r2n_{tag}a r2n_{tag}b 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xr2n_{tag}c r2n_{tag}b vcm_{tag} 0 sky130_fd_pr__res_high_po w=1.41 l=42.2"""
+
+# The comparator after int2, its clock held low
+INT2_LOAD = "xload_{tag} vdd 0 out_p_{tag} out_n_{tag} low clkload_{tag} qload_{tag} comparator"
+
+MEASURE_RELEASE = 1e-6
+CLEAR = 3e-6
+STEP = 3.1e-6
+SWING = 0.05
+SLOPE_WINDOW = (30e-9, 300e-9)
+OSC_START = 1.5e-6
+MEASURE_STOP = 7.5e-6
 
 
 def say(message):
@@ -145,17 +163,35 @@ def code_bits(code):
     return " ".join("high" if (code >> bit) & 1 else "low" for bit in range(5))
 
 
-def settings(work):
+def settings():
     return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
             "root": ROOT, "vdd": float(os.environ["SIGNOFF_VDD"])}
 
 
+def code_at(data, times, half):
+    bits = np.array([np.interp(times, data["time"], data[f"v(code{bit})"]) > half for bit in range(5)])
+    return (bits * (1 << np.arange(5))[:, None]).sum(axis=0)
+
+
+def search_trials(data, half, eoc_time):
+    """Count and code of every trial, ending each trial where the code moves or eoc rises."""
+    time = data["time"]
+    clock_edges = crossings(time, data["v(xdut.clkb)"], half, rising=True)
+    clock_edges = clock_edges[(clock_edges > RESET_RELEASE) & (clock_edges < eoc_time)]
+    codes = code_at(data, clock_edges + PERIOD / 2, half)
+    ends = list(clock_edges[1:][np.diff(codes) != 0] + PERIOD / 2) + [eoc_time]
+    trials = trial_counts(time, data["v(xdut.clkb)"], data["v(xdut.osc)"], half, ends)
+    for trial in trials:
+        trial["code"] = int(code_at(data, np.array([trial["last"]]), half)[0])
+    return trials
+
+
 def convert(work):
-    values = settings(work)
+    values = settings()
     vdd = values["vdd"]
     deck = work / "convert.sp"
     deck.write_text(CONVERT.format(**values, half=INPUT / 2, release=RESET_RELEASE,
-                                   release_end=RESET_RELEASE + 200e-12, stop=STOP))
+                                   release_end=RESET_RELEASE + 200e-12, stop=STOP, saves=CONVERT_SAVES))
     vvp = work / "cal_ctrl.vvp"
     if not vvp.exists():
         vvp.symlink_to(ROOT / "build" / "rtl" / "cal_ctrl.vvp")
@@ -170,10 +206,24 @@ def convert(work):
     if eoc_edges.size == 0:
         raise MeasurementError("eoc never rose")
     eoc_time = eoc_edges[0]
-    final = -1
-    code = sum(1 << bit for bit in range(5) if data[f"v(code{bit})"][final] > half)
-    failed = data["v(cal_fail)"][final] > half
+    code = int(code_at(data, np.array([time[-1]]), half)[0])
+    failed = data["v(cal_fail)"][-1] > half
     say(f"eoc rose at {eoc_time * 1e6:.2f} us with code {code}, cal_fail {int(failed)}")
+    print(f"cal_code = {code}")
+    print(f"cal_fail = {int(failed)}")
+    print(f"cal_time_us = {(eoc_time - RESET_RELEASE) * 1e6:.3f}")
+
+    # Trials as the counter saw them
+    trials = search_trials(data, half, eoc_time)
+    for number, trial in enumerate(trials, 1):
+        say(f"trial {number}: code {trial['code']}, count {trial['count']}, "
+            f"{trial['hertz'] / 1e6:.4f} MHz over eight periods from {trial['first'] * 1e6:.3f} us")
+        print(f"trial{number}_code = {trial['code']}")
+        print(f"trial{number}_count = {trial['count']}")
+    final = [trial for trial in trials if trial["code"] == code]
+    if failed or not final:
+        raise MeasurementError(f"no trial ran at the final code {code}, so its frequency is unknown")
+    print(f"freq_error_pct = {(final[-1]['hertz'] / TARGET_HZ - 1) * 100:.4f}")
 
     # Bitstream over the conversion window
     start = eoc_time + SETTLE_CYCLES * PERIOD
@@ -184,51 +234,55 @@ def convert(work):
     ones = density(bits)
     supply_current = -mean_in_window(time, data["i(vsupply)"], edges[0], stop)
     say(f"density {ones:.4f} over {CYCLES} cycles from {edges[0] * 1e6:.2f} us, {pins * 1e3:.2f} mV at the pins")
-    print(f"cal_code = {code}")
-    print(f"cal_fail = {int(failed)}")
-    print(f"cal_time_us = {(eoc_time - RESET_RELEASE) * 1e6:.3f}")
     print(f"density_error_pct = {density_error_pct(ones, pins, SPAN):.4f}")
     print(f"power_mw = {supply_current * vdd * 1e3:.4f}")
     return code
 
 
 def measure(work, code):
-    values = settings(work)
+    values = settings()
     vdd = values["vdd"]
     codes = {"cal": code} if code == NOMINAL_CODE else {"cal": code, "nom": NOMINAL_CODE}
-    blocks = "".join(BLOCK.format(tag=tag, code=value, bits=code_bits(value)) for tag, value in codes.items())
-    blocks += "vclkload clkload 0 0\n"
-    saves = " ".join(f"v(osc_{tag}) v(in1p_{tag}) v(in1n_{tag}) v(x1p_{tag}) v(x1n_{tag}) "
-                     f"v(in2p_{tag}) v(in2n_{tag}) v(x2p_{tag}) v(x2n_{tag})" for tag in codes)
-    step = 8e-6
-    ics = " ".join(f"v(x{stage}{side}_{tag})={vdd / 2}" for tag in codes for stage in "12" for side in "pn")
+    blocks = ""
+    saves = ["v(osc)"]
+    for label, value in codes.items():
+        for stage, name, load in (("1", "int1", INT1_LOAD), ("2", "int2", INT2_LOAD)):
+            tag = f"{name}_{label}"
+            blocks += INTEGRATOR.format(name=name, tag=tag, code=value, stage=stage, bits=code_bits(value),
+                                        load=load.format(tag=tag))
+            saves += [f"v(in_p_{tag})", f"v(in_n_{tag})", f"v(out_p_{tag})", f"v(out_n_{tag})"]
     deck = work / "measure.sp"
-    deck.write_text(MEASURE.format(**values, blocks=blocks, saves=saves, step=step, step_end=step + 1e-9,
-                                   half_vdd=vdd / 2, ics=ics))
-    say(f"running oscillator and step responses at codes {sorted(set(codes.values()))}")
+    deck.write_text(MEASURE.format(**values, blocks=blocks, saves=" ".join(saves), release=MEASURE_RELEASE,
+                                   release_end=MEASURE_RELEASE + 200e-12, clear=CLEAR, clear_end=CLEAR + 1e-9,
+                                   step=STEP, step_end=STEP + 1e-9, half_vdd=vdd / 2, swing=SWING,
+                                   nominal_bits=code_bits(NOMINAL_CODE), stop=MEASURE_STOP))
+    say(f"running the oscillator at code {NOMINAL_CODE} and the integrators at codes {sorted(set(codes.values()))}")
     run_ngspice(deck, work / "measure.log")
     data = read_wrdata(work / "measure.txt")
     time = data["time"]
-    results = {}
-    for tag in codes:
-        hertz = frequency(time, data[f"v(osc_{tag})"], vdd / 2, skip=2, start=5e-6)
-        taus = []
-        for stage, nominal in (("1", TAU1), ("2", TAU2)):
-            drive = mean_in_window(time, data[f"v(in{stage}p_{tag})"] - data[f"v(in{stage}n_{tag})"],
-                                   step + 20e-9, step + 80e-9)
-            ramp = slope(time, data[f"v(x{stage}p_{tag})"] - data[f"v(x{stage}n_{tag})"],
-                         step + 20e-9, step + 80e-9)
-            taus.append(time_constant(drive, ramp) / nominal)
-        results[tag] = (hertz, taus)
-        say(f"code {codes[tag]}: {hertz / 1e6:.4f} MHz, int1 tau {taus[0] * TAU1 * 1e9:.2f} ns, "
-            f"int2 tau {taus[1] * TAU2 * 1e9:.2f} ns")
-    nominal = results.get("nom", results["cal"])
-    print(f"freq_error_pct = {(results['cal'][0] / TARGET_HZ - 1) * 100:.4f}")
-    print(f"freq_uncal_pct = {(nominal[0] / TARGET_HZ - 1) * 100:.4f}")
-    for ratio in results["cal"][1]:
-        print(f"rc_error_pct = {(ratio - 1) * 100:.4f}")
-    for ratio in nominal[1]:
-        print(f"rc_uncal_pct = {(ratio - 1) * 100:.4f}")
+
+    # Oscillator at the nominal code over eight periods after its bias has settled
+    edges = crossings(time, data["v(osc)"], vdd / 2, rising=True)
+    edges = edges[edges >= OSC_START]
+    if edges.size < 9:
+        raise MeasurementError(f"only {edges.size} oscillator edges after {OSC_START} s")
+    hertz = 8 / (edges[8] - edges[0])
+    say(f"code {NOMINAL_CODE}: {hertz / 1e6:.4f} MHz over eight periods from {edges[0] * 1e6:.3f} us")
+    print(f"freq_uncal_pct = {(hertz / TARGET_HZ - 1) * 100:.4f}")
+
+    # Time constants from the slope once R_z's step has settled
+    start, stop = STEP + SLOPE_WINDOW[0], STEP + SLOPE_WINDOW[1]
+    for label, value in codes.items():
+        for name, nominal in (("int1", TAU1), ("int2", TAU2)):
+            tag = f"{name}_{label}"
+            drive = mean_in_window(time, data[f"v(in_p_{tag})"] - data[f"v(in_n_{tag})"], start, stop)
+            ramp = slope(time, data[f"v(out_p_{tag})"] - data[f"v(out_n_{tag})"], start, stop)
+            ratio = time_constant(drive, ramp) / nominal
+            say(f"code {value}: {name} time constant {ratio * nominal * 1e9:.2f} ns against {nominal * 1e9:.1f} ns")
+            figure = "rc_error_pct" if label == "cal" else "rc_uncal_pct"
+            print(f"{figure} = {(ratio - 1) * 100:.4f}")
+            if label == "cal" and len(codes) == 1:
+                print(f"rc_uncal_pct = {(ratio - 1) * 100:.4f}")
 
 
 def main():

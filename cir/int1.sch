@@ -280,16 +280,16 @@ C {lab_pin.sym} 2520 880 0 1 {name=l193 lab=plp4}
 C {lab_pin.sym} 2480 850 0 0 {name=l194 lab=c4}
 C {lab_pin.sym} 2520 820 0 1 {name=l195 lab=vcm}
 C {lab_pin.sym} 2520 850 0 1 {name=l196 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 700 0 0 {name=MRPN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 700 0 0 {name=MRPN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3120 670 0 1 {name=l197 lab=vgp}
 C {lab_pin.sym} 3080 700 0 0 {name=l198 lab=lf_reset}
-C {lab_pin.sym} 3120 730 0 1 {name=l199 lab=outn}
+C {lab_pin.sym} 3120 730 0 1 {name=l199 lab=rsp0}
 C {lab_pin.sym} 3120 700 0 1 {name=l200 lab=vss}
-T {reset across the bank, only settles DC} 3160 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 850 0 0 {name=MRPP L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {reset gate at the virtual ground, small because the leak string sets the current} 3160 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 850 0 0 {name=MRPP L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3120 880 0 1 {name=l201 lab=vgp}
 C {lab_pin.sym} 3080 850 0 0 {name=l202 lab=lf_resetb}
-C {lab_pin.sym} 3120 820 0 1 {name=l203 lab=outn}
+C {lab_pin.sym} 3120 820 0 1 {name=l203 lab=rsp0}
 C {lab_pin.sym} 3120 850 0 1 {name=l204 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CFN W=6.45 L=6.45 MF=31 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l205 lab=vgn}
@@ -409,15 +409,15 @@ C {lab_pin.sym} 2520 1380 0 1 {name=l293 lab=pln4}
 C {lab_pin.sym} 2480 1350 0 0 {name=l294 lab=c4}
 C {lab_pin.sym} 2520 1320 0 1 {name=l295 lab=vcm}
 C {lab_pin.sym} 2520 1350 0 1 {name=l296 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 1200 0 0 {name=MRNN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 1200 0 0 {name=MRNN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3120 1170 0 1 {name=l297 lab=vgn}
 C {lab_pin.sym} 3080 1200 0 0 {name=l298 lab=lf_reset}
-C {lab_pin.sym} 3120 1230 0 1 {name=l299 lab=outp}
+C {lab_pin.sym} 3120 1230 0 1 {name=l299 lab=rsn0}
 C {lab_pin.sym} 3120 1200 0 1 {name=l300 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 1350 0 0 {name=MRNP L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 1350 0 0 {name=MRNP L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3120 1380 0 1 {name=l301 lab=vgn}
 C {lab_pin.sym} 3080 1350 0 0 {name=l302 lab=lf_resetb}
-C {lab_pin.sym} 3120 1320 0 1 {name=l303 lab=outp}
+C {lab_pin.sym} 3120 1320 0 1 {name=l303 lab=rsn0}
 C {lab_pin.sym} 3120 1350 0 1 {name=l304 lab=vdd}
 C {devices/capa.sym} 3400 700 0 0 {name=CWVP m=1 value=10f}
 C {lab_pin.sym} 3400 670 0 1 {name=l305 lab=vgp}
@@ -455,3 +455,85 @@ C {devices/capa.sym} 3600 1300 0 0 {name=CWC4 m=1 value=20f}
 C {lab_pin.sym} 3600 1270 0 1 {name=l321 lab=c4}
 C {lab_pin.sym} 3600 1330 0 1 {name=l322 lab=vss}
 T {wire estimate} 3660 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 1600 0 0 {name=RRP0 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 1570 0 1 {name=lrp0a lab=rsp0}
+C {lab_pin.sym} 2800 1630 0 1 {name=lrp0b lab=rsp1}
+C {lab_pin.sym} 2780 1600 0 0 {name=lrp0c lab=vss}
+T {reset leak, ten R_u, so the virtual ground cannot follow a collapsed output} 2860 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2900 1600 0 0 {name=RRP1 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2900 1570 0 1 {name=lrp1a lab=rsp1}
+C {lab_pin.sym} 2900 1630 0 1 {name=lrp1b lab=rsp2}
+C {lab_pin.sym} 2880 1600 0 0 {name=lrp1c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3000 1600 0 0 {name=RRP2 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 1570 0 1 {name=lrp2a lab=rsp2}
+C {lab_pin.sym} 3000 1630 0 1 {name=lrp2b lab=rsp3}
+C {lab_pin.sym} 2980 1600 0 0 {name=lrp2c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3100 1600 0 0 {name=RRP3 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3100 1570 0 1 {name=lrp3a lab=rsp3}
+C {lab_pin.sym} 3100 1630 0 1 {name=lrp3b lab=rsp4}
+C {lab_pin.sym} 3080 1600 0 0 {name=lrp3c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3200 1600 0 0 {name=RRP4 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3200 1570 0 1 {name=lrp4a lab=rsp4}
+C {lab_pin.sym} 3200 1630 0 1 {name=lrp4b lab=rsp5}
+C {lab_pin.sym} 3180 1600 0 0 {name=lrp4c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3300 1600 0 0 {name=RRP5 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 1570 0 1 {name=lrp5a lab=rsp5}
+C {lab_pin.sym} 3300 1630 0 1 {name=lrp5b lab=rsp6}
+C {lab_pin.sym} 3280 1600 0 0 {name=lrp5c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3400 1600 0 0 {name=RRP6 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3400 1570 0 1 {name=lrp6a lab=rsp6}
+C {lab_pin.sym} 3400 1630 0 1 {name=lrp6b lab=rsp7}
+C {lab_pin.sym} 3380 1600 0 0 {name=lrp6c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3500 1600 0 0 {name=RRP7 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3500 1570 0 1 {name=lrp7a lab=rsp7}
+C {lab_pin.sym} 3500 1630 0 1 {name=lrp7b lab=rsp8}
+C {lab_pin.sym} 3480 1600 0 0 {name=lrp7c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3600 1600 0 0 {name=RRP8 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 1570 0 1 {name=lrp8a lab=rsp8}
+C {lab_pin.sym} 3600 1630 0 1 {name=lrp8b lab=rsp9}
+C {lab_pin.sym} 3580 1600 0 0 {name=lrp8c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3700 1600 0 0 {name=RRP9 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3700 1570 0 1 {name=lrp9a lab=rsp9}
+C {lab_pin.sym} 3700 1630 0 1 {name=lrp9b lab=outn}
+C {lab_pin.sym} 3680 1600 0 0 {name=lrp9c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2800 1800 0 0 {name=RRN0 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 1770 0 1 {name=lrn0a lab=rsn0}
+C {lab_pin.sym} 2800 1830 0 1 {name=lrn0b lab=rsn1}
+C {lab_pin.sym} 2780 1800 0 0 {name=lrn0c lab=vss}
+T {reset leak, n side} 2860 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2900 1800 0 0 {name=RRN1 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2900 1770 0 1 {name=lrn1a lab=rsn1}
+C {lab_pin.sym} 2900 1830 0 1 {name=lrn1b lab=rsn2}
+C {lab_pin.sym} 2880 1800 0 0 {name=lrn1c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3000 1800 0 0 {name=RRN2 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 1770 0 1 {name=lrn2a lab=rsn2}
+C {lab_pin.sym} 3000 1830 0 1 {name=lrn2b lab=rsn3}
+C {lab_pin.sym} 2980 1800 0 0 {name=lrn2c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3100 1800 0 0 {name=RRN3 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3100 1770 0 1 {name=lrn3a lab=rsn3}
+C {lab_pin.sym} 3100 1830 0 1 {name=lrn3b lab=rsn4}
+C {lab_pin.sym} 3080 1800 0 0 {name=lrn3c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3200 1800 0 0 {name=RRN4 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3200 1770 0 1 {name=lrn4a lab=rsn4}
+C {lab_pin.sym} 3200 1830 0 1 {name=lrn4b lab=rsn5}
+C {lab_pin.sym} 3180 1800 0 0 {name=lrn4c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3300 1800 0 0 {name=RRN5 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3300 1770 0 1 {name=lrn5a lab=rsn5}
+C {lab_pin.sym} 3300 1830 0 1 {name=lrn5b lab=rsn6}
+C {lab_pin.sym} 3280 1800 0 0 {name=lrn5c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3400 1800 0 0 {name=RRN6 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3400 1770 0 1 {name=lrn6a lab=rsn6}
+C {lab_pin.sym} 3400 1830 0 1 {name=lrn6b lab=rsn7}
+C {lab_pin.sym} 3380 1800 0 0 {name=lrn6c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3500 1800 0 0 {name=RRN7 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3500 1770 0 1 {name=lrn7a lab=rsn7}
+C {lab_pin.sym} 3500 1830 0 1 {name=lrn7b lab=rsn8}
+C {lab_pin.sym} 3480 1800 0 0 {name=lrn7c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3600 1800 0 0 {name=RRN8 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3600 1770 0 1 {name=lrn8a lab=rsn8}
+C {lab_pin.sym} 3600 1830 0 1 {name=lrn8b lab=rsn9}
+C {lab_pin.sym} 3580 1800 0 0 {name=lrn8c lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3700 1800 0 0 {name=RRN9 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3700 1770 0 1 {name=lrn9a lab=rsn9}
+C {lab_pin.sym} 3700 1830 0 1 {name=lrn9b lab=outp}
+C {lab_pin.sym} 3680 1800 0 0 {name=lrn9c lab=vss}

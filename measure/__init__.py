@@ -2,8 +2,8 @@
 
 from .waveform import (MeasurementError, read_wrdata, crossings, frequency, slope,
                        time_constant, sample_at_edges, density, density_error_pct,
-                       mean_in_window)
+                       mean_in_window, trial_counts)
 
 __all__ = ["MeasurementError", "read_wrdata", "crossings", "frequency", "slope",
            "time_constant", "sample_at_edges", "density", "density_error_pct",
-           "mean_in_window"]
+           "mean_in_window", "trial_counts"]

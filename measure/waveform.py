@@ -104,6 +104,29 @@ def sample_at_edges(time, clock, signal, level, start, count):
     return np.interp(edges, *_check(time, signal)) > level, edges
 
 
+def trial_counts(time, clock, osc, level, ends, periods=8):
+    """Clock cycles over the last periods of osc before each end time, as a synchronizing counter sees them.
+
+    The counter samples osc on rising clock edges, so each osc rising edge is seen at the first clock
+    edge after it. A trial's count is the number of clock edges between the edge that sees the first
+    osc edge and the edge that sees the last one.
+    """
+    clock_edges = crossings(time, clock, level, rising=True)
+    osc_edges = crossings(time, osc, level, rising=True)
+    trials = []
+    for end in ends:
+        before = osc_edges[osc_edges < end]
+        if before.size < periods + 1:
+            raise MeasurementError(f"only {before.size} oscillator edges before {end} s, {periods + 1} are needed")
+        first, last = before[-periods - 1], before[-1]
+        seen = np.searchsorted(clock_edges, [first, last], side="right")
+        if seen[1] >= clock_edges.size:
+            raise MeasurementError(f"no clock edge after the oscillator edge at {last} s")
+        trials.append({"count": int(seen[1] - seen[0]), "first": float(first), "last": float(last),
+                       "hertz": periods / (last - first)})
+    return trials
+
+
 def density(bits):
     """Share of ones in a bitstream."""
     bits = np.asarray(bits)

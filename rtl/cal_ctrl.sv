@@ -74,13 +74,14 @@ module cal_ctrl #(
             code        <= 5'd16;
             eoc         <= 1'b0;
             cal_fail    <= 1'b0;
-            osc_en      <= 1'b1;
+            osc_en      <= 1'b0;
             lf_reset    <= 1'b0;
         end else begin
             case (state)
-                // Close the loop-filter reset only once reset is released, because the integrators can
-                // latch with their outputs at ground if it is closed while the bias is still rising
+                // Start the oscillator and close the loop-filter reset only once reset is released, so
+                // that neither runs while the supply and the bias are still rising
                 WAIT_START: begin
+                    osc_en   <= 1'b1;
                     lf_reset <= 1'b1;
                     cycles <= cycles + 12'd1;
                     if (cycles == 12'(WAIT_CYCLES - 1)) begin

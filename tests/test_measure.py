@@ -7,7 +7,7 @@ import pytest
 
 from measure import (MeasurementError, read_wrdata, crossings, frequency, slope,
                      time_constant, sample_at_edges, density, density_error_pct,
-                     mean_in_window)
+                     mean_in_window, trial_counts)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -119,3 +119,45 @@ def test_reading_a_good_file():
 def test_reading_a_bad_file_fails(name):
     with pytest.raises(MeasurementError):
         read_wrdata(CASES / name)
+
+
+def counter_waveforms(osc_hertz, stop, osc_delay, step=2e-11):
+    time = np.arange(0.0, stop, step)
+    clock = np.where(((time * 32e6) % 1.0) < 0.5, 1.8, 0.0)
+    osc = np.where((((time - osc_delay) * osc_hertz) % 1.0 < 0.5) & (time >= osc_delay), 1.8, 0.0)
+    return time, clock, osc
+
+
+def test_trial_count_of_a_known_oscillator():
+    # Eight periods of exactly 130 clock cycles
+    time, clock, osc = counter_waveforms(8 * 32e6 / 130, 12e-6, 0.4e-6)
+    trial = trial_counts(time, clock, osc, 0.9, [11e-6])[0]
+    assert trial["count"] == 130
+    assert trial["hertz"] == pytest.approx(8 * 32e6 / 130, rel=1e-4)
+    assert trial["last"] - trial["first"] == pytest.approx(130 / 32e6, rel=1e-4)
+
+
+def test_trial_count_follows_the_synchronizer():
+    # The first edge lands just after a clock edge and the last just before one, so the counter sees
+    # one cycle fewer than the rounded duration
+    period = 1 / 32e6
+    osc_hertz = 8 / ((128 - 0.02) * period)
+    time, clock, osc = counter_waveforms(osc_hertz, 140 * period, 10.01 * period, step=period / 400)
+    trial = trial_counts(time, clock, osc, 0.9, [138.5 * period])[0]
+    assert trial["count"] == 127
+
+
+def test_trial_counts_take_the_edges_before_each_end():
+    fast_time, clock, fast = counter_waveforms(2.2e6, 12e-6, 0.3e-6)
+    slow = counter_waveforms(1.8e6, 12e-6, 0.3e-6)[2]
+    osc = np.where(fast_time < 6e-6, fast, slow)
+    first, second = trial_counts(fast_time, clock, osc, 0.9, [5.9e-6, 11.9e-6])
+    assert first["hertz"] == pytest.approx(2.2e6, rel=1e-3)
+    assert second["hertz"] == pytest.approx(1.8e6, rel=1e-3)
+    assert first["count"] in (116, 117) and second["count"] in (142, 143)
+
+
+def test_trial_count_needs_nine_edges():
+    time, clock, osc = counter_waveforms(2e6, 3e-6, 0.2e-6)
+    with pytest.raises(MeasurementError):
+        trial_counts(time, clock, osc, 0.9, [2.9e-6])
