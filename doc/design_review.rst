@@ -77,3 +77,40 @@ The plan of the modulator was reviewed before design work by reviewers who had n
      - medium
      - A 3-sigma window error of 0.8% is allocated in the RC budget. relax makes both trips with one comparator whose input is switched between the two thresholds, so the comparator's offset moves the window but does not change its width.
      - window-width mismatch run (*pending*)
+
+The first transistor-level cut was then read as a design review reads it: its netlists, benches, sign-off configuration, pending list and the logs of one complete CI run, with one short deck of int1 and int2 at ss_cold, code 4, each on its own bias cell. Cases D1 to D5 come from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - In int2 the bank sat between the virtual ground and a node bk, with R_z from bk to the output. Switched-off units tied their free plate to vcm and still hung from bk, so R_z carried their current too, its drop settled over about 200 ns, and the bench's 20 to 80 ns slope window read int2's time constant 9.8% low at ss_cold. The loop coefficients also moved with the code.
+     - high
+     - R_z sits between the virtual ground and the bank, and the switches close on the bank side, so off units load only the output. R_z = 6.0 kOhm with I2 = 4/11 I1 is solved for 2.1 ns of excess loop delay (DAC 0.6 ns and 1/w_u 1.5 ns at tt).
+     - ``rc_error_pct`` of int2 at every corner, with the slope taken 30 to 300 ns after the step; the sndr bench (*pending*)
+   * - D2
+     - The calibrated frequency came from a separate deck whose oscillator shared a bias cell with integrator copies stepped into their rails, and no run recorded the counts of the search.
+     - high
+     - The system bench takes ``freq_error_pct`` from the eight periods that the counter timed at the final code in the calibrate-and-convert run, and prints the code and count of every trial. Its second deck gives every block a bias cell of its own and steps no integrator near the oscillator.
+     - ``cal_freq`` and ``rc_error`` at every corner
+   * - D3
+     - The stability and opamp benches held code 14, while the product calibrates to about code 4 at ss_cold and near 31 at ff_hot.
+     - medium
+     - Both benches run at codes 0 and 31 at each of their corners, and the stability bench computes every margin in one loop over the loops and the codes.
+     - ``stability_dm``, ``stability_cm``, ``int1_gain``, ``int1_ugb``
+   * - D4
+     - The supply bench timed three periods starting about 1 us into the run, inside the bias filters' settling.
+     - medium
+     - The bench times eight periods, as the counter does, after the bias has settled, and prints the three frequencies.
+     - ``osc_supply`` at every corner
+   * - D5
+     - With the reset closed each virtual ground followed its output, so a collapsed output common mode cut off the input pair and held itself there. A 1 us dip of the supply to 0.3 V during the search latched both integrators at ss_cold.
+     - medium
+     - The reset gate reaches the output through ten R_u, so the virtual ground stays with the sensor and the reset cannot latch.
+     - ``reset_dip`` (dip bench) at every corner
