@@ -14,11 +14,11 @@ vsn sn sc dc 0 ac 0.5 180
 rsp sp inp 500
 rsn sn inn 500
 
-* code 14, reset released
+* bank code, set by the control block, reset released
 vc0 c0 0 0
-vc1 c1 0 {vdd}
-vc2 c2 0 {vdd}
-vc3 c3 0 {vdd}
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
 vc4 c4 0 0
 vlf lf_reset 0 0
 
@@ -52,40 +52,52 @@ gs2p vg2p 0 sv2 0 1u
 gs2n 0 vg2n sv2 0 1u
 
 .control
-* The virtual grounds sit at the sensor common mode plus the dac's common-mode
-* current through R_in and the source (20.5 kOhm nominal). A figure is printed
-* only within 5 mV of that level, so a servo that moves the common mode is caught.
-echo "opamp: operating point"
-op
-let vout_dm = v(x1p)-v(x1n)
-let vg_cm = (v(vg1p)+v(vg1n))/2
-let vs_cm = v(sc)
-let vg_error = vg_cm-vs_cm-(i(vdac1p)+i(vdac1n))/2*20.5k
-print vout_dm vg_cm vs_cm v(x1p) v(x1n) v(vcm) i(vdd)
-set op_valid = 0
-if abs(vout_dm) < 0.05 and abs(vg_error) < 0.005
-  set op_valid = 1
-end
+let supply = @vdd[dc]
 
-echo "opamp: ac sweep"
-ac dec 20 1 1g
-let gain = (v(x1p)-v(x1n))/(v(vg1p)-v(vg1n))
-let gain_mag = db(gain)
-meas ac gain_low find gain_mag at=100
-* Take the unity-gain bandwidth from the gain at 10 MHz on the -20 dB/decade slope
-* Above about 100 MHz the bank couples vg straight to the output, so |v(out)/v(vg)|
-* levels off near 0 dB and its crossing would read several times too high.
-meas ac gain_10meg find gain_mag at=10meg
-let ugb_mhz = 10*10^(gain_10meg/20)
-meas ac crossing when gain_mag=0 cross=1
-let crossing_mhz = crossing/1e6
-echo "opamp: |v(out)/v(vg)| crosses 0 dB at $&crossing_mhz MHz, above the amplifier's bandwidth"
+foreach code 0 31
+  echo "opamp: code $code, operating point"
 
-if $op_valid = 1
-  echo "gain_db = $&gain_low"
-  echo "ugb_mhz = $&ugb_mhz"
-else
-  echo "opamp: operating point out of range, no figures printed"
+  * set the bank code
+  foreach bit 0 1 2 3 4
+    let level = supply*(floor($code/2^$bit)-2*floor($code/2^($bit+1)))
+    alter vc{$bit} dc = level
+  end
+
+  * The virtual grounds sit at the sensor common mode plus the dac's common-mode
+  * current through R_in and the source (20.5 kOhm nominal). A figure is printed
+  * only within 5 mV of that level, so a servo that moves the common mode is caught.
+  op
+  let vout_dm = v(x1p)-v(x1n)
+  let vg_cm = (v(vg1p)+v(vg1n))/2
+  let vs_cm = v(sc)
+  let vg_error = vg_cm-vs_cm-(i(vdac1p)+i(vdac1n))/2*20.5k
+  print vout_dm vg_cm vs_cm v(x1p) v(x1n) v(vcm) i(vdd) v(c0) v(c4)
+  set op_valid = 0
+  if abs(vout_dm) < 0.05 and abs(vg_error) < 0.005
+    set op_valid = 1
+  end
+
+  echo "opamp: code $code, ac sweep"
+  ac dec 10 10 1g
+  let gain = (v(x1p)-v(x1n))/(v(vg1p)-v(vg1n))
+  let gain_mag = db(gain)
+  meas ac gain_low find gain_mag at=100
+  * Take the unity-gain bandwidth from the gain at 10 MHz on the -20 dB/decade slope
+  * Above about 100 MHz the bank couples vg straight to the output, so |v(out)/v(vg)|
+  * levels off near 0 dB and its crossing would read several times too high.
+  meas ac gain_10meg find gain_mag at=10meg
+  let ugb_mhz = 10*10^(gain_10meg/20)
+  meas ac crossing when gain_mag=0 cross=1
+  let crossing_mhz = crossing/1e6
+  echo "opamp: code $code, |v(out)/v(vg)| crosses 0 dB at $&crossing_mhz MHz, above the amplifier's bandwidth"
+
+  if $op_valid = 1
+    echo "gain_db = $&gain_low"
+    echo "ugb_mhz = $&ugb_mhz"
+    echo "opamp: gain_db and ugb_mhz above are at code $code"
+  else
+    echo "opamp: operating point out of range at code $code, no figures printed"
+  end
 end
 .endc
 .end

@@ -12,11 +12,11 @@ vsc sc 0 {vdd/2-0.05}
 rsp sc inp 500
 rsn sc inn 500
 
-* code 14, reset released
+* bank code, set by the control block, reset released
 vc0 c0 0 0
-vc1 c1 0 {vdd}
-vc2 c2 0 {vdd}
-vc3 c3 0 {vdd}
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
 vc4 c4 0 0
 vlf lf_reset 0 0
 
@@ -49,20 +49,26 @@ gs2n 0 vg2n sv2 0 1u
 * The reverse path between them is the passive feedback network only, so the
 * admittance matrix from two injections gives the return ratio of the forward
 * path (double injection, no break in the loop and no change of bias).
-ia1p 0 vg1p dc 0 ac 0
-ia1n vg1n 0 dc 0 ac 0
-ib1p 0 x1p dc 0 ac 0
-ib1n x1n 0 dc 0 ac 0
-ia2p 0 vg2p dc 0 ac 0
-ia2n vg2n 0 dc 0 ac 0
-ib2p 0 x2p dc 0 ac 0
-ib2n x2n 0 dc 0 ac 0
-ic1s 0 xint1.x1.cms dc 0 ac 0
-ic1p 0 x1p dc 0 ac 0
-ic1n 0 x1n dc 0 ac 0
-ic2s 0 xint2.x1.cms dc 0 ac 0
-ic2p 0 x2p dc 0 ac 0
-ic2n 0 x2n dc 0 ac 0
+* The common-mode input is fed by two half sources into the sense node, so every
+* injection is a p and n pair of equal magnitude. A source is named by its loop
+* (dm or cm), its stage, its node (i at the amplifier input, o at its output)
+* and its side.
+idm1ip 0 vg1p dc 0 ac 0
+idm1in vg1n 0 dc 0 ac 0
+idm1op 0 x1p dc 0 ac 0
+idm1on x1n 0 dc 0 ac 0
+idm2ip 0 vg2p dc 0 ac 0
+idm2in vg2n 0 dc 0 ac 0
+idm2op 0 x2p dc 0 ac 0
+idm2on x2n 0 dc 0 ac 0
+icm1ip 0 xint1.x1.cms dc 0 ac 0
+icm1in 0 xint1.x1.cms dc 0 ac 0
+icm1op 0 x1p dc 0 ac 0
+icm1on 0 x1n dc 0 ac 0
+icm2ip 0 xint2.x1.cms dc 0 ac 0
+icm2in 0 xint2.x1.cms dc 0 ac 0
+icm2op 0 x2p dc 0 ac 0
+icm2on 0 x2n dc 0 ac 0
 
 * Bias loop gain
 
@@ -82,174 +88,92 @@ xbias_l3 bias_i3 bias_i3 0 0 sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.8
 xbias_l4 bias_i4 bias_i4 0 0 sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control
-echo "stability: operating point"
-op
-let x1_dm = v(x1p)-v(x1n)
-let x2_dm = v(x2p)-v(x2n)
-print x1_dm x2_dm v(x1p) v(x2p) v(vg1p) v(vg2p)
-set op_valid = 0
-if abs(x1_dm) < 0.05 and abs(x2_dm) < 0.05
-  set op_valid = 1
-end
+let supply = @vdd[dc]
 
-echo "stability: int1 differential loop"
-alter @ia1p[acmag] = 1
-alter @ia1n[acmag] = 1
-ac dec 20 1k 3g
-let z11 = v(vg1p)-v(vg1n)
-let z21 = v(x1p)-v(x1n)
-alter @ia1p[acmag] = 0
-alter @ia1n[acmag] = 0
-alter @ib1p[acmag] = 1
-alter @ib1n[acmag] = 1
-ac dec 20 1k 3g
-let z12 = v(vg1p)-v(vg1n)
-let z22 = v(x1p)-v(x1n)
-alter @ib1p[acmag] = 0
-alter @ib1n[acmag] = 0
-* form the return ratio
-let det = ac1.z11*z22-z12*ac1.z21
-let ya = z22/det
-let yb = -z12/det
-let yc = -ac1.z21/det
-let yd = ac1.z11/det
-let t = yb*(yb-yc)/(ya*yd-yb*yb)
-let t_mag = mag(t)
-let t_ph = 180/pi*cph(t)
-let t_ph = t_ph-360*floor((t_ph+180)/360)
-* read the margin at the last unity crossing
-meas ac t_ugf when t_mag=1 fall=last
-meas ac t_phase find t_ph when t_mag=1 fall=last
-let pm = 180+t_phase
-* Express the margin in -180 to 180 degrees, because a wrapped phase just past -180 reads near 360
-if pm > 180
-  let pm = pm-360
-end
-let ugf_mhz = t_ugf/1e6
-if $op_valid = 1
-  echo "pm_dm_deg = $&pm"
-  echo "stability: int1 differential loop crosses unity at $&ugf_mhz MHz"
-else
-  echo "stability: operating point out of range, int1 differential loop not judged"
-end
+foreach code 0 31
+  echo "stability: code $code, operating point"
 
-echo "stability: int2 differential loop"
-alter @ia2p[acmag] = 1
-alter @ia2n[acmag] = 1
-ac dec 20 1k 3g
-let z11 = v(vg2p)-v(vg2n)
-let z21 = v(x2p)-v(x2n)
-alter @ia2p[acmag] = 0
-alter @ia2n[acmag] = 0
-alter @ib2p[acmag] = 1
-alter @ib2n[acmag] = 1
-ac dec 20 1k 3g
-let z12 = v(vg2p)-v(vg2n)
-let z22 = v(x2p)-v(x2n)
-alter @ib2p[acmag] = 0
-alter @ib2n[acmag] = 0
-* form the return ratio
-let det = ac3.z11*z22-z12*ac3.z21
-let ya = z22/det
-let yb = -z12/det
-let yc = -ac3.z21/det
-let yd = ac3.z11/det
-let t = yb*(yb-yc)/(ya*yd-yb*yb)
-let t_mag = mag(t)
-let t_ph = 180/pi*cph(t)
-let t_ph = t_ph-360*floor((t_ph+180)/360)
-* read the margin at the last unity crossing
-meas ac t_ugf when t_mag=1 fall=last
-meas ac t_phase find t_ph when t_mag=1 fall=last
-let pm = 180+t_phase
-* Express the margin in -180 to 180 degrees, because a wrapped phase just past -180 reads near 360
-if pm > 180
-  let pm = pm-360
-end
-let ugf_mhz = t_ugf/1e6
-if $op_valid = 1
-  echo "pm_dm_deg = $&pm"
-  echo "stability: int2 differential loop crosses unity at $&ugf_mhz MHz"
-else
-  echo "stability: operating point out of range, int2 differential loop not judged"
-end
+  * set the bank code
+  foreach bit 0 1 2 3 4
+    let level = supply*(floor($code/2^$bit)-2*floor($code/2^($bit+1)))
+    alter vc{$bit} dc = level
+  end
 
-echo "stability: int1 common-mode loop"
-alter @ic1s[acmag] = 1
-ac dec 20 1k 3g
-let z11 = v(xint1.x1.cms)
-let z21 = (v(x1p)+v(x1n))/2
-alter @ic1s[acmag] = 0
-alter @ic1p[acmag] = 0.5
-alter @ic1n[acmag] = 0.5
-ac dec 20 1k 3g
-let z12 = v(xint1.x1.cms)
-let z22 = (v(x1p)+v(x1n))/2
-alter @ic1p[acmag] = 0
-alter @ic1n[acmag] = 0
-* form the return ratio
-let det = ac5.z11*z22-z12*ac5.z21
-let ya = z22/det
-let yb = -z12/det
-let yc = -ac5.z21/det
-let yd = ac5.z11/det
-let t = yb*(yb-yc)/(ya*yd-yb*yb)
-let t_mag = mag(t)
-let t_ph = 180/pi*cph(t)
-let t_ph = t_ph-360*floor((t_ph+180)/360)
-* read the margin at the last unity crossing
-meas ac t_ugf when t_mag=1 fall=last
-meas ac t_phase find t_ph when t_mag=1 fall=last
-let pm = 180+t_phase
-* Express the margin in -180 to 180 degrees, because a wrapped phase just past -180 reads near 360
-if pm > 180
-  let pm = pm-360
-end
-let ugf_mhz = t_ugf/1e6
-if $op_valid = 1
-  echo "pm_cm_deg = $&pm"
-  echo "stability: int1 common-mode loop crosses unity at $&ugf_mhz MHz"
-else
-  echo "stability: operating point out of range, int1 common-mode loop not judged"
-end
+  op
+  let x1_dm = v(x1p)-v(x1n)
+  let x2_dm = v(x2p)-v(x2n)
+  print x1_dm x2_dm v(x1p) v(x2p) v(vg1p) v(vg2p) v(c0) v(c4)
+  set op_valid = 0
+  if abs(x1_dm) < 0.05 and abs(x2_dm) < 0.05
+    set op_valid = 1
+  end
 
-echo "stability: int2 common-mode loop"
-alter @ic2s[acmag] = 1
-ac dec 20 1k 3g
-let z11 = v(xint2.x1.cms)
-let z21 = (v(x2p)+v(x2n))/2
-alter @ic2s[acmag] = 0
-alter @ic2p[acmag] = 0.5
-alter @ic2n[acmag] = 0.5
-ac dec 20 1k 3g
-let z12 = v(xint2.x1.cms)
-let z22 = (v(x2p)+v(x2n))/2
-alter @ic2p[acmag] = 0
-alter @ic2n[acmag] = 0
-* form the return ratio
-let det = ac7.z11*z22-z12*ac7.z21
-let ya = z22/det
-let yb = -z12/det
-let yc = -ac7.z21/det
-let yd = ac7.z11/det
-let t = yb*(yb-yc)/(ya*yd-yb*yb)
-let t_mag = mag(t)
-let t_ph = 180/pi*cph(t)
-let t_ph = t_ph-360*floor((t_ph+180)/360)
-* read the margin at the last unity crossing
-meas ac t_ugf when t_mag=1 fall=last
-meas ac t_phase find t_ph when t_mag=1 fall=last
-let pm = 180+t_phase
-* Express the margin in -180 to 180 degrees, because a wrapped phase just past -180 reads near 360
-if pm > 180
-  let pm = pm-360
-end
-let ugf_mhz = t_ugf/1e6
-if $op_valid = 1
-  echo "pm_cm_deg = $&pm"
-  echo "stability: int2 common-mode loop crosses unity at $&ugf_mhz MHz"
-else
-  echo "stability: operating point out of range, int2 common-mode loop not judged"
+  foreach mode dm cm
+    strcmp mode_compare $mode cm
+    if $mode_compare = 0
+      set loop_kind = common-mode
+      set amplitude = 0.5
+    else
+      set loop_kind = differential
+      set amplitude = 1
+    end
+
+    foreach stage 1 2
+      if $mode_compare = 0
+        set probe_in = "v(xint{$stage}.x1.cms)"
+        set probe_out = "(v(x{$stage}p)+v(x{$stage}n))/2"
+      else
+        set probe_in = "v(vg{$stage}p)-v(vg{$stage}n)"
+        set probe_out = "v(x{$stage}p)-v(x{$stage}n)"
+      end
+      set loop_name = "int$stage $loop_kind loop at code $code"
+      echo "stability: $loop_name"
+
+      * inject at the amplifier input, then at its output
+      alter i{$mode}{$stage}ip acmag = $amplitude
+      alter i{$mode}{$stage}in acmag = $amplitude
+      ac dec 20 10k 3g
+      let z11 = $probe_in
+      let z21 = $probe_out
+      set input_plot = $curplot
+      alter i{$mode}{$stage}ip acmag = 0
+      alter i{$mode}{$stage}in acmag = 0
+      alter i{$mode}{$stage}op acmag = $amplitude
+      alter i{$mode}{$stage}on acmag = $amplitude
+      ac dec 20 10k 3g
+      let z12 = $probe_in
+      let z22 = $probe_out
+      alter i{$mode}{$stage}op acmag = 0
+      alter i{$mode}{$stage}on acmag = 0
+
+      * form the return ratio
+      let det = {$input_plot}.z11*z22-z12*{$input_plot}.z21
+      let ya = z22/det
+      let yb = -z12/det
+      let yc = -{$input_plot}.z21/det
+      let yd = {$input_plot}.z11/det
+      let t = yb*(yb-yc)/(ya*yd-yb*yb)
+      let t_mag = mag(t)
+      let t_ph = 180/pi*cph(t)
+      let t_ph = t_ph-360*floor((t_ph+180)/360)
+
+      * read the margin at the last unity crossing
+      meas ac t_ugf when t_mag=1 fall=last
+      meas ac t_phase find t_ph when t_mag=1 fall=last
+      let pm = 180+t_phase
+      * Express the margin in -180 to 180 degrees, because a wrapped phase just past -180 reads near 360
+      if pm > 180
+        let pm = pm-360
+      end
+      let ugf_mhz = t_ugf/1e6
+      if $op_valid = 1
+        echo "pm_{$mode}_deg = $&pm"
+        echo "stability: $loop_name crosses unity at $&ugf_mhz MHz"
+      else
+        echo "stability: operating point out of range, $loop_name not judged"
+      end
+    end
+  end
 end
 
 * bias cell loop

@@ -40,18 +40,21 @@ cl3 osc3 0 10f
 .control
 save v(osc1) v(osc2) v(osc3)
 echo "supply: transient of three oscillators"
-tran 0.5n 3.6u
+* Keep the 0.5 ns step, because a 2 ns step moved the frequencies by 0.3 to 0.5%
+tran 0.5n 10u
 
-* time three periods after the first
-meas tran a1 when v(osc1)=0.8 rise=2
-meas tran b1 when v(osc1)=0.8 rise=5
-meas tran a2 when v(osc2)=0.8 rise=2
-meas tran b2 when v(osc2)=0.8 rise=5
-meas tran a3 when v(osc3)=0.8 rise=2
-meas tran b3 when v(osc3)=0.8 rise=5
-let f1 = 3/(b1-a1)
-let f2 = 3/(b2-a2)
-let f3 = 3/(b3-a3)
+* time eight periods from the seventh rising edge
+* At ss_cold that edge comes at 4 us, twice the time that vcm and the frequency
+* need to settle, and the fifteenth edge at 9.2 us.
+meas tran a1 when v(osc1)=0.8 rise=7
+meas tran b1 when v(osc1)=0.8 rise=15
+meas tran a2 when v(osc2)=0.8 rise=7
+meas tran b2 when v(osc2)=0.8 rise=15
+meas tran a3 when v(osc3)=0.8 rise=7
+meas tran b3 when v(osc3)=0.8 rise=15
+let f1 = 8/(b1-a1)
+let f2 = 8/(b2-a2)
+let f3 = 8/(b3-a3)
 let fmax = f1
 let fmin = f1
 if f2 > fmax
@@ -66,8 +69,13 @@ end
 if f3 < fmin
   let fmin = f3
 end
-echo "supply: frequency in MHz at vdd_min, vdd, vdd_max"
-print f1/1e6 f2/1e6 f3/1e6
+let f_low_mhz = f1/1e6
+let f_nom_mhz = f2/1e6
+let f_high_mhz = f3/1e6
+echo "supply: frequency at vdd_min, vdd and vdd_max"
+echo "f_low_mhz = $&f_low_mhz"
+echo "f_nom_mhz = $&f_nom_mhz"
+echo "f_high_mhz = $&f_high_mhz"
 let shift_pct = (fmax-fmin)/f2*100
 print shift_pct
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences and the CPU time of the longest run), recomputed its budgets, and kept only faults that they could show with a failing case. A second reading of the plan and the specification added cases C1 to C4. The table keeps each fault, its fix and the run that covers it. A run marked *pending* is not built yet and stands in ``signoff/pending``.
+The plan of the modulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences and the CPU time of the longest run), recomputed its budgets, and kept only faults that they could show with a failing case. A second reading of the plan and the specification added cases C1 to C4. Cases D3 and D4 come from the review of the first transistor-level cut. The table keeps each fault, its fix and the run that covers it. A run marked *pending* is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,13 @@ The plan of the modulator was reviewed before design work by reviewers who had n
      - medium
      - A 3-sigma window error of 0.8% is allocated in the RC budget. relax makes both trips with one comparator whose input is switched between the two thresholds, so the comparator's offset moves the window but does not change its width.
      - window-width mismatch run (*pending*)
+   * - D3
+     - The stability and opamp benches held the bank at code 14 at every corner, while the calibration sets about code 4 at ss_cold and saturates near code 31 at ff_hot, and int2's feedback network changes with the code.
+     - medium
+     - Both benches run at codes 0 and 31, the ends of the bank. At code 31 the int2 differential loop has 41.1 degrees at tt and 36.1 degrees at ff_hot, so ``stability_dm`` is missed until int2 is re-solved.
+     - ``stability_dm``, ``stability_cm``, ``int1_gain`` and ``int1_ugb``
+   * - D4
+     - The supply bench timed three periods from the second rising edge, while vcm and the oscillator were still settling, and passed at 0.996% at ss_cold against a limit of 1%.
+     - medium
+     - The bench times eight periods, as the calibration counter does, from the seventh rising edge, which comes at twice the settling time at ss_cold, and prints the three frequencies beside ``shift_pct``.
+     - ``osc_supply`` at every corner

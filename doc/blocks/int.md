@@ -15,14 +15,39 @@ Both cells use the port order vdd vss inp inn vgp vgn outp outn vcm ib c0 c1 c2 
 
 ## Results
 
-| Figure | Run | ss_cold | tt | ff_hot |
+The calibration sets about code 4 at ss_cold and saturates near code 31 at ff_hot, so the stability and opamp testbenches hold the bank at codes 0 and 31, the two ends of its range. Every figure below is from the schematic netlists, with junction areas and estimated wire loads, and comes from one run of `signoff sim signoff/modulator.toml BENCH --corner CORNER` of the testbench named in the Run column. The opamp rows are specified at ss_cold only, and their tt figures come from the run that checked the testbench.
+
+| Figure | Run | Code | ss_cold | tt | ff_hot |
+|---|---|---|---|---|---|
+| pm_dm_deg, int1 | stability, schematic | 0 | 96.1 | 83.2 | 72.8 |
+| pm_dm_deg, int1 | stability, schematic | 31 | 91.8 | 76.1 | 66.7 |
+| pm_dm_deg, int2 | stability, schematic | 0 | 68.3 | 60.9 | 50.7 |
+| pm_dm_deg, int2 | stability, schematic | 31 | 53.7 | 41.1 | 36.1 |
+| pm_cm_deg, int1 | stability, schematic | 0 | 59.3 | 46.5 | 46.2 |
+| pm_cm_deg, int1 | stability, schematic | 31 | 68.4 | 69.6 | 69.0 |
+| pm_cm_deg, int2 | stability, schematic | 0 | 67.8 | 59.6 | 57.5 |
+| pm_cm_deg, int2 | stability, schematic | 31 | 70.5 | 70.6 | 69.5 |
+| gain_db, int1 | opamp, schematic | 0 | 67.7 | 66.0 | |
+| gain_db, int1 | opamp, schematic | 31 | 67.5 | 65.9 | |
+| ugb_mhz, int1 | opamp, schematic | 0 | 99.7 | 105.3 | |
+| ugb_mhz, int1 | opamp, schematic | 31 | 100.5 | 109.9 | |
+| psrr_db, nominal | psrr, schematic | 14 | 225 | 257 | 267 |
+| psrr_db, 20 mismatch samples | psrr, schematic | 14 | | 72.4 to 95.7 (19 of 20) | |
+
+The unity-gain frequencies of the same loops, in MHz, are printed by the stability runs beside each margin.
+
+| Loop | Code | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| pm_dm_deg, int1 | stability | 93.8 | 80.8 | 72.6 |
-| pm_dm_deg, int2 | stability | 60.1 | 57.9 | 53.6 |
-| pm_cm_deg, int1 | stability | 66.0 | 54.5 | 52.9 |
-| pm_cm_deg, int2 | stability | 69.9 | 63.6 | 61.1 |
-| psrr_db, nominal | psrr | 225 | 257 | 267 |
-| psrr_db, 20 mismatch samples | psrr | | 72.4 to 95.7 (19 of 20) | |
+| int1 differential | 0 | 107.7 | 80.3 | 77.5 |
+| int1 differential | 31 | 114.8 | 96.9 | 97.8 |
+| int2 differential | 0 | 55.9 | 35.8 | 36.8 |
+| int2 differential | 31 | 60.2 | 54.9 | 59.3 |
+| int1 common-mode | 0 | 6.68 | 7.05 | 8.15 |
+| int1 common-mode | 31 | 8.43 | 9.51 | 10.81 |
+| int2 common-mode | 0 | 7.15 | 6.74 | 7.63 |
+| int2 common-mode | 31 | 8.56 | 9.63 | 10.99 |
+
+The int2 differential loop misses the specification at code 31 at tt and ff_hot, and at code 0 it is only 0.7 degrees above its limit at ff_hot. Its crossing moves up with the bank, towards the pole that R_z forms with the capacitance on vg2 (see the design note on int2 phase margin and R_z). The int1 common-mode loop is lowest at code 0, where it is 1.5 degrees (tt) and 1.2 degrees (ff_hot) above its limit. Every other figure clears its limit by at least 3.6 degrees.
 
 The effective time constants were taken from the slope of the step response at tt and code 14, with lf_reset low. int1 gives 79.8 ns against 78.4 ns for R_in C, which matches the expected 1/w_u of about 1.5 ns. int2 gives 115.2 ns against 117.6 ns.
 
@@ -30,4 +55,8 @@ The effective time constants were taken from the slope of the step response at t
 
 Every .ac testbench holds int1 and int2 at their operating points with a DC servo. It integrates the differential output and returns equal and opposite currents into vgp and vgn, so the common mode is left to the circuit. The figures are printed only when each differential output is within 50 mV of zero, and, in the opamp and psrr testbenches, when the int1 virtual-ground common mode is within 5 mV of the sensor common mode.
 
-The stability testbench finds each loop gain by double injection. It injects a test current at the amplifier input node and then at the output node of the loop, and it computes the return ratio of the forward path from the 2 x 2 admittance matrix. This is exact when the reverse path between the two nodes is the passive feedback network, which holds for both the differential loop (vg and out) and the common-mode loop (the ota's sense node cms and the output common mode). A break test on an earlier sizing at ss_cold, with the loop opened at the gate of the common-mode amplifier, gave the same curve. Note that the common-mode probe uses the inner net xint1.x1.cms, so it must be kept as a labelled net when the block is drawn.
+The stability testbench runs at codes 0 and 31. For each code it sets the five code sources, checks the operating point, and then measures the differential and common-mode loops of int1 and int2 with the same block of control code. It finds each loop gain by double injection. It injects a test current at the amplifier input node and then at the output node of the loop, and it computes the return ratio of the forward path from the 2 x 2 admittance matrix. This is exact when the reverse path between the two nodes is the passive feedback network, which holds for both the differential loop (vg and out) and the common-mode loop (the ota's sense node cms and the output common mode). A break test on an earlier sizing at ss_cold, with the loop opened at the gate of the common-mode amplifier, gave the same curve. Note that the common-mode probe uses the inner net xint1.x1.cms, so it must be kept as a labelled net when the block is drawn. The loop sweeps start at 10 kHz, because every last unity crossing lies above 6 MHz. The bias loop runs once after both codes, because it sits in its own copy of the bias cell, which the code does not reach.
+
+The opamp testbench also runs at codes 0 and 31 and prints gain_db and ugb_mhz for each code. Both figures are read at fixed frequencies (100 Hz and 10 MHz), so its sweep uses 10 points per decade.
+
+One stability run takes 50 to 70 s of CPU time, depending on the load of the machine, and one opamp run about 13 s.

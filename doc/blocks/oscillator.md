@@ -24,23 +24,28 @@ The integrator ramps vd at the loaded drive divided by (R_in + R_tap) C, where R
 | 13 | 493.4 ns | 2.027 MHz |
 | 13.7 (interpolated) | 500.8 ns | 1.997 MHz |
 | 14 | 504.0 ns | 1.984 MHz |
-| 16 | 523.6 ns | 1.910 MHz |
+| 16 | 523.4 ns | 1.911 MHz |
 | 31 | 684.0 ns | 1.462 MHz |
 
-These are tt figures on the schematic at 1.8 V. Code 16 comes from the supply testbench and the other codes from a scratch deck with the bias cell, with the period averaged after the first two periods. At code 16 the frequency is 1.521 MHz at ss_cold and 2.467 MHz at ff_hot (supply testbench, middle supply).
+These are tt figures on the schematic at 1.8 V. Code 16 comes from the supply testbench (f_nom_mhz) and the other codes from a scratch deck with the bias cell, with the period averaged after the first two periods. At code 16 the frequency is 1.522 MHz at ss_cold and 2.467 MHz at ff_hot (supply testbench, middle supply).
 
 ## Testbenches
 
-The supply testbench (benches/supply.sp) runs three oscillators at code 16, each with its own bias cell, on vdd_min, vdd and vdd_max. It times three periods after the second rising edge of each and prints shift_pct, the spread of the three frequencies over the frequency at vdd.
+The supply testbench (benches/supply.sp) runs three oscillators at code 16, each with its own bias cell, on vdd_min, vdd and vdd_max. It times eight periods of each, as the calibration counter does, from the seventh rising edge to the fifteenth. It prints the three frequencies (f_low_mhz, f_nom_mhz and f_high_mhz) and shift_pct, the spread of the three frequencies over the frequency at vdd.
+
+The oscillators start from the operating point, where the bias is already at its DC level. Their frequency and the average of vcm settle within the first four periods, which is 2 us at ss_cold and 1.6 us at ff_hot, so the seventh edge (4.0 us at ss_cold) leaves twice that time. The filters of the bias cell do not set this time, because they feed only the DAC. Note that the period scatters by about 0.03% from one 4-period average to the next at the 0.5 ns step, and shift_pct moved by up to 0.08 points between 8-period windows started from the third edge on. At ss_cold the corner's vdd equals vdd_min, so f_low_mhz and f_nom_mhz come from two copies at the same supply, and their difference shows this scatter.
 
 The startup testbench (benches/startup.sp) ramps the supply from 0 V to vdd in 1 us with vref following it and rst_n released at 10 us. It prints ready_us, the later of two times: the last time any bias output left 1% of its final value, and the third edge of a run of clean oscillator periods. The two oscillator bias currents are judged on 0.5 us averages, because every oscillator edge kicks them by about 15% for a few nanoseconds.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| supply.shift_pct | 0.66% | 0.92% | 0.67% | at most 1% |
-| startup.ready_us | 2.61 us | 3.88 us | 2.40 us | at most 10 us |
+| Figure | Run | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| f_low_mhz | supply, schematic | 1.9034 | 1.5212 | 2.4528 | |
+| f_nom_mhz | supply, schematic | 1.9107 | 1.5215 | 2.4670 | |
+| f_high_mhz | supply, schematic | 1.9147 | 1.5355 | 2.4674 | |
+| shift_pct | supply, schematic | 0.59% | 0.94% | 0.59% | at most 1% |
+| ready_us | startup, schematic | 2.61 us | 3.88 us | 2.40 us | at most 10 us |
 
-One signoff run takes about 3.5 minutes for supply and 2.5 to 4 minutes for startup.
+The supply figures come from one run of `signoff sim signoff/modulator.toml supply --corner CORNER` at each corner. One supply run takes 9 to 11 minutes of CPU time, and one startup run 2.5 to 4 minutes.
 
 ## Start-up behaviour
 
