@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences and the CPU time of the longest run), recomputed its budgets, and kept only faults that they could show with a failing case. A second reading of the plan and the specification added cases C1 to C4. The table keeps each fault, its fix and the run that covers it. A run marked *pending* is not built yet and stands in ``signoff/pending``.
+The plan of the modulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences and the CPU time of the longest run), recomputed its budgets, and kept only faults that they could show with a failing case. A second reading of the plan and the specification added cases C1 to C4. Cases D3 and D4 come from the review of the first transistor-level cut. The table keeps each fault, its fix and the run that covers it. A run marked *pending* is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -105,9 +105,9 @@ The first transistor-level cut was then read as a design review reads it: its ne
      - Both benches run at codes 0 and 31 at each of their corners, and the stability bench computes every margin in one loop over the loops and the codes.
      - ``stability_dm``, ``stability_cm``, ``int1_gain``, ``int1_ugb``
    * - D4
-     - The supply bench timed three periods starting about 1 us into the run, inside the bias filters' settling.
+     - The supply bench timed three periods from the second rising edge, while vcm and the oscillator's common mode were still settling, and passed at 0.996% at ss_cold against a limit of 1%.
      - medium
-     - The bench times eight periods, as the counter does, after the bias has settled, and prints the three frequencies.
+     - The bench times eight periods, as the calibration counter does, from the seventh rising edge, which comes at twice the settling time seen at ss_cold, and prints the three frequencies beside ``shift_pct``. The bias filters feed only the DAC gates, so they do not delay the oscillator.
      - ``osc_supply`` at every corner
    * - D5
      - With the reset closed each virtual ground followed its output, so a collapsed output common mode cut off the input pair and held itself there. A 1 us dip of the supply to 0.3 V during the search latched both integrators at ss_cold.
