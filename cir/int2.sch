@@ -596,3 +596,10 @@ C {lab_pin.sym} 3700 2170 0 1 {name=lzn9a lab=zn}
 C {lab_pin.sym} 3700 2230 0 1 {name=lzn9b lab=bkn}
 C {lab_pin.sym} 3680 2200 0 0 {name=lzn9c lab=vss}
 T {R_z, ten units in parallel, n side} 2860 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 2500 0 0 {name=CZP W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2800 2470 0 1 {name=lczpa lab=vgp}
+C {lab_pin.sym} 2800 2530 0 1 {name=lczpb lab=bkp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 2700 0 0 {name=CZN W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2800 2670 0 1 {name=lczna lab=vgn}
+C {lab_pin.sym} 2800 2730 0 1 {name=lcznb lab=bkn}
+T {C_z about 0.3 pF across R_z, cancels the pole of R_z with the capacitance on vg, adds 1.8 ns only to the R_z path} 2860 2490 0 0 0.2 0.2 {}
