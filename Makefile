@@ -5,10 +5,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard cir/*.sch)))
 COMPOSITES := $(basename $(notdir $(wildcard cir/*.spice)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(COMPOSITES:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/modulator.toml
 
-.PHONY: all netlist rtl typ test clean
-all: netlist rtl
+.PHONY: all netlist rtl layout typ test clean
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -32,6 +33,18 @@ rtl: build/rtl/cal_ctrl.vvp
 build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s cal_ctrl_cosim -o $@ $^
+
+# Draw int1 in Magic from the kit's device generators
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl
+	@mkdir -p build/layout
+	@echo "drawing int1"
+	@rm -f $@
+	@cd build/layout && INT1_GDS=int1.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../layout/int1.tcl </dev/null >int1.log 2>&1 || { cat int1.log; exit 1; }
+	@grep -q "int1 layout: wrote" build/layout/int1.log || { cat build/layout/int1.log; exit 1; }
+	@test -s $@ || { cat build/layout/int1.log; exit 1; }
 
 # Calibrate and convert at the typical corner
 typ: all

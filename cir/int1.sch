@@ -419,39 +419,3 @@ C {lab_pin.sym} 3120 1380 0 1 {name=l301 lab=vgn}
 C {lab_pin.sym} 3080 1350 0 0 {name=l302 lab=lf_resetb}
 C {lab_pin.sym} 3120 1320 0 1 {name=l303 lab=outp}
 C {lab_pin.sym} 3120 1350 0 1 {name=l304 lab=vdd}
-C {devices/capa.sym} 3400 700 0 0 {name=CWVP m=1 value=10f}
-C {lab_pin.sym} 3400 670 0 1 {name=l305 lab=vgp}
-C {lab_pin.sym} 3400 730 0 1 {name=l306 lab=vss}
-T {wire estimate} 3460 690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3400 850 0 0 {name=CWVN m=1 value=10f}
-C {lab_pin.sym} 3400 820 0 1 {name=l307 lab=vgn}
-C {lab_pin.sym} 3400 880 0 1 {name=l308 lab=vss}
-T {wire estimate} 3460 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3400 1200 0 0 {name=CWOP m=1 value=40f}
-C {lab_pin.sym} 3400 1170 0 1 {name=l309 lab=outp}
-C {lab_pin.sym} 3400 1230 0 1 {name=l310 lab=vss}
-T {wire estimate} 3460 1190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3400 1350 0 0 {name=CWON m=1 value=40f}
-C {lab_pin.sym} 3400 1320 0 1 {name=l311 lab=outn}
-C {lab_pin.sym} 3400 1380 0 1 {name=l312 lab=vss}
-T {wire estimate} 3460 1340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 700 0 0 {name=CWC0 m=1 value=20f}
-C {lab_pin.sym} 3600 670 0 1 {name=l313 lab=c0}
-C {lab_pin.sym} 3600 730 0 1 {name=l314 lab=vss}
-T {wire estimate} 3660 690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 850 0 0 {name=CWC1 m=1 value=20f}
-C {lab_pin.sym} 3600 820 0 1 {name=l315 lab=c1}
-C {lab_pin.sym} 3600 880 0 1 {name=l316 lab=vss}
-T {wire estimate} 3660 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 1000 0 0 {name=CWC2 m=1 value=20f}
-C {lab_pin.sym} 3600 970 0 1 {name=l317 lab=c2}
-C {lab_pin.sym} 3600 1030 0 1 {name=l318 lab=vss}
-T {wire estimate} 3660 990 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 1150 0 0 {name=CWC3 m=1 value=20f}
-C {lab_pin.sym} 3600 1120 0 1 {name=l319 lab=c3}
-C {lab_pin.sym} 3600 1180 0 1 {name=l320 lab=vss}
-T {wire estimate} 3660 1140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 1300 0 0 {name=CWC4 m=1 value=20f}
-C {lab_pin.sym} 3600 1270 0 1 {name=l321 lab=c4}
-C {lab_pin.sym} 3600 1330 0 1 {name=l322 lab=vss}
-T {wire estimate} 3660 1290 0 0 0.2 0.2 {}
