@@ -868,9 +868,16 @@ set res_width [expr {17 * $res_unit_pitch + 2.71}]
 set res_top_track [expr {$passive_y + 24.6}]
 set res_bottom_track [expr {$passive_y - 24.6}]
 
+# Sense bypass capacitors beside the common-mode amplifier, to keep cms short
+set bypass_cell [device sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
+set cbp_x [expr {$ota_x + 4.43 - 0.73}]
+set cbn_x [expr {$cbp_x + 8.86 + 3.0}]
+place $bypass_cell [expr {$cbp_x + 0.73}] $passive_y
+place $bypass_cell [expr {$cbn_x + 0.73}] $passive_y
+
 # Common-mode sense strings: outp to cms on the left half, outn to cms on the
 # right half, each a chain of neighbours
-set x_sense [expr {$ota_x + $res_width / 2.0}]
+set x_sense [expr {$cbn_x + 0.73 + 4.43 + 2.5 + $res_width / 2.0}]
 lassign [res_row $x_sense $passive_y 18] units top bottom left right
 res_dummy $units 0 $top $bottom $left
 res_dummy $units 17 $top $bottom $right
@@ -899,20 +906,15 @@ for {set k 1} {$k <= 16} {incr k} {
 }
 lassign [list $left $right] null_left null_right
 
-# Miller capacitors (top plate on the output) and the sense bypass capacitors
+# Miller capacitors, top plate on the output
 set miller_cell [device sky130_fd_pr__cap_mim_m3_1 w 26 l 26]
-set bypass_cell [device sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
 set ccp_x [expr {$null_right + 2.5 + 13.93 - 0.73}]
 set ccn_x [expr {$ccp_x + 27.86 + 3.0}]
 place $miller_cell [expr {$ccp_x + 0.73}] $passive_y
 place $miller_cell [expr {$ccn_x + 0.73}] $passive_y
-set cbp_x [expr {$ccn_x + 13.93 + 3.0 + 4.43 - 0.73}]
-set cbn_x [expr {$cbp_x + 8.86 + 3.0}]
-place $bypass_cell [expr {$cbp_x + 0.73}] $passive_y
-place $bypass_cell [expr {$cbn_x + 0.73}] $passive_y
 
 # Input resistors: two strings of four a side, interleaved ABBA by unit
-set x_input [expr {$cbn_x + 0.73 + 4.43 + 2.5 + $res_width / 2.0}]
+set x_input [expr {$ccn_x + 0.73 + 13.93 + 2.5 + $res_width / 2.0}]
 lassign [res_row $x_input $passive_y 18] units top bottom left right
 res_dummy $units 0 $top $bottom $left
 res_dummy $units 17 $top $bottom $right
@@ -1110,6 +1112,9 @@ foreach net {vgp vgn vcm outp outn} {
     pin $net metal2 [lindex $bus_span($net) 0] $bus_y($net)
 }
 pin ib metal2 [lindex $trunk_span(ib) 0] $trunk_y(ib)
+
+# Name the opamp's sense node in the top cell too, for probes
+pin x1_cms metal2 [lindex $trunk_span(cms) 0] $trunk_y(cms)
 foreach net {c0 c1 c2 c3 c4 lf_reset} {
     pin $net metal2 [lindex $trunk_span($net) 0] $trunk_y($net)
 }

@@ -17,7 +17,7 @@ At every power-up the modulator tunes its own RC time constant. A relaxation osc
 
 ## Results
 
-The table below is the `spec/table.md` of `signoff run signoff/modulator.toml` from the CI run of 2026-12-20 on a clean clone. Every figure is from the schematic netlists, with junction areas and estimated wire loads, because no block is drawn and extracted yet. The model, logic and flow rows are not built yet. That run ended SIGNOFF FAIL, because the two missed rows (cal_freq at tt and rc_error of int2 at ss_cold) were not yet in `signoff/pending`. They are listed there now with their causes, so the same figures give SIGNOFF OPEN. The uncalibrated rows are taken at the nominal code 14. Note that the tt frequency error comes from the short measurement deck, whose oscillator copy shares a bias cell with stepped test integrators, while the calibrate-and-convert run at tt settled on the same code 14 as the count nearest 128.
+The table below is the `spec/table.md` of `signoff run signoff/modulator.toml` from the CI run of 2026-12-20 on a clean clone. Every figure is from the schematic netlists, with junction areas and estimated wire loads, because no block was drawn and extracted at the time. The first integrator has since been drawn, and every bench of the modulator configuration now simulates its extraction (see the block description of the int1 layout). The model, logic and flow rows are not built yet. That run ended SIGNOFF FAIL, because the two missed rows (cal_freq at tt and rc_error of int2 at ss_cold) were not yet in `signoff/pending`. They are listed there now with their causes, so the same figures give SIGNOFF OPEN. The uncalibrated rows are taken at the nominal code 14. Note that the tt frequency error comes from the short measurement deck, whose oscillator copy shares a bias cell with stepped test integrators, while the calibrate-and-convert run at tt settled on the same code 14 as the count nearest 128.
 
 | Row | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|
@@ -62,20 +62,21 @@ The bank of each integrator holds 31 fixed units and binary groups of 1 to 16 un
 
 ## Using it
 
-You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d_cosim), xschem, Icarus Verilog, Python 3 with numpy and scipy, and `signoff`, the project's sign-off tool. Two commands cover normal work:
+You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d_cosim), xschem, Magic, Icarus Verilog, Python 3 with numpy and scipy, and `signoff`, the project's sign-off tool. Two commands cover normal work:
 
     make typ     # build everything from source, then calibrate and convert at typical
     make test    # build, then run the measurement tests
 
-`make typ` netlists every schematic, compiles the calibration controller for co-simulation, and runs the system bench at tt through `signoff sim`. It calibrates from a supply ramp with rst_n released 10 us later, converts a quarter of full scale for 512 cycles, and prints the code, the density error, the power, the oscillator frequency error and the RC errors of both integrators.
+`make typ` netlists every schematic, compiles the calibration controller for co-simulation, draws the first integrator in Magic, and runs the system bench at tt through `signoff sim`. It calibrates from a supply ramp with rst_n released 10 us later, converts a quarter of full scale for 512 cycles, and prints the code, the density error, the power, the oscillator frequency error and the RC errors of both integrators.
 
-`signoff run signoff/modulator.toml` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met or not built yet are listed in `signoff/pending` with their reasons, and the run then ends SIGNOFF OPEN.
+`signoff run signoff/modulator.toml` judges every row of the specification. `signoff run signoff/int1.toml` judges the drawn first integrator: DRC, LVS, extraction and its unity-gain bandwidth row on the extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met or not built yet are listed in `signoff/pending` with their reasons, and the run then ends SIGNOFF OPEN.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cir | xschem leaf cells (ota, int1, int2, comparator, dac, relax, bias, ctrlbuf) and the composite SPICE cells oscillator and rcdsm |
+| layout | the Magic script that draws int1, and the script of its picture |
 | rtl | the calibration controller cal_ctrl and its co-simulation wrapper |
 | benches | ngspice testbenches and the system bench script |
 | measure | frequency, slope and bitstream measurements used by the system bench |
