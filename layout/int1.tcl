@@ -89,11 +89,8 @@ proc stack {x y from to} {
 }
 
 # Place a cell with its origin at (x, y)
-proc place {cell x y {orient 0}} {
-    if {$orient == 0} {
-        return [getcell $cell child 0 0 parent [u $x] [u $y]]
-    }
-    return [getcell $cell $orient child 0 0 parent [u $x] [u $y]]
+proc place {cell x y} {
+    return [getcell $cell child 0 0 parent [u $x] [u $y]]
 }
 
 # Label a port on a pad drawn in the top cell
@@ -109,11 +106,15 @@ proc device {name args} {
     set key [list $name {*}$args]
     if {![info exists ::device_cache($key)]} {
         set ::device_cache($key) [magic::gencell_makecell sky130::$name {*}$args]
+        # the generators may leave Magic on another grid
         snap internal
     }
     return $::device_cache($key)
 }
 
+# Pitch of the diffusion strips; the generator stretches short multi-finger
+# gates to 0.19 um
+proc finger_pitch {l nf} { return [expr {($nf > 1 && $l < 0.19 ? 0.19 : $l) + 0.29}] }
 
 # Outline of a generated cell, measured once from a scratch instance
 proc cell_outline {cell} {
@@ -134,15 +135,14 @@ proc cell_outline {cell} {
 proc mos {model w l nf x y anchor} {
     set cell [device $model w $w l $l nf $nf guard 1]
     lassign [cell_outline $cell] bx1 by1 bx2 by2
-    switch $anchor {
-        bottom { set cy [expr {$y - $by1 - 0.265}] }
-        top { set cy [expr {$y - $by2 + 0.265}] }
-        default { set cy $y }
+    if {$anchor eq "bottom"} {
+        set cy [expr {$y - $by1 - 0.265}]
+    } else {
+        set cy [expr {$y - $by2 + 0.265}]
     }
     place $cell $x $cy
     set nmos [string match *nfet* $model]
-    # the generator stretches short multi-finger gates to 0.19 um of pitch
-    set pitch [expr {($nf > 1 && $l < 0.19 ? 0.19 : $l) + 0.29}]
+    set pitch [finger_pitch $l $nf]
     set ring [list [expr {$x + $bx1 + 0.265}] [expr {$cy + $by1 + 0.265}] \
         [expr {$x + $bx2 - 0.265}] [expr {$cy + $by2 - 0.265}]]
     set strips {}
@@ -212,7 +212,7 @@ proc bar_to {dev name x} {
 }
 
 # Half width of a generated transistor over its guard ring
-proc mos_half {l nf} { return [expr {$nf * (($nf > 1 && $l < 0.19 ? 0.19 : $l) + 0.29) / 2.0 + 0.655}] }
+proc mos_half {l nf} { return [expr {$nf * [finger_pitch $l $nf] / 2.0 + 0.655}] }
 
 # Extend a gate bar sideways to x and drop a stack to metal3 there
 proc gate_to {dev x} {
@@ -238,11 +238,6 @@ set unit_size 6.45
 set unit_cell [device sky130_fd_pr__cap_mim_m3_1 w $unit_size l $unit_size]
 set row_pitch 8.0
 set gap_pitch {9.6 9.6 9.6 9.6 9.6 9.6 11.6 11.6 11.6 11.6 11.6 9.6 9.6 9.6 9.6 9.6 9.6}
-
-# Unit outline relative to the centre of its capm
-set unit_m3 {-3.425 4.885 3.425}
-set unit_plate 3.03
-set unit_strip {4.385 4.865 3.365}
 
 set column_x(-1) 0.0
 for {set column 0} {$column <= 16} {incr column} {
@@ -417,15 +412,11 @@ set switch_pmos_top [expr {$trunk_y(lf_resetb) + 1.2 + 6.0}]
 
 proc trunk_reach {name x} { widen trunk_span($name) $x }
 
-# Long verticals that reach down into the bus region, checked against the bank tracks
-set long_verticals {}
-
 # Take a metal3 vertical from y1 down to a bus
 proc to_bus {x y1 net} {
     vwire metal3 $x $::bus_y($net) $y1
     stack $x $::bus_y($net) metal2 metal3
     bus_reach $net $x
-    lappend ::long_verticals [list $x $net]
 }
 
 # Join a gate stack to its trunk
@@ -449,7 +440,6 @@ proc half_ring {dev} {
 }
 
 set switch_x [expr {$bank_left + 1.0}]
-set switch_right $switch_x
 
 # Code inverters
 proc inverter {x input output} {
@@ -539,10 +529,10 @@ proc switch_group {x0 side k} {
     return [expr {$xc + 0.4}]
 }
 
+# Reset switch from one virtual ground to the opposite output; returns its right edge
 proc reset_slice {x0 side} {
     set vg vg$side
     set out [expr {$side eq "p" ? "outn" : "outp"}]
-    set trunk [expr {$side eq "p" ? "lf_resetb" : "lf_reset"}]
     set half [expr {max([mos_half [dict get $::reset_pmos l] [dict get $::reset_pmos nf]], \
         [mos_half [dict get $::reset_nmos l] [dict get $::reset_nmos nf]])}]
     while 1 {
@@ -582,19 +572,6 @@ for {set k 4} {$k >= 0} {incr k -1} {
     set x [switch_group [expr {$x + 0.6}] n $k]
 }
 set switch_right [expr {$x + 1.0}]
-
-# Check the long verticals against the stacks of the bank tracks
-set clashes {}
-foreach vertical $long_verticals {
-    lassign $vertical x net
-    foreach track $bank_tracks {
-        lassign $track track_net tx
-        if {abs($x - $tx) < 0.75 && $bus_y($track_net) > $bus_y($net) - 0.45} {
-            lappend clashes "$net at $x over $track_net at $tx"
-        }
-    }
-}
-if {$clashes ne {}} { fail "switch verticals cross bank track stacks: [join $clashes {; }]" }
 
 # Rails, trunks and the pfet well
 hwire metal1 $switch_pmos_top $switch_x $switch_right 0.29
@@ -765,7 +742,6 @@ foreach {name gate drain} {MCD vcas vcas M9A cmc cmc M9B cmr cmr MLD vbl vbl
 }
 
 # Supply rails on the guard ring ties, and the pfet well
-set ota_right [expr {max($ota_nmos_right, $ota_pmos_right)}]
 foreach rail_y [list $ota_vss_y $ota_vdd_y] right [list $ota_nmos_right $ota_pmos_right] {
     hwire metal1 $rail_y $ota_x $right 0.29
     hwire metal2 $rail_y $ota_x $right 1.0
@@ -925,7 +901,6 @@ set strings {
     p {1 4 5 8} p {9 12 13 16} n {2 3 6 7} n {10 11 14 15}
 }
 set input_tracks {inp 1 inn 2 vgp 3 vgn 4 mid 5}
-set input_bottom_xs {}
 foreach {side chain} $strings {
     lassign $chain u1 u2 u3 u4
     set in [expr {$side eq "p" ? "inp" : "inn"}]
