@@ -60,8 +60,19 @@ All figures below are from the extraction of int1 with capacitance only, in the 
 
 The opamp testbench loads int1 with int2's input resistor into a held virtual ground and 30 fF of dac output capacitance on each virtual ground, and holds the operating point with the same DC servo as the in-situ opamp testbench.
 
-In the modulator configuration every testbench simulates this extraction. On it, the in-situ opamp testbench gave 95.3 MHz at ss_cold, and the stability testbench gave 49.3 degrees for the common-mode loop of int1 at tt and 47.4 degrees at ff_hot against the specification's 45, and 69.8 degrees for its differential loop at tt. The schematic gave 54.5 and 52.9 degrees for that loop (see the block description of the integrators), so the layout costs 5 to 6 degrees there (see the design note on that margin).
+In the modulator configuration every testbench simulates this extraction. The in-situ opamp testbench (`signoff sim signoff/modulator.toml opamp --corner ss_cold`) then gave 95.3 MHz at ss_cold. The stability testbench gave these phase margins for int1, on the extraction and, in a run with `--schematic`, on the schematic:
+
+| Loop of int1 | tt, extracted | ff_hot, extracted | ff_hot, schematic | Limit |
+|---|---|---|---|---|
+| differential | 69.8 deg | 63.1 deg | 73.4 deg | 50 deg |
+| common mode | 49.3 deg | 47.4 deg | 53.0 deg | 45 deg |
+
+The layout costs about 10 degrees of the differential margin and 6 degrees of the common-mode margin at ff_hot (see the design note on that margin).
 
 ## Parasitics to know about
 
-The extraction adds about 4.2 fF between the plates of every 6.45 um unit, because Magic counts the metal4 to metal3 overlap through the MIM as well. With the wiring, the fixed bank gains 172 fF (6.4%) and group 4 gains 87 fF in parallel with its units. The ratio between the groups holds, and the oscillator uses the same extraction, so the calibration takes this up. It does move the RC product before calibration.
+The extraction adds about 4.2 fF between the plates of every 6.45 um unit, because Magic counts the metal4 to metal3 overlap through the MIM as well. With the wiring, the fixed bank gains 172 fF (6.4%) and group 4 gains 87 fF in parallel with its units. The groups gain between 5.9% (group 0) and 6.4% (fixed units), and the oscillator uses the same extraction, so the calibration takes most of this up. It does move the RC product before calibration.
+
+## Changing the layout
+
+The sizes of the reset switches are set once, in reset_nmos and reset_pmos at the top of the switch section of the script. After any change, run `make layout` and then `signoff extract signoff/int1.toml int1`, which matches the layout in a few seconds, before the whole `signoff run signoff/int1.toml`. The script stops with a message when two nets would clash, and when a bank group does not hold its number of units.
