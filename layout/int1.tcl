@@ -106,8 +106,6 @@ proc device {name args} {
     set key [list $name {*}$args]
     if {![info exists ::device_cache($key)]} {
         set ::device_cache($key) [magic::gencell_makecell sky130::$name {*}$args]
-        # the generators may leave Magic on another grid
-        snap internal
     }
     return $::device_cache($key)
 }
