@@ -769,24 +769,51 @@ proc drop_blocked {x y1 y2 net} {
         lassign $drop dx dy1 dy2 dnet
         if {$dnet ne $net && abs($dx - $x) < 0.8 && $dy1 < $y2 + 0.6 && $y1 < $dy2 + 0.6} { return 1 }
     }
+    foreach jog $::jogs {
+        lassign $jog jy jx1 jx2 jnet
+        if {$jnet ne $net && $x > $jx1 - 0.8 && $x < $jx2 + 0.8 && $jy > $y1 - 0.6 && $jy < $y2 + 0.6} { return 1 }
+    }
     return 0
 }
 
-# Nearest free x for a drop, trying both sides of x in 0.2 um steps
-proc free_x {x y1 y2 net} {
-    for {set step 0} {$step < 40} {incr step} {
+# True when a metal4 jog at y from x1 to x2 would meet a drop or jog of a different net
+proc jog_blocked {y x1 x2 net} {
+    foreach drop $::drops {
+        lassign $drop dx dy1 dy2 dnet
+        if {$dnet ne $net && $dx > $x1 - 0.8 && $dx < $x2 + 0.8 && $y > $dy1 - 0.6 && $y < $dy2 + 0.6} { return 1 }
+    }
+    foreach jog $::jogs {
+        lassign $jog jy jx1 jx2 jnet
+        if {$jnet ne $net && abs($jy - $y) < 0.8 && $jx1 < $x2 + 0.6 && $x1 < $jx2 + 0.6} { return 1 }
+    }
+    return 0
+}
+
+# Nearest free x for a drop from (x, y2) down to y1, trying both sides of x
+# in 0.2 um steps; a metal4 jog from x must be free as well
+proc free_x {x y1 y2 net jog} {
+    for {set step 0} {$step < 80} {incr step} {
         set dx [expr {($step + 1) / 2 * 0.2 * ($step % 2 ? 1 : -1)}]
-        if {![drop_blocked [expr {$x + $dx}] $y1 $y2 $net]} { return [expr {$x + $dx}] }
+        set free [expr {$x + $dx}]
+        if {[drop_blocked $free $y1 $y2 $net]} { continue }
+        if {$jog eq "metal4" && [jog_blocked $y2 [expr {min($x, $free)}] [expr {max($x, $free)}] $net]} { continue }
+        return $free
     }
     fail "no free place for a drop of $net near $x"
 }
 
-# Drop a metal4 vertical from (x, y) to a channel trunk of the opamp, with
-# a short metal4 jog at y where the straight drop is blocked
-proc drop_to_trunk {x y net} {
+# Drop a metal4 vertical from (x, y) to a channel trunk of the opamp. Where
+# the straight drop is blocked, the start moves along a jog at y: metal4
+# from a plate, or metal2 along a track, which then carries the via stack.
+set jogs {}
+proc drop_to_trunk {x y net {jog metal4}} {
     set ty $::trunk_y($net)
-    set free [free_x $x $ty $y $net]
-    if {$free != $x} { hwire metal4 $y [expr {min($x, $free) - 0.2}] [expr {max($x, $free) + 0.2}] 0.5 }
+    set free [free_x $x $ty $y $net $jog]
+    if {$free != $x} {
+        hwire $jog $y [expr {min($x, $free) - 0.2}] [expr {max($x, $free) + 0.2}] [expr {$jog eq "metal4" ? 0.5 : 0.3}]
+        if {$jog eq "metal4"} { lappend ::jogs [list $y [expr {min($x, $free)}] [expr {max($x, $free)}] $net] }
+    }
+    if {$jog eq "metal2"} { stack $free $y metal2 metal4 }
     vwire metal4 $free $ty $y
     stack $free $ty metal2 metal4
     trunk_reach $net $free
@@ -838,6 +865,43 @@ proc res_dummy {units i top bottom ring_x} {
 
 proc track {y x1 x2} { hwire metal2 $y [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] }
 
+proc top_track {index} { return [expr {$::res_top_track + 0.6 * ($index - 1)}] }
+
+# Series strings in a row of units, each {from to chain} with its units in
+# chain order. A chain has an even count, so it starts and ends on top pads;
+# the ends go to the top tracks named in tracks, and links between units
+# that are not neighbours go to the track "mid" above or the track below.
+# Returns the stub positions of each end net; draws the end tracks so that
+# each reaches 0.95 um past its first stub, where a drop can land.
+proc res_strings {units top bottom strings tracks} {
+    set ends {}
+    foreach {from to chain} $strings {
+        foreach {unit net} [list [lindex $chain 0] $from [lindex $chain end] $to] {
+            dict lappend ends $net [res_stub $units $unit $top [top_track [dict get $tracks $net]]]
+        }
+        for {set i 0} {$i < [llength $chain] - 1} {incr i} {
+            set a [lindex $chain $i]
+            set b [lindex $chain [expr {$i + 1}]]
+            set pad [expr {$i % 2 ? $top : $bottom}]
+            if {abs($b - $a) == 1} {
+                res_bridge $units $a $b $pad
+            } elseif {$pad == $top} {
+                set ty [top_track [dict get $tracks mid]]
+                track $ty [res_stub $units $a $top $ty] [res_stub $units $b $top $ty]
+            } else {
+                track $::res_bottom_track [res_stub $units $a $bottom $::res_bottom_track] \
+                    [res_stub $units $b $bottom $::res_bottom_track]
+            }
+        }
+    }
+    dict for {net xs} $ends {
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max [lindex $xs 0] {*}$xs]
+        track [top_track [dict get $tracks $net]] $x1 [expr {max($x2, [lindex $xs 0] + 0.95)}]
+    }
+    return $ends
+}
+
 set res_width [expr {17 * $res_unit_pitch + 2.71}]
 set res_top_track [expr {$passive_y + 24.6}]
 set res_bottom_track [expr {$passive_y - 24.6}]
@@ -849,21 +913,18 @@ set cbn_x [expr {$cbp_x + 8.86 + 3.0}]
 place $bypass_cell [expr {$cbp_x + 0.73}] $passive_y
 place $bypass_cell [expr {$cbn_x + 0.73}] $passive_y
 
-# Common-mode sense strings: outp to cms on the left half, outn to cms on the
-# right half, each a chain of neighbours
+# Common-mode sense strings: eight units a side in series, outp's on the left
+# half and outn's mirrored on the right, meeting at cms in the middle. They
+# are not interleaved, because the tracks that interleaving needs cost the
+# common-mode loop about half a degree at ff_hot.
 set x_sense [expr {$cbn_x + 0.73 + 4.43 + 2.5 + $res_width / 2.0}]
 lassign [res_row $x_sense $passive_y 18] units top bottom left right
 res_dummy $units 0 $top $bottom $left
 res_dummy $units 17 $top $bottom $right
-for {set k 1} {$k < 8} {incr k} {
-    set pad [expr {$k % 2 ? $bottom : $top}]
-    res_bridge $units $k [expr {$k + 1}] $pad
-    res_bridge $units [expr {17 - $k}] [expr {16 - $k}] $pad
-}
-res_bridge $units 8 9 $top
-set sense_outp [res_stub $units 1 $top $res_top_track]
-set sense_outn [res_stub $units 16 $top $res_top_track]
-set sense_cms [res_stub $units 8 $top $res_top_track]
+set sense_tracks {outp 1 outn 2 cms 3 mid 4}
+set sense_xs [res_strings $units $top $bottom {
+    outp cms {1 2 3 4 5 6 7 8} outn cms {16 15 14 13 12 11 10 9}
+} $sense_tracks]
 lassign [list $left $right] sense_left sense_right
 
 # Nulling resistors: eight units a side in parallel, interleaved ABBA
@@ -894,38 +955,10 @@ res_dummy $units 0 $top $bottom $left
 res_dummy $units 17 $top $bottom $right
 lassign [list $left $right] input_left input_right
 
-# Each string: its units in chain order; the chain starts and ends on top pads
-set strings {
-    p {1 4 5 8} p {9 12 13 16} n {2 3 6 7} n {10 11 14 15}
-}
 set input_tracks {inp 1 inn 2 vgp 3 vgn 4 mid 5}
-foreach {side chain} $strings {
-    lassign $chain u1 u2 u3 u4
-    set in [expr {$side eq "p" ? "inp" : "inn"}]
-    set vg vg$side
-    foreach {unit net} [list $u1 $in $u4 $vg] {
-        set ty [expr {$res_top_track + 0.6 * ([dict get $input_tracks $net] - 1)}]
-        dict lappend input_xs $net [res_stub $units $unit $top $ty]
-    }
-    foreach {a b pad} [list $u1 $u2 $bottom $u2 $u3 $top $u3 $u4 $bottom] {
-        if {$b == $a + 1} {
-            res_bridge $units $a $b $pad
-        } elseif {$pad == $top} {
-            set ty [expr {$res_top_track + 0.6 * 4}]
-            track $ty [res_stub $units $a $top $ty] [res_stub $units $b $top $ty]
-        } else {
-            track $res_bottom_track [res_stub $units $a $bottom $res_bottom_track] \
-                [res_stub $units $b $bottom $res_bottom_track]
-        }
-    }
-}
-
-# Input and virtual-ground tracks of the input resistors
-foreach net {inp inn vgp vgn} {
-    set xs [dict get $input_xs $net]
-    track [expr {$res_top_track + 0.6 * ([dict get $input_tracks $net] - 1)}] \
-        [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-}
+set input_xs [res_strings $units $top $bottom {
+    inp vgp {1 4 5 8} inp vgp {9 12 13 16} inn vgn {2 3 6 7} inn vgn {10 11 14 15}
+} $input_tracks]
 
 # Nulling resistor tracks, and the zero nodes on to the Miller capacitors
 set strip_offset [expr {13.0 + 1.4}]
@@ -939,15 +972,13 @@ foreach {net ty cap_x} [list zp $res_top_track $ccp_x zn [expr {$res_top_track +
 foreach {net ty} [list xp $res_bottom_track xn [expr {$res_bottom_track - 0.6}]] {
     set xs [dict get $null_xs $net]
     track $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-    set x [expr {[lindex $xs 1] + 0.95}]
-    stack $x $ty metal2 metal4
-    drop_to_trunk $x $ty $net
+    drop_to_trunk [expr {[lindex $xs 1] + 0.95}] $ty $net metal2
 }
 
 # Outputs, sense node and virtual grounds down to the opamp channel
-foreach {x net} [list $sense_outp outp $sense_outn outn $sense_cms cms] {
-    stack $x $res_top_track metal2 metal4
-    drop_to_trunk $x $res_top_track $net
+foreach net {outp outn cms} {
+    set x [expr {[lindex [dict get $sense_xs $net] 0] + 0.95}]
+    drop_to_trunk $x [top_track [dict get $sense_tracks $net]] $net metal2
 }
 drop_to_trunk $ccp_x [expr {$passive_y - 12.0}] outp
 drop_to_trunk $ccn_x [expr {$passive_y - 12.0}] outn
@@ -959,9 +990,7 @@ foreach cap_x [list $cbp_x $cbn_x] {
 }
 foreach net {vgp vgn} {
     set x [expr {[lindex [dict get $input_xs $net] 0] + 0.95}]
-    set ty [expr {$res_top_track + 0.6 * ([dict get $input_tracks $net] - 1)}]
-    stack $x $ty metal2 metal4
-    drop_to_trunk $x $ty $net
+    drop_to_trunk $x [top_track [dict get $input_tracks $net]] $net metal2
 }
 
 # ----------------------------------------------------------------------
@@ -1078,8 +1107,7 @@ check_runs $drops 0.8 "metal4 drops"
 pin vdd metal5 $side_x(vdd) $top_y
 pin vss metal5 $side_x(vss) $top_y
 foreach net {inp inn} {
-    pin $net metal2 [lindex [dict get $input_xs $net] 0] \
-        [expr {$res_top_track + 0.6 * ([dict get $input_tracks $net] - 1)}]
+    pin $net metal2 [lindex [dict get $input_xs $net] 0] [top_track [dict get $input_tracks $net]]
 }
 foreach net {vgp vgn vcm outp outn} {
     pin $net metal2 [lindex $bus_span($net) 0] $bus_y($net)

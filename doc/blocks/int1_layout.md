@@ -36,7 +36,7 @@ The columns of the bank alternate between the two sides in the order p n p n p n
 
 Every column keeps its bottom plates on one continuous metal3 strip, which is the low-impedance output. The top plates of a column form bands of one net, and each band leaves on a metal4 track in the gap left of its column, the lowest band on the farthest track, so no track crosses another. The ring of dummies has its top and bottom rows on the output of their column and its side columns on vss.
 
-The input resistors are one row of 18 units: 16 active units in the order p n n p repeated four times, with a dummy tied to vss at each end. Each side has two strings of four units in parallel. The nulling resistors use the same row and order, and the sense strings run from each output to the middle of their row.
+The input resistors are one row of 18 units: 16 active units in the order p n n p repeated four times, with a dummy tied to vss at each end. Each side has two strings of four units in parallel. The nulling resistors (eight units a side in parallel) use a row of the same size and order. The sense strings (eight units a side in series) are not interleaved. outp's string takes the left half of its row and outn's the right half, mirrored, so that both meet at cms in the middle, because interleaving them cost the common-mode loop about half a degree at ff_hot.
 
 In the opamp every matched pair is split in halves and placed A B B A: the input pair, the cascodes, the second-stage sinks, the second-stage pfets and the first-stage loads. The tail is split in two halves around the diode of the bias mirror. Every transistor has the generator's guard ring, tied to vss for nfets and to vdd for pfets.
 
@@ -65,7 +65,7 @@ In the modulator configuration every testbench simulates this extraction. The in
 | Loop of int1 | tt, extracted | ff_hot, extracted | ff_hot, schematic | Limit |
 |---|---|---|---|---|
 | differential | 69.8 deg | 63.1 deg | 73.4 deg | 50 deg |
-| common mode | 49.3 deg | 47.4 deg | 53.0 deg | 45 deg |
+| common mode | 49.2 deg | 47.2 deg | 53.0 deg | 45 deg |
 
 The layout costs about 10 degrees of the differential margin and 6 degrees of the common-mode margin at ff_hot (see the design note on that margin).
 
