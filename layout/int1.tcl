@@ -609,21 +609,16 @@ proc vertical {x y1 y2 net} {
     lappend ::ota_verticals [list $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $net]
 }
 
-# Drop a bar to a channel trunk, or a source to its supply rail
-proc bar_down {dev name x net} {
-    set y [bar_stack $dev $name $x]
+# Take a metal3 vertical from y to a channel trunk
+proc to_trunk {x y net} {
     vertical $x $y $::trunk_y($net) $net
     stack $x $::trunk_y($net) metal2 metal3
     trunk_reach $net $x
 }
+proc bar_down {dev name x net} { to_trunk $x [bar_stack $dev $name $x] $net }
+proc gate_down {dev x net} { to_trunk $x [gate_to $dev $x] $net }
 
-proc gate_down {dev x net} {
-    set y [gate_to $dev $x]
-    vertical $x $y $::trunk_y($net) $net
-    stack $x $::trunk_y($net) metal2 metal3
-    trunk_reach $net $x
-}
-
+# Take a source bar to its supply rail
 proc to_rail {dev name x rail} {
     set y [bar_stack $dev $name $x]
     set rail_y [expr {$rail eq "vss" ? $::ota_vss_y : $::ota_vdd_y}]
