@@ -120,7 +120,12 @@ foreach code 0 31
 
     foreach stage 1 2
       if $mode_compare = 0
-        set probe_in = "v(xint{$stage}.x1.cms)"
+        * Spell the sense node out, because signoff maps only a literal inner net to a drawn cell
+        if $stage = 1
+          set probe_in = "v(xint1.x1.cms)"
+        else
+          set probe_in = "v(xint2.x1.cms)"
+        end
         set probe_out = "(v(x{$stage}p)+v(x{$stage}n))/2"
       else
         set probe_in = "v(vg{$stage}p)-v(vg{$stage}n)"

@@ -395,10 +395,11 @@ foreach track $bank_tracks {
 # between the nfet and pfet rows.
 
 # Reset switch sizes
-set reset_nmos {w 2 l 0.15 nf 1}
-set reset_pmos {w 2 l 0.35 nf 1}
+set reset_nmos {w 0.42 l 0.15 nf 1}
+set reset_pmos {w 0.42 l 0.35 nf 1}
 
 set switch_nmos_bottom [expr {$bus_region_top + 2.5}]
+set leak_y [expr {$bus_region_top + 1.0}]
 set gate_trunks {c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b lf_reset lf_resetb}
 set index 0
 foreach name $gate_trunks {
@@ -527,17 +528,17 @@ proc switch_group {x0 side k} {
     return [expr {$xc + 0.4}]
 }
 
-# Reset switch from one virtual ground to the opposite output; returns its right edge
+# Reset switch at one virtual ground, its far side down to the leak channel;
+# returns its right edge
 proc reset_slice {x0 side} {
     set vg vg$side
-    set out [expr {$side eq "p" ? "outn" : "outp"}]
     set half [expr {max([mos_half [dict get $::reset_pmos l] [dict get $::reset_pmos nf]], \
         [mos_half [dict get $::reset_nmos l] [dict get $::reset_nmos nf]])}]
     while 1 {
         set xv [expr {$x0 + 0.2}]
         set xr [expr {$xv + 0.75 + $half}]
         set xo [expr {$xr + $half + 0.7}]
-        if {![clashes $xv $vg] && ![clashes $xo $out]} { break }
+        if {![clashes $xv $vg]} { break }
         set x0 [expr {$x0 + 0.2}]
     }
     dict with ::reset_pmos {
@@ -556,19 +557,21 @@ proc reset_slice {x0 side} {
 
     set top [bar_stack $pfet d $xo]
     bar_stack $nfet d $xo
-    to_bus $xo $top $out
+    vwire metal3 $xo $::leak_y $top
+    stack $xo $::leak_y metal2 metal3
+    set ::reset_x($side) $xo
     return [expr {$xo + 0.4}]
 }
 
-set x [expr {$x + 1.0}]
+# Place the slices, each reset at the end nearer its leak string
+set x [reset_slice [expr {$x + 1.6}] p]
 for {set k 0} {$k < 5} {incr k} {
     set x [switch_group [expr {$x + 0.6}] p $k]
 }
-set x [reset_slice [expr {$x + 0.6}] p]
-set x [reset_slice [expr {$x + 0.6}] n]
 for {set k 4} {$k >= 0} {incr k -1} {
     set x [switch_group [expr {$x + 0.6}] n $k]
 }
+set x [reset_slice [expr {$x + 0.6}] n]
 set switch_right [expr {$x + 1.0}]
 
 # Rails, trunks and the pfet well
@@ -970,8 +973,8 @@ foreach {net ty} [list xp $res_bottom_track xn [expr {$res_bottom_track - 0.6}]]
     drop_to_trunk [expr {[lindex $xs 1] + 0.95}] $ty $net metal2
 }
 
-# Outputs, sense node and virtual grounds down to the opamp channel
-foreach net {outp outn cms} {
+# Outputs and virtual grounds down to the opamp channel
+foreach net {outp outn} {
     set x [expr {[lindex [dict get $sense_xs $net] 0] + 0.95}]
     drop_to_trunk $x [top_track [dict get $sense_tracks $net]] $net metal2
 }
@@ -979,10 +982,25 @@ drop_to_trunk $ccp_x [expr {$passive_y - 12.0}] outp
 drop_to_trunk $ccn_x [expr {$passive_y - 12.0}] outn
 drop_to_trunk $cbp_x [expr {$passive_y - 3.0}] outp
 drop_to_trunk $cbn_x [expr {$passive_y - 3.0}] outn
-foreach cap_x [list $cbp_x $cbn_x] {
-    set strip_x [expr {$cap_x + 3.5 + 1.4}]
-    drop_to_trunk $strip_x [expr {$passive_y - 3.0}] cms
+
+# Sense node: the strings' track runs left onto the bottom plate of cbn, a
+# metal3 link joins both bypass capacitors, and one drop from cbp reaches the
+# common-mode amplifier. A separate drop for each of the three cost the
+# common-mode loop 0.8 degrees at ff_hot.
+set strip_p [expr {$cbp_x + 4.9}]
+set strip_n [expr {$cbn_x + 4.9}]
+set cms_y [top_track [dict get $sense_tracks cms]]
+track $cms_y $strip_n [lindex [dict get $sense_xs cms] 0]
+stack $strip_n $cms_y metal2 metal4
+vwire metal4 $strip_n [expr {$passive_y + 3.0}] $cms_y
+lappend drops [list $strip_n [expr {$passive_y + 3.0}] $cms_y cms]
+set link_y [expr {$passive_y - 5.5}]
+foreach strip_x [list $strip_p $strip_n] {
+    vwire metal4 $strip_x $link_y [expr {$passive_y - 3.0}]
+    stack $strip_x $link_y metal3 metal4
 }
+hwire metal3 $link_y $strip_p $strip_n
+drop_to_trunk $strip_p [expr {$passive_y - 3.0}] cms
 foreach net {vgp vgn} {
     set x [expr {[lindex [dict get $input_xs $net] 0] + 0.95}]
     drop_to_trunk $x [top_track [dict get $input_tracks $net]] $net metal2
@@ -1028,6 +1046,42 @@ set side_right [expr {$bank_right + 3.0}]
 foreach net {outn outp vss} {
     hwire metal4 $out_bus_y($net) [expr {$side_left - 11.0}] [expr {$side_right + 1.0}] 1.0
 }
+
+# Reset leak strings beside the bank, under the side verticals: two rows of
+# five units, from the reset at the top right unit to the bottom right unit,
+# whose bottom pad lands on the output bus. They match nothing, so they have
+# no dummies.
+set leak_pitch 48.5
+proc leak_string {x side out} {
+    set lower_y [expr {$::out_bus_y($out) + 22.1}]
+    set upper_y [expr {$lower_y + $::leak_pitch}]
+    lassign [res_row $x $upper_y 5] units upper_top upper_bottom left
+    lassign [res_row $x $lower_y 5] units lower_top lower_bottom
+
+    # snake through both rows
+    for {set i 0} {$i < 4} {incr i} {
+        res_bridge $units [expr {4 - $i}] [expr {3 - $i}] [expr {$i % 2 ? $upper_top : $upper_bottom}]
+        res_bridge $units $i [expr {$i + 1}] [expr {$i % 2 ? $lower_top : $lower_bottom}]
+    }
+    vwire metal1 [lindex $units 0] $lower_top $upper_bottom 0.5
+
+    # output end and rings
+    set end_x [lindex $units 4]
+    stack $end_x $lower_bottom metal1 metal4
+    vwire metal1 $left $::out_bus_y(vss) [expr {$upper_y + 23.83}] 0.29
+    stack $left $::out_bus_y(vss) metal1 metal4
+
+    # reset end up to the leak channel and along it to the switch
+    stack $end_x $upper_top metal1 metal3
+    vwire metal3 $end_x $upper_top $::leak_y
+    stack $end_x $::leak_y metal2 metal3
+    set reset_x $::reset_x($side)
+    hwire metal2 $::leak_y [expr {min($end_x, $reset_x) - 0.2}] [expr {max($end_x, $reset_x) + 0.2}]
+    return $end_x
+}
+leak_string [expr {$bank_left - 8.5}] p outn
+set leak_end [leak_string [expr {$bank_right + 6.3}] n outp]
+hwire metal4 $out_bus_y(outp) $side_right [expr {$leak_end + 0.5}] 1.0
 
 # Side verticals on metal5: outn and the supplies on the left, outp on the right
 set side_x(outn) $side_left

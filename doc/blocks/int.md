@@ -63,7 +63,7 @@ The effective time constants were taken from the slope of the step response at t
 
 Every .ac testbench holds int1 and int2 at their operating points with a DC servo. It integrates the differential output and returns equal and opposite currents into vgp and vgn, so the common mode is left to the circuit. The figures are printed only when each differential output is within 50 mV of zero, and, in the opamp and psrr testbenches, when the int1 virtual-ground common mode is within 5 mV of the sensor common mode.
 
-The stability testbench runs at codes 0 and 31. For each code it sets the five code sources, checks the operating point, and then measures the differential and common-mode loops of int1 and int2 with the same block of control code. It finds each loop gain by double injection. It injects a test current at the amplifier input node and then at the output node of the loop, and it computes the return ratio of the forward path from the 2 x 2 admittance matrix. This is exact when the reverse path between the two nodes is the passive feedback network, which holds for both the differential loop (vg and out) and the common-mode loop (the ota's sense node cms and the output common mode). A break test on an earlier sizing at ss_cold, with the loop opened at the gate of the common-mode amplifier, gave the same curve. Note that the common-mode probe uses the inner net xint1.x1.cms. The drawn int1 labels that net x1_cms in its top cell, and signoff maps the probe to it on the extraction. The loop sweeps start at 10 kHz, because every last unity crossing lies above 6 MHz. The bias loop runs once after both codes, because it sits in its own copy of the bias cell, which the code does not reach.
+The stability testbench runs at codes 0 and 31. For each code it sets the five code sources, checks the operating point, and then measures the differential and common-mode loops of int1 and int2 with the same block of control code. It finds each loop gain by double injection. It injects a test current at the amplifier input node and then at the output node of the loop, and it computes the return ratio of the forward path from the 2 x 2 admittance matrix. This is exact when the reverse path between the two nodes is the passive feedback network, which holds for both the differential loop (vg and out) and the common-mode loop (the ota's sense node cms and the output common mode). A break test on an earlier sizing at ss_cold, with the loop opened at the gate of the common-mode amplifier, gave the same curve. Note that the common-mode probe uses the inner net xint1.x1.cms. The drawn int1 labels that net x1_cms in its top cell, and signoff maps the probe to it on the extraction. The deck writes out the probe of each stage in full, because signoff does not map a name that the deck builds from a variable. The loop sweeps start at 10 kHz, because every last unity crossing lies above 6 MHz. The bias loop runs once after both codes, because it sits in its own copy of the bias cell, which the code does not reach.
 
 The opamp testbench also runs at codes 0 and 31 and prints gain_db and ugb_mhz for each code. Both figures are read at fixed frequencies (100 Hz and 10 MHz), so its sweep uses 10 points per decade.
 

@@ -13,13 +13,15 @@ The cell is 209 um wide and 218 um high. From the bottom up it holds:
 | Region | Contents |
 |---|---|
 | output buses | outn, outp and vss on metal4, fed by the bank columns |
-| bank | 128 MIM units of 6.45 x 6.45 um in 16 columns of 8, inside a ring of 52 dummy units |
+| bank | 128 MIM units of 6.45 x 6.45 um in 16 columns of 8, inside a ring of 52 dummy units, with the leak string of each reset beside it |
 | plate buses | one metal2 bus for each plate, vg, vcm and output net |
-| switches | the five transmission gates and plate clamps of each side, the two reset switches and the six code inverters, nfets below and pfets above a channel of gate trunks |
+| switches | the six code inverters, the reset switch of the p side, the five transmission gates and plate clamps of each side and the reset switch of the n side, nfets below and pfets above a channel of gate trunks |
 | opamp | one nfet row and one pfet row with a channel of metal2 trunks between them |
 | passives | the sense bypass capacitors, the sense strings, the nulling resistors, the Miller capacitors and the input resistors |
 
 The supplies and the output outn come down the left side on metal5, and outp down the right side. Horizontal wires are on metal2, short verticals on metal3 and long verticals on metal4. The script checks its own metal3 verticals and metal4 drops for clashes between nets and stops on any it finds.
+
+Each reset switch sits at its virtual ground and reaches its leak string through a metal2 wire in a channel between the plate buses and the switch nfets. The p side's string (to outn) lies left of the bank and the n side's (to outp) right of it, both under the metal5 verticals, where they add no area. Each string is two rows of five units in series, from the reset at the top right unit to the bottom right unit, whose bottom pad lands on its output bus below the bank. With the reset open, only the small gate's junction loads the virtual ground, and the string hangs on the output. The strings need no matching, so they have no dummies. Their guard rings are tied to the vss bus below the bank.
 
 ## Matching
 
@@ -36,38 +38,42 @@ The columns of the bank alternate between the two sides in the order p n p n p n
 
 Every column keeps its bottom plates on one continuous metal3 strip, which is the low-impedance output. The top plates of a column form bands of one net, and each band leaves on a metal4 track in the gap left of its column, the lowest band on the farthest track, so no track crosses another. The ring of dummies has its top and bottom rows on the output of their column and its side columns on vss.
 
-The input resistors are one row of 18 units: 16 active units in the order p n n p repeated four times, with a dummy tied to vss at each end. Each side has two strings of four units in parallel. The nulling resistors (eight units a side in parallel) use a row of the same size and order. The sense strings (eight units a side in series) are not interleaved. outp's string takes the left half of its row and outn's the right half, mirrored, so that both meet at cms in the middle, because interleaving them cost the common-mode loop about half a degree at ff_hot.
+The input resistors are one row of 18 units: 16 active units in the order p n n p repeated four times, with a dummy tied to vss at each end. Each side has two strings of four units in parallel. The nulling resistors (eight units a side in parallel) use a row of the same size and order. The sense strings (eight units a side in series) are not interleaved. outp's string takes the left half of its row and outn's the right half, mirrored, so that both meet at cms in the middle, because interleaving them cost the common-mode loop about half a degree at ff_hot. From there cms runs left on its track onto the bottom plate of the bypass capacitor cbn, a metal3 link joins it to cbp, and one drop from cbp reaches the common-mode amplifier, which keeps cms at 28 fF of wiring.
 
 In the opamp every matched pair is split in halves and placed A B B A: the input pair, the cascodes, the second-stage sinks, the second-stage pfets and the first-stage loads. The tail is split in two halves around the diode of the bias mirror. Every transistor has the generator's guard ring, tied to vss for nfets and to vdd for pfets.
 
 ## Ports and probes
 
-Every port of int1 is labelled on metal in the top cell with the schematic's name. The opamp's sense node is labelled x1_cms in the top cell. signoff maps the probe xint1.x1.cms of a deck to this net of the extraction, so the stability testbench runs unchanged.
+Every port of int1 is labelled on metal in the top cell with the schematic's name. The opamp's sense node is labelled x1_cms in the top cell. signoff maps the probe xint1.x1.cms of a deck to this net of the extraction, but only where the deck writes that name out in full (see the design note on the common-mode probe lost on the drawn int1).
 
 ## Results
 
-All figures below are from the extraction of int1 with capacitance only, in the run `signoff run signoff/int1.toml` unless stated.
+All figures below are from the extraction of int1 with capacitance only, in the run `signoff run signoff/int1.toml` of the layout with the leak strings, unless stated.
 
 | Figure | Result |
 |---|---|
 | DRC, Magic full rules and the KLayout deck | 0 errors |
-| LVS | match |
+| LVS | match, 163 devices and 16 ports |
 | Area (int1.area_um2) | 45621 um2 |
-| opamp.ugb_mhz at ss_cold, code 14 | 103.7 MHz (limit 64) |
+| opamp.ugb_mhz at ss_cold, code 14 | 103.6 MHz (limit 64) |
 | gain_db at ss_cold | 65.8 dB |
 | planted fault tests/faults/bank_column_on_vss.patch | caught by LVS |
 | verdict | SIGNOFF PASS |
 
 The opamp testbench loads int1 with int2's input resistor into a held virtual ground and 30 fF of dac output capacitance on each virtual ground, and holds the operating point with the same DC servo as the in-situ opamp testbench.
 
-In the modulator configuration every testbench simulates this extraction. The in-situ opamp testbench (`signoff sim signoff/modulator.toml opamp --corner ss_cold`) then gave 95.3 MHz at ss_cold. The stability testbench gave these phase margins for int1, on the extraction and, in a run with `--schematic`, on the schematic:
+In the modulator configuration every testbench simulates this extraction. The in-situ opamp testbench (`signoff sim signoff/modulator.toml opamp --corner ss_cold`) gave 94.3 MHz and 67.7 dB at code 0, and 94.6 MHz and 67.5 dB at code 31. The stability testbench (`signoff sim signoff/modulator.toml stability --corner CORNER`, and with `--schematic` for the schematic columns) gave these phase margins for int1:
 
-| Loop of int1 | tt, extracted | ff_hot, extracted | ff_hot, schematic | Limit |
-|---|---|---|---|---|
-| differential | 69.8 deg | 63.1 deg | 73.4 deg | 50 deg |
-| common mode | 49.2 deg | 47.2 deg | 53.0 deg | 45 deg |
+| Loop of int1 | Code | tt, extracted | tt, schematic | ff_hot, extracted | ff_hot, schematic | Limit |
+|---|---|---|---|---|---|---|
+| differential | 0 | 73.5 deg | 83.7 deg | 64.6 deg | 73.1 deg | 50 deg |
+| differential | 31 | 65.3 deg | 76.9 deg | 57.1 deg | 67.4 deg | 50 deg |
+| common mode | 0 | 44.1 deg | 48.8 deg | 43.2 deg | 48.1 deg | 45 deg |
+| common mode | 31 | 65.1 deg | 69.6 deg | 64.1 deg | 68.9 deg | 45 deg |
 
-The layout costs about 10 degrees of the differential margin and 6 degrees of the common-mode margin at ff_hot (see the design note on that margin).
+The supply-dip testbench (`signoff sim signoff/modulator.toml dip --corner ss_cold`) brought the integrators back within 1.05 us with the drawn reset (limit 4 us).
+
+The common-mode loop at code 0 misses its limit on the extraction at both corners. The layout costs about 5 degrees of that margin and 8 to 12 degrees of the differential margin. The design note on the common-mode margin of int1 after extraction gives the breakdown, and shows that the layout cannot recover the rest alone.
 
 ## Parasitics to know about
 

@@ -1,3 +1,27 @@
 # Common-mode margin of int1 after extraction
 
-On the extraction of the first layout, the stability testbench gave 48.6 degrees for the common-mode loop of int1 at tt and 46.7 degrees at ff_hot, against 53.0 degrees at ff_hot on the schematic and the specification's 45. The sense node cms carried 57 fF, most of it on a channel trunk 140 um long from the common-mode amplifier to the bypass capacitors at the far end of the opamp. The bypass capacitors were moved beside the sense strings and the common-mode amplifier, which cut cms to 36 fF and raised the margin to 49.3 degrees at tt and 47.4 degrees at ff_hot. Interleaving the two sense strings, tried next, took half a degree back at ff_hot (46.8), so they stay one beside the other. The layout as committed gives 49.2 degrees at tt and 47.2 degrees at ff_hot. The rest of the loss has not been traced yet. The differential loop lost about 10 degrees at ff_hot as well (63.1 against 73.4). Each output of int1 carries about 750 fF of extracted capacitance, mostly the bottom plates of its bank, its share of the dummy ring and the wires down the sides, and 93 fF of it lies between the two outputs.
+On the extraction of the first layout, the stability testbench (then at code 14) gave 48.6 degrees for the common-mode loop of int1 at tt and 46.7 degrees at ff_hot, against 53.0 degrees at ff_hot on the schematic. The sense node cms carried 57 fF, most of it on a channel trunk 140 um long from the common-mode amplifier to the bypass capacitors at the far end of the opamp. The bypass capacitors were moved beside the sense strings and the common-mode amplifier, which raised the margin to 47.4 degrees at ff_hot. Interleaving the two sense strings took half a degree back, so they stay one beside the other.
+
+The testbench now runs at codes 0 and 31, and code 0 is the worst case for this loop. On the extraction with the new reset, it gave 43.3 degrees at tt and 42.4 degrees at ff_hot at code 0, against 48.8 and 48.1 degrees on the schematic and the specification's 45. The layout as it was before the reset change gives the same figure at ff_hot (42.5 degrees), so the leak strings are not the cause.
+
+## Cause
+
+The schematic leaves only about 3 degrees above the limit at code 0, and the extracted wiring costs 5.5 degrees. This was measured on a scratch copy of the ff_hot deck at code 0, by removing the extracted wiring capacitance of one group of nets at a time.
+
+| Wiring removed | Margin gained at ff_hot |
+|---|---|
+| all of int1 | 5.5 deg |
+| cms | 2.3 deg |
+| outp and outn | 1.3 deg, of which 0.9 deg is to the plates of the switched-off groups, mostly the MIM overlap |
+| cmc | 1.2 deg |
+| inner nodes of the sense strings | 0.6 deg |
+| xp and xn | 0.4 deg |
+| vgp and vgn | 0.4 deg |
+
+Of the 37 fF on cms, 16.5 fF went to vss. The net ran along a channel trunk 32 um long and down three metal4 drops of 39 to 68 um, one from the sense strings and one from each bypass capacitor.
+
+## Fix
+
+cms now leaves the sense strings on their track, runs onto the bottom plate of cbn, crosses to cbp on a short metal3 link below the two capacitors, and takes one drop to the common-mode amplifier. This cut cms to 28 fF and raised the margin to 44.1 degrees at tt and 43.2 degrees at ff_hot at code 0. Moving the cmc trunk away from vcas saved 1.5 fF and no measurable margin, so it was not kept.
+
+The row is still missed at code 0 on the extraction, by 0.9 degrees at tt and 1.8 degrees at ff_hot. With no wiring capacitance on cms and cmc at all, the margin would reach only 45.1 degrees at ff_hot, so the layout cannot close the gap alone. The common-mode loop needs more margin at code 0 in the schematic.
