@@ -226,10 +226,10 @@ C {sky130_fd_pr/res_high_po.sym} 2540 0 0 0 {name=RSP7 W=1.41 L=42.2 model=res_h
 C {lab_pin.sym} 2540 -30 0 1 {name=l146 lab=sp7}
 C {lab_pin.sym} 2540 30 0 1 {name=l147 lab=cms}
 C {lab_pin.sym} 2520 0 0 0 {name=l148 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 0 0 0 {name=CBP W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 0 0 0 {name=CBP W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2660 -30 0 1 {name=l149 lab=outp}
 C {lab_pin.sym} 2660 30 0 1 {name=l150 lab=cms}
-T {bypass, cancels the pole of the sense node} 2720 -10 0 0 0.2 0.2 {}
+T {bypass, 14 um so the wiring on cms cannot undo it} 2720 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 300 0 0 {name=RSN0 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 270 0 1 {name=l151 lab=outn}
 C {lab_pin.sym} 1700 330 0 1 {name=l152 lab=sn1}
@@ -262,7 +262,7 @@ C {sky130_fd_pr/res_high_po.sym} 2540 300 0 0 {name=RSN7 W=1.41 L=42.2 model=res
 C {lab_pin.sym} 2540 270 0 1 {name=l172 lab=sn7}
 C {lab_pin.sym} 2540 330 0 1 {name=l173 lab=cms}
 C {lab_pin.sym} 2520 300 0 0 {name=l174 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 300 0 0 {name=CBN W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 300 0 0 {name=CBN W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2660 270 0 1 {name=l175 lab=outn}
 C {lab_pin.sym} 2660 330 0 1 {name=l176 lab=cms}
 T {common-mode amplifier} 3000 -60 0 0 0.2 0.2 {}
@@ -277,12 +277,12 @@ C {lab_pin.sym} 3020 170 0 1 {name=l181 lab=cmr}
 C {lab_pin.sym} 2980 200 0 0 {name=l182 lab=vcm}
 C {lab_pin.sym} 3020 230 0 1 {name=l183 lab=s7}
 C {lab_pin.sym} 3020 200 0 1 {name=l184 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=M8 L=0.5 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 400 0 0 {name=M8 L=0.5 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 370 0 1 {name=l185 lab=s7}
 C {lab_pin.sym} 2980 400 0 0 {name=l186 lab=ib}
 C {lab_pin.sym} 3020 430 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 3020 400 0 1 {name=l188 lab=vss}
-T {25 uA, two bias units} 3060 390 0 0 0.2 0.2 {}
+T {12.5 uA, one bias unit, keeps the common-mode crossing low} 3060 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 0 0 0 {name=M9A L=1 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3320 30 0 1 {name=l189 lab=cmc}
 C {lab_pin.sym} 3280 0 0 0 {name=l190 lab=cmc}

@@ -25,3 +25,19 @@ Of the 37 fF on cms, 16.5 fF went to vss. The net ran along a channel trunk 32 u
 cms now leaves the sense strings on their track, runs onto the bottom plate of cbn, crosses to cbp on a short metal3 link below the two capacitors, and takes one drop to the common-mode amplifier. This cut cms to 28 fF and raised the margin to 44.1 degrees at tt and 43.2 degrees at ff_hot at code 0. Moving the cmc trunk away from vcas saved 1.5 fF and no measurable margin, so it was not kept.
 
 The row is still missed at code 0 on the extraction, by 0.9 degrees at tt and 1.8 degrees at ff_hot. With no wiring capacitance on cms and cmc at all, the margin would reach only 45.1 degrees at ff_hot, so the layout cannot close the gap alone. The common-mode loop needs more margin at code 0 in the schematic.
+
+## Schematic change
+
+Scratch copies of the stability deck on the extraction (parallel fingers folded, which gave the same margins to four digits as the unfolded netlist) tried four changes to the ota at code 0:
+
+| Change | int1 common mode, tt | ff_hot | Lowest differential margin, ff_hot |
+|---|---|---|---|
+| none | 44.1 | 43.2 | 57.1 |
+| bypass capacitors 10 x 10 um | 45.4 | 44.2 | 56.1 |
+| bypass capacitors 14 x 14 um | 48.0 | 46.3 | 54.1 |
+| bypass capacitors 20 x 20 um | 50.7 | 48.8 | 49.4 |
+| 50 fF on cmc | 43.1 | 42.1 | 57.1 |
+| common-mode amplifier tail halved | 46.9 | 48.2 | 57.3 |
+| bypass 14 x 14 um and tail halved | 48.5 | 49.3 | 54.0 |
+
+The larger bypass capacitors let the output common mode reach cms directly, so the wiring on cms matters less, and the halved tail (12.5 uA, one bias unit) lowers the loop's crossing. Both together leave about 3.5 degrees above the limit in both loops of both integrators, so the ota now carries 14 x 14 um bypass capacitors and a one-unit tail. The smaller tail no longer matches the controlled quarter of the load, so the output common mode now sits 20 to 40 mV above vcm instead of 40 mV below it.
