@@ -8,8 +8,8 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(COMPOSITES:%=build/netlist/%.spi
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/modulator.toml
 
-.PHONY: all netlist rtl layout typ test clean
-all: netlist rtl layout
+.PHONY: all netlist rtl layout extract typ test clean
+all: netlist rtl layout extract
 
 netlist: $(NETLISTS)
 
@@ -45,6 +45,18 @@ build/layout/int1.gds: layout/int1.tcl
 		../../layout/int1.tcl </dev/null >int1.log 2>&1 || { cat int1.log; exit 1; }
 	@grep -q "int1 layout: wrote" build/layout/int1.log || { cat build/layout/int1.log; exit 1; }
 	@test -s $@ || { cat build/layout/int1.log; exit 1; }
+
+# Extract int1 and fold its parallel fingers
+# The layout splits every wide device into fingers, and each finger would cost the benches one
+# more model evaluation, so identical parallel units are folded into one instance with m and mult.
+extract: build/extracted/int1_merged.spice
+
+build/extracted/int1_merged.spice: build/layout/int1.gds build/netlist/int1.spice build/netlist/ota.spice layout/merge_parallel.py
+	@echo "extracting int1"
+	@rm -f build/extracted/int1.spice $@
+	@signoff extract signoff/int1.toml int1 >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@test -s build/extracted/int1.spice || { cat build/layout/extract.log; exit 1; }
+	python3 layout/merge_parallel.py build/extracted/int1.spice $@
 
 # Calibrate and convert at the typical corner
 typ: all
