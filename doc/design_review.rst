@@ -76,4 +76,4 @@ The plan of the modulator was reviewed before design work by reviewers who had n
      - The period scales with the distance between the two trip points, so window-comparator offset is calibrated into the integrators' RC and had no budget and no mismatch run.
      - medium
      - A 3-sigma window error of 0.8% is allocated in the RC budget. relax makes both trips with one comparator whose input is switched between the two thresholds, so the comparator's offset moves the window but does not change its width.
-     - window-width mismatch run (*pending*)
+     - ``window_mismatch`` and ``replica_tracking`` of the tracking bench, 10 mismatch samples at tt (the window row is missed and *pending*)

@@ -31,3 +31,14 @@ The effective time constants were taken from the slope of the step response at t
 Every .ac testbench holds int1 and int2 at their operating points with a DC servo. It integrates the differential output and returns equal and opposite currents into vgp and vgn, so the common mode is left to the circuit. The figures are printed only when each differential output is within 50 mV of zero, and, in the opamp and psrr testbenches, when the int1 virtual-ground common mode is within 5 mV of the sensor common mode.
 
 The stability testbench finds each loop gain by double injection. It injects a test current at the amplifier input node and then at the output node of the loop, and it computes the return ratio of the forward path from the 2 x 2 admittance matrix. This is exact when the reverse path between the two nodes is the passive feedback network, which holds for both the differential loop (vg and out) and the common-mode loop (the ota's sense node cms and the output common mode). A break test on an earlier sizing at ss_cold, with the loop opened at the gate of the common-mode amplifier, gave the same curve. Note that the common-mode probe uses the inner net xint1.x1.cms, so it must be kept as a labelled net when the block is drawn.
+
+The tracking testbench (benches/tracking.sp) compares two int1 instances at code 14, wired as the loop's int1 (its load is the input resistors of int2) and as the oscillator's copy (its load is a disabled relax), each on its own output of one bias cell. Both are stepped from one source through 500 Ohm, up by 0.2 V differential and then down, and each time constant is the drive change over the change of slope, so the opamp offset drops out. A bench-only DC servo holds each differential output at its operating point. replica_error_pct is the copy's time constant against the loop's.
+
+| Figure | Run | Value |
+|---|---|---|
+| Time constant from the source, loop instance, no mismatch | tracking, tt | 81.84 ns |
+| replica_error_pct, no mismatch | tracking, tt | -0.072% |
+| replica_error_pct, 10 mismatch samples | tracking, tt | -0.066% mean, 0.123% sigma, -0.44% to +0.30% at three sigma |
+
+The row replica_tracking holds the three-sigma range within 0.75%, the share of the RC budget left for it. Note that each bank group is one instance with m set to its unit count, so the kit draws one mismatch value for the whole group and the bank's share of this spread is overstated.
+
