@@ -32,7 +32,7 @@ Every .ac testbench holds int1 and int2 at their operating points with a DC serv
 
 The stability testbench finds each loop gain by double injection. It injects a test current at the amplifier input node and then at the output node of the loop, and it computes the return ratio of the forward path from the 2 x 2 admittance matrix. This is exact when the reverse path between the two nodes is the passive feedback network, which holds for both the differential loop (vg and out) and the common-mode loop (the ota's sense node cms and the output common mode). A break test on an earlier sizing at ss_cold, with the loop opened at the gate of the common-mode amplifier, gave the same curve. Note that the common-mode probe uses the inner net xint1.x1.cms, so it must be kept as a labelled net when the block is drawn.
 
-The tracking testbench (benches/tracking.sp) compares two int1 instances at code 14, wired as the loop's int1 (its load is the input resistors of int2) and as the oscillator's copy (its load is a disabled relax), each on its own output of one bias cell. Both are stepped from one source through 500 Ohm, up by 0.2 V differential and then down, and each time constant is the drive change over the change of slope, so the opamp offset drops out. A bench-only DC servo holds each differential output at its operating point. replica_error_pct is the copy's time constant against the loop's.
+The tracking testbench (benches/tracking.sp) compares two int1 instances at code 14, wired as the loop's int1 (its load is the input resistors of int2) and as the oscillator's copy (its load is a disabled relax), each on its own output of one bias cell. Both are stepped from one source through 500 Ohm, to +0.2 V differential and then to -0.2 V, and each time constant is the drive change over the change of slope, so the opamp offset drops out. A bench-only DC servo holds each differential output at its operating point. replica_error_pct is the copy's time constant against the loop's. The same testbench rides the relax ramp on the inner net xcopy.x1.cms, so like the stability testbench it needs that net labelled in a drawn int1.
 
 | Figure | Run | Value |
 |---|---|---|
