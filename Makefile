@@ -7,7 +7,7 @@ COMPOSITES := $(basename $(notdir $(wildcard cir/*.spice)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(COMPOSITES:%=build/netlist/%.spice)
 CONFIG := signoff/modulator.toml
 
-.PHONY: all netlist rtl typ test clean
+.PHONY: all netlist rtl typ test crossed clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -39,6 +39,10 @@ typ: all
 
 test: all
 	python3 -m pytest -q tests
+
+# Run the block benches at the crossed corners, outside CI, and record them in doc/crossed.md
+crossed: all
+	python3 crossed/run.py
 
 clean:
 	rm -rf build spec

@@ -71,6 +71,10 @@ You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d
 
 `signoff run signoff/modulator.toml` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. Items that are not met or not built yet are listed in `signoff/pending` with their reasons, and the run then ends SIGNOFF OPEN.
 
+Two rows of `signoff/modulator.toml` are the project's own and come from the RC budget. The tracking bench measures the width of the relax window and the tracking between the oscillator's copy of int1 and int1 over 10 mismatch samples at tt, and holds each within its share of the budget at three sigma. It takes about 3.5 CPU-minutes.
+
+`make crossed` runs each block's shortest bench once at the crossed corners (fast transistors cold, slow transistors hot, and passives against transistors at both supply ends) through `signoff sim` with `crossed/crossed.toml`, two simulations at a time, and rewrites `doc/crossed.md`. It is not part of CI and takes about 27 minutes (54 CPU-minutes). When a row is missed it still writes the record and then exits with an error.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -81,6 +85,7 @@ You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d
 | measure | frequency, slope and bitstream measurements used by the system bench |
 | tests | tests of the measurements |
 | signoff | the sign-off configuration, the copy of the locked limits and the pending list |
+| crossed | the configuration, the comparator and dac benches and the script of the crossed-corner runs, outside CI |
 | doc | the design review, block descriptions and design notes |
 
 ## Continuous integration
