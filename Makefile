@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(COMPOSITES:%=build/netlist/%.spi
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/modulator.toml
 
-.PHONY: all netlist rtl layout extract typ test clean
+.PHONY: all netlist rtl layout extract typ test crossed clean
 all: netlist rtl layout extract
 
 netlist: $(NETLISTS)
@@ -64,6 +64,10 @@ typ: all
 
 test: all
 	python3 -m pytest -q tests
+
+# Run the block benches at the crossed corners, outside CI, and record them in doc/crossed.md
+crossed: all
+	python3 crossed/run.py
 
 clean:
 	rm -rf build spec

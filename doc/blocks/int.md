@@ -68,3 +68,14 @@ The stability testbench runs at codes 0 and 31. For each code it sets the five c
 The opamp testbench also runs at codes 0 and 31 and prints gain_db and ugb_mhz for each code. Both figures are read at fixed frequencies (100 Hz and 10 MHz), so its sweep uses 10 points per decade.
 
 One stability run takes 50 to 70 s of CPU time, depending on the load of the machine, and one opamp run about 13 s.
+
+The tracking testbench (benches/tracking.sp) compares two int1 instances at code 14, wired as the loop's int1 (its load is the input resistors of int2) and as the oscillator's copy (its load is a disabled relax), each on its own output of one bias cell. Both are stepped from one source through 500 Ohm, to +0.2 V differential and then to -0.2 V, and each time constant is the drive change over the change of slope, so the opamp offset drops out. A bench-only DC servo holds each differential output at its operating point. replica_error_pct is the copy's time constant against the loop's. The same testbench rides the relax ramp on the inner net xcopy.x1.cms, which the drawn int1 labels x1_cms.
+
+| Figure | Run | Value |
+|---|---|---|
+| Time constant from the source, loop instance, no mismatch | tracking, tt | 81.84 ns |
+| replica_error_pct, no mismatch | tracking, tt | -0.072% |
+| replica_error_pct, 10 mismatch samples | tracking, tt | -0.066% mean, 0.123% sigma, -0.44% to +0.30% at three sigma |
+
+The row replica_tracking holds the three-sigma range within 0.75%, the share of the RC budget left for it. Note that each bank group is one instance with m set to its unit count, so the kit draws one mismatch value for the whole group and the bank's share of this spread is overstated.
+
