@@ -91,6 +91,7 @@ vreference vref 0 0.5
 vreset rst_n 0 pwl(0 0 {release} 0 {release_end} {vdd})
 vhigh high 0 {vdd}
 vlow low 0 0
+vheld held 0 {half_vdd}
 
 * Hold the integrators in reset until the step, so they start from their operating point
 vclear clear 0 pwl(0 {vdd} {clear} {vdd} {clear_end} 0)
@@ -126,13 +127,13 @@ x{name}_{tag} vdd 0 in_p_{tag} in_n_{tag} vg_p_{tag} vg_n_{tag} out_p_{tag} out_
 {load}
 """
 
-# R2 of int2 into its virtual ground held at vcm
+# R2 of int2 into its virtual ground, held by a bench source so that it draws nothing from vcm
 INT1_LOAD = """xr2p_{tag}a out_p_{tag} r2p_{tag}a 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 xr2p_{tag}b r2p_{tag}a r2p_{tag}b 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
-xr2p_{tag}c r2p_{tag}b vcm_{tag} 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
+xr2p_{tag}c r2p_{tag}b held 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 xr2n_{tag}a out_n_{tag} r2n_{tag}a 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 xr2n_{tag}b r2n_{tag}a r2n_{tag}b 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
-xr2n_{tag}c r2n_{tag}b vcm_{tag} 0 sky130_fd_pr__res_high_po w=1.41 l=42.2"""
+xr2n_{tag}c r2n_{tag}b held 0 sky130_fd_pr__res_high_po w=1.41 l=42.2"""
 
 # The comparator after int2, its clock held low
 INT2_LOAD = "xload_{tag} vdd 0 out_p_{tag} out_n_{tag} low clkload_{tag} qload_{tag} comparator"
