@@ -689,9 +689,12 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 
 # nfet row
 set ota_x [expr {$switch_x + 0.5}]
-set pmos_offset 2.0
+# The pfet row is offset so that its metal3 verticals clear those of the nfet
+# row. The clash check skips pairs of one net, so run DRC after changing it
+# (3.0 um left two vbl verticals 0.17 um apart).
+set pmos_offset 3.2
 lassign [ota_row $ota_x [list \
-    [list M8 $nfet 5 0.5 8] \
+    [list M8 $nfet 5 0.5 4] \
     [list M7A $nlvt 4 0.3 2] \
     [list M7B $nlvt 4 0.3 2] \
     [list MCS $nfet 5 0.5 4] \
@@ -904,18 +907,25 @@ set res_width [expr {17 * $res_unit_pitch + 2.71}]
 set res_top_track [expr {$passive_y + 24.6}]
 set res_bottom_track [expr {$passive_y - 24.6}]
 
-# Sense bypass capacitors beside the common-mode amplifier, to keep cms short
-set bypass_cell [device sky130_fd_pr__cap_mim_m3_1 w 7 l 7]
-set cbp_x [expr {$ota_x + 4.43 - 0.73}]
-set cbn_x [expr {$cbp_x + 8.86 + 3.0}]
-place $bypass_cell [expr {$cbp_x + 0.73}] $passive_y
-place $bypass_cell [expr {$cbn_x + 0.73}] $passive_y
+# Sense bypass capacitors beside the common-mode amplifier, cbn above cbp in
+# one column, to keep cms short. Positions are those of the top plate's centre,
+# and the bottom plate comes up on a metal4 strip at the right edge.
+set bypass_size 14
+set bypass_cell [device sky130_fd_pr__cap_mim_m3_1 w $bypass_size l $bypass_size]
+set bypass_half [expr {$bypass_size / 2.0}]
+set outn_drop_x [expr {$ota_x + 0.3}]
+set bypass_x [expr {$outn_drop_x + $bypass_half + 1.0}]
+set cbp_y [expr {$passive_y - ($bypass_size + 1.55) / 2.0}]
+set cbn_y [expr {$passive_y + ($bypass_size + 1.55) / 2.0}]
+set bypass_strip [expr {$bypass_x + $bypass_half + 1.4}]
+place $bypass_cell [expr {$bypass_x + 0.73}] $cbp_y
+place $bypass_cell [expr {$bypass_x + 0.73}] $cbn_y
 
 # Common-mode sense strings: eight units a side in series, outp's on the left
 # half and outn's mirrored on the right, meeting at cms in the middle. They
 # are not interleaved, because the tracks that interleaving needs cost the
 # common-mode loop about half a degree at ff_hot.
-set x_sense [expr {$cbn_x + 0.73 + 4.43 + 2.5 + $res_width / 2.0}]
+set x_sense [expr {$bypass_strip + 0.26 + 2.5 + $res_width / 2.0}]
 lassign [res_row $x_sense $passive_y 18] units top bottom left right
 res_dummy $units 0 $top $bottom $left
 res_dummy $units 17 $top $bottom $right
@@ -980,27 +990,23 @@ foreach net {outp outn} {
 }
 drop_to_trunk $ccp_x [expr {$passive_y - 12.0}] outp
 drop_to_trunk $ccn_x [expr {$passive_y - 12.0}] outn
-drop_to_trunk $cbp_x [expr {$passive_y - 3.0}] outp
-drop_to_trunk $cbn_x [expr {$passive_y - 3.0}] outn
+drop_to_trunk $bypass_x [expr {$cbp_y - 3.0}] outp
 
-# Sense node: the strings' track runs left onto the bottom plate of cbn, a
-# metal3 link joins both bypass capacitors, and one drop from cbp reaches the
-# common-mode amplifier. A separate drop for each of the three cost the
-# common-mode loop 0.8 degrees at ff_hot.
-set strip_p [expr {$cbp_x + 4.9}]
-set strip_n [expr {$cbn_x + 4.9}]
+# cbn sits above cbp, so its output leaves on a metal4 jog to the left of the column
+hwire metal4 $cbn_y [expr {$outn_drop_x - 0.2}] $bypass_x 1.0
+lappend jogs [list $cbn_y $outn_drop_x $bypass_x outn]
+drop_to_trunk $outn_drop_x $cbn_y outn
+
+# Sense node: the strings' track runs left to the strip of cbn, and one metal4
+# line down the strips of both bypass capacitors reaches the common-mode
+# amplifier. A separate drop for each of the three cost the common-mode loop
+# 0.8 degrees at ff_hot.
 set cms_y [top_track [dict get $sense_tracks cms]]
-track $cms_y $strip_n [lindex [dict get $sense_xs cms] 0]
-stack $strip_n $cms_y metal2 metal4
-vwire metal4 $strip_n [expr {$passive_y + 3.0}] $cms_y
-lappend drops [list $strip_n [expr {$passive_y + 3.0}] $cms_y cms]
-set link_y [expr {$passive_y - 5.5}]
-foreach strip_x [list $strip_p $strip_n] {
-    vwire metal4 $strip_x $link_y [expr {$passive_y - 3.0}]
-    stack $strip_x $link_y metal3 metal4
-}
-hwire metal3 $link_y $strip_p $strip_n
-drop_to_trunk $strip_p [expr {$passive_y - 3.0}] cms
+track $cms_y $bypass_strip [lindex [dict get $sense_xs cms] 0]
+stack $bypass_strip $cms_y metal2 metal4
+vwire metal4 $bypass_strip $cbp_y $cms_y
+lappend drops [list $bypass_strip $cbp_y $cms_y cms]
+drop_to_trunk $bypass_strip $cbp_y cms
 foreach net {vgp vgn} {
     set x [expr {[lindex [dict get $input_xs $net] 0] + 0.95}]
     drop_to_trunk $x [top_track [dict get $input_tracks $net]] $net metal2

@@ -8,7 +8,7 @@ The picture is made from the GDS with `$PYTHON_EXE layout/int1_png.py build/layo
 
 ## Floorplan
 
-The cell is 209 um wide and 218 um high. From the bottom up it holds:
+The cell is 207 um wide and 218 um high. From the bottom up it holds:
 
 | Region | Contents |
 |---|---|
@@ -17,7 +17,7 @@ The cell is 209 um wide and 218 um high. From the bottom up it holds:
 | plate buses | one metal2 bus for each plate, vg, vcm and output net |
 | switches | the six code inverters, the reset switch of the p side, the five transmission gates and plate clamps of each side and the reset switch of the n side, nfets below and pfets above a channel of gate trunks |
 | opamp | one nfet row and one pfet row with a channel of metal2 trunks between them |
-| passives | the sense bypass capacitors, the sense strings, the nulling resistors, the Miller capacitors and the input resistors |
+| passives | the two sense bypass capacitors one above the other, the sense strings, the nulling resistors, the Miller capacitors and the input resistors |
 
 The supplies and the output outn come down the left side on metal5, and outp down the right side. Horizontal wires are on metal2, short verticals on metal3 and long verticals on metal4. The script checks its own metal3 verticals and metal4 drops for clashes between nets and stops on any it finds.
 
@@ -38,7 +38,7 @@ The columns of the bank alternate between the two sides in the order p n p n p n
 
 Every column keeps its bottom plates on one continuous metal3 strip, which is the low-impedance output. The top plates of a column form bands of one net, and each band leaves on a metal4 track in the gap left of its column, the lowest band on the farthest track, so no track crosses another. The ring of dummies has its top and bottom rows on the output of their column and its side columns on vss.
 
-The input resistors are one row of 18 units: 16 active units in the order p n n p repeated four times, with a dummy tied to vss at each end. Each side has two strings of four units in parallel. The nulling resistors (eight units a side in parallel) use a row of the same size and order. The sense strings (eight units a side in series) are not interleaved. outp's string takes the left half of its row and outn's the right half, mirrored, so that both meet at cms in the middle, because interleaving them cost the common-mode loop about half a degree at ff_hot. From there cms runs left on its track onto the bottom plate of the bypass capacitor cbn, a metal3 link joins it to cbp, and one drop from cbp reaches the common-mode amplifier, which keeps cms at 28 fF of wiring.
+The input resistors are one row of 18 units: 16 active units in the order p n n p repeated four times, with a dummy tied to vss at each end. Each side has two strings of four units in parallel. The nulling resistors (eight units a side in parallel) use a row of the same size and order. The sense strings (eight units a side in series) are not interleaved. outp's string takes the left half of its row and outn's the right half, mirrored, so that both meet at cms in the middle, because interleaving them cost the common-mode loop about half a degree at ff_hot. From there cms runs left on its track to the bottom plate strip of the bypass capacitor cbn, and one metal4 line continues down the strip of cbp below it to the common-mode amplifier. The top plate of cbp drops straight to outp, and that of cbn leaves on a jog to a drop left of the column to outn. In the extraction of the run under Results, cms carries 61 fF. Of this, 38 fF lies between the plates of the bypass capacitors (see Parasitics to know about) and 17 fF goes to vss, which is 4 fF more than with the 7 um capacitors and about what their larger bottom plates add.
 
 In the opamp every matched pair is split in halves and placed A B B A: the input pair, the cascodes, the second-stage sinks, the second-stage pfets and the first-stage loads. The tail is split in two halves around the diode of the bias mirror. Every transistor has the generator's guard ring, tied to vss for nfets and to vdd for pfets.
 
@@ -48,37 +48,39 @@ Every port of int1 is labelled on metal in the top cell with the schematic's nam
 
 ## Results
 
-All figures below are from the extraction of int1 with capacitance only, in the run `signoff run signoff/int1.toml` of the layout with the leak strings, unless stated.
+All figures below are from the extraction of int1 with capacitance only, in the run `signoff run signoff/int1.toml` of the layout with 14 x 14 um bypass capacitors and a four-finger M8, unless stated.
 
 | Figure | Result |
 |---|---|
 | DRC, Magic full rules and the KLayout deck | 0 errors |
 | LVS | match, 163 devices and 16 ports |
-| Area (int1.area_um2) | 45621 um2 |
-| opamp.ugb_mhz at ss_cold, code 14 | 103.6 MHz (limit 64) |
-| gain_db at ss_cold | 65.8 dB |
+| Area (int1.area_um2) | 45110 um2 |
+| opamp.ugb_mhz at ss_cold, code 14 | 103.1 MHz (limit 64) |
+| gain_db at ss_cold | 65.7 dB |
 | planted fault tests/faults/bank_column_on_vss.patch | caught by LVS |
 | verdict | SIGNOFF PASS |
 
 The opamp testbench loads int1 with int2's input resistor into a held virtual ground and 30 fF of dac output capacitance on each virtual ground, and holds the operating point with the same DC servo as the in-situ opamp testbench.
 
-In the modulator configuration every testbench simulates this extraction. The in-situ opamp testbench (`signoff sim signoff/modulator.toml opamp --corner ss_cold`) gave 94.3 MHz and 67.7 dB at code 0, and 94.6 MHz and 67.5 dB at code 31. The stability testbench (`signoff sim signoff/modulator.toml stability --corner CORNER`, and with `--schematic` for the schematic columns) gave these phase margins for int1:
+In the modulator configuration every testbench simulates this extraction. The in-situ opamp testbench (`signoff sim signoff/modulator.toml opamp --corner ss_cold`) gave 93.9 MHz and 67.7 dB at code 0, and 94.1 MHz and 67.5 dB at code 31. The stability testbench (`signoff sim signoff/modulator.toml stability --corner CORNER`, and with `--schematic` for the schematic columns) gave these phase margins for int1:
 
-| Loop of int1 | Code | tt, extracted | tt, schematic | ff_hot, extracted | ff_hot, schematic | Limit |
-|---|---|---|---|---|---|---|
-| differential | 0 | 73.5 deg | 83.7 deg | 64.6 deg | 73.1 deg | 50 deg |
-| differential | 31 | 65.3 deg | 76.9 deg | 57.1 deg | 67.4 deg | 50 deg |
-| common mode | 0 | 44.1 deg | 48.8 deg | 43.2 deg | 48.1 deg | 45 deg |
-| common mode | 31 | 65.1 deg | 69.6 deg | 64.1 deg | 68.9 deg | 45 deg |
+| Loop of int1 | Code | tt, extracted | tt, schematic | ff_hot, extracted | ff_hot, schematic | ss_cold, extracted | Limit |
+|---|---|---|---|---|---|---|---|
+| differential | 0 | 70.4 deg | 79.5 deg | 62.2 deg | 69.9 deg | 78.3 deg | 50 deg |
+| differential | 31 | 62.0 deg | 72.0 deg | 54.4 deg | 63.3 deg | 74.2 deg | 50 deg |
+| common mode | 0 | 48.3 deg | 52.2 deg | 49.0 deg | 53.0 deg | 57.4 deg | 45 deg |
+| common mode | 31 | 71.6 deg | 74.4 deg | 72.1 deg | 75.1 deg | 67.8 deg | 45 deg |
 
-The supply-dip testbench (`signoff sim signoff/modulator.toml dip --corner ss_cold`) brought the integrators back within 1.05 us with the drawn reset (limit 4 us).
+Every loop of the modulator meets its row at the three corners in the same runs. The lowest differential margin is int2's at code 31 and ff_hot (54.0 deg), and the lowest common-mode margin is int1's at code 0 and tt.
 
-The common-mode loop at code 0 misses its limit on the extraction at both corners. The layout costs about 5 degrees of that margin and 8 to 12 degrees of the differential margin. The design note on the common-mode margin of int1 after extraction gives the breakdown, and shows that the layout cannot recover the rest alone.
+The supply-dip testbench (`signoff sim signoff/modulator.toml dip --corner ss_cold`) brought the integrators back within 1.21 us with the drawn reset (limit 4 us), against 1.05 us with the previous bypass capacitors and tail.
+
+The layout costs about 4 degrees of the common-mode margin at code 0 and 8 to 10 degrees of the differential margin. The design note on the common-mode margin of int1 after extraction gives the breakdown and the schematic change that restored the margin.
 
 ## Parasitics to know about
 
-The extraction adds about 4.2 fF between the plates of every 6.45 um unit, because Magic counts the metal4 to metal3 overlap through the MIM as well. With the wiring, the fixed bank gains 172 fF (6.4%) and group 4 gains 87 fF in parallel with its units. The groups gain between 5.9% (group 0) and 6.4% (fixed units), and the oscillator uses the same extraction, so the calibration takes most of this up. It does move the RC product before calibration.
+The extraction adds about 4.2 fF between the plates of every 6.45 um unit, because Magic counts the metal4 to metal3 overlap through the MIM as well. With the wiring, the fixed bank gains 172 fF (6.4%) and group 4 gains 87 fF in parallel with its units. The groups gain between 5.9% (group 0) and 6.4% (fixed units), and the oscillator uses the same extraction, so the calibration takes most of this up. It does move the RC product before calibration. Each 14 um bypass capacitor gains about 19 fF in the same way.
 
 ## Changing the layout
 
-The sizes of the reset switches are set once, in reset_nmos and reset_pmos at the top of the switch section of the script. After any change, run `make layout` and then `signoff extract signoff/int1.toml int1`, which matches the layout in a few seconds, before the whole `signoff run signoff/int1.toml`. The script stops with a message when two nets would clash, and when a bank group does not hold its number of units.
+The sizes of the reset switches are set once, in reset_nmos and reset_pmos at the top of the switch section of the script. After any change, run `make layout` and then `signoff extract signoff/int1.toml int1`, which matches the layout in a few seconds, before the whole `signoff run signoff/int1.toml`. The script stops with a message when two nets would clash, and when a bank group does not hold its number of units. The clash check skips wires of one net that come too close, so a change that moves the opamp rows (a finger count, for example) must pass DRC as well. The offset of the pfet row against the nfet row, pmos_offset, is the setting to adjust.

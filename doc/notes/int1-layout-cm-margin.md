@@ -40,4 +40,18 @@ Scratch copies of the stability deck on the extraction (parallel fingers folded,
 | common-mode amplifier tail halved | 46.9 | 48.2 | 57.3 |
 | bypass 14 x 14 um and tail halved | 48.5 | 49.3 | 54.0 |
 
-The larger bypass capacitors let the output common mode reach cms directly, so the wiring on cms matters less, and the halved tail (12.5 uA, one bias unit) lowers the loop's crossing. Both together leave about 3.5 degrees above the limit in both loops of both integrators, so the ota now carries 14 x 14 um bypass capacitors and a one-unit tail. The smaller tail no longer matches the controlled quarter of the load, so the output common mode now sits 20 to 40 mV above vcm instead of 40 mV below it.
+The larger bypass capacitors let the output common mode reach cms directly, so the wiring on cms matters less, and the halved tail (12.5 uA, one bias unit) lowers the loop's crossing. In these copies both together left about 3.5 degrees above the limit in both loops of both integrators, so the ota now carries 14 x 14 um bypass capacitors and a one-unit tail. The smaller tail no longer matches the controlled quarter of the load, so the output common mode now sits 20 to 40 mV above vcm instead of 40 mV below it.
+
+## Drawn layout with the new values
+
+The layout was redrawn for the new values. The two 14 um capacitors stand one above the other beside the sense strings, so cms still runs from the strings' track down the bottom plate strips of both capacitors to the common-mode amplifier on one metal4 line. M8 has four fingers of 5 um. The extraction of the drawn capacitors has about 19 fF between the plates of each (about 6 fF for the 7 um ones), from the MIM overlap count. cms has 4 fF more to vss, about what the larger bottom plates add.
+
+The stability testbench on this extraction (`signoff sim signoff/modulator.toml stability --corner CORNER`, extracted int1) and on the schematic (the same with `--schematic`) gave:
+
+| Corner | int1 common mode at code 0, extracted | schematic | Lowest differential margin, extracted |
+|---|---|---|---|
+| tt | 48.3 | 52.2 | 62.0 (int1, code 31) |
+| ff_hot | 49.0 | 53.0 | 54.0 (int2, code 31) |
+| ss_cold | 57.4 | not run | 74.2 (int1, code 31) |
+
+Every loop meets its row at the three corners. At tt and ff_hot the figures lie within 0.3 degrees of the scratch copies above. The layout now costs about 4 degrees of the common-mode margin at code 0.
