@@ -27,10 +27,10 @@ xd2b iota2b iota2b 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=1.45 as=1.74 p
 xd3a iota3a iota3a 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
 xd3b iota3b iota3b 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
 
-* oscillators enabled at code 16
-xo1 vdd1 0 vdd1 iosc1 irel1 vcm1 0 0 0 0 vdd1 osc1 oscillator
-xo2 vdd2 0 vdd2 iosc2 irel2 vcm2 0 0 0 0 vdd2 osc2 oscillator
-xo3 vdd3 0 vdd3 iosc3 irel3 vcm3 0 0 0 0 vdd3 osc3 oscillator
+* oscillators enabled at the nominal code 14
+xo1 vdd1 0 vdd1 iosc1 irel1 vcm1 0 vdd1 vdd1 vdd1 0 osc1 oscillator
+xo2 vdd2 0 vdd2 iosc2 irel2 vcm2 0 vdd2 vdd2 vdd2 0 osc2 oscillator
+xo3 vdd3 0 vdd3 iosc3 irel3 vcm3 0 vdd3 vdd3 vdd3 0 osc3 oscillator
 
 * synchronizer input load
 cl1 osc1 0 10f
@@ -40,8 +40,11 @@ cl3 osc3 0 10f
 .control
 save v(osc1) v(osc2) v(osc3)
 echo "supply: transient of three oscillators"
-* Keep the 0.5 ns step, because a 2 ns step moved the frequencies by 0.3 to 0.5%
-tran 0.5n 10u
+* Hold reltol at 1e-4 with a 1 ns step, because the relax trip needs it: one oscillator at tt
+* came within 0.06% of a 0.25 ns run this way, against 0.10% with a 0.5 ns step alone and 0.33%
+* with a 1 ns step alone
+option reltol=1e-4 bypass=1
+tran 0.5n 10u 0 1n
 
 * time eight periods from the seventh rising edge
 * At ss_cold that edge comes at 4 us, twice the time that vcm and the frequency

@@ -71,8 +71,12 @@ option klu
 * Loosen the absolute tolerances to 10 uV and 100 pA, far below the mV and uA signals, because they
 * cut the run time of the whole circuit by about 40%
 option abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* Bypass settled devices and allow a 3 ns step, which cut the run by 40%. The search at tt kept
+* its code and moved one count by one, less than the former settings moved on their own when only
+* the clock was held during reset (see the note on the system bench's run time).
+option bypass=1
 save {saves}
-tran 0.1n {stop} 0 1n
+tran 0.1n {stop} 0 3n
 wrdata convert.txt {saves}
 .endc
 .end
@@ -109,9 +113,10 @@ cosc osc 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option klu
+* Hold reltol at 1e-4 with a 1 ns step, which times the relax trips as a 0.25 ns step does
+option klu reltol=1e-4 bypass=1
 save {saves}
-tran 0.1n {stop} 0 0.5n
+tran 0.1n {stop} 0 1n
 wrdata measure.txt {saves}
 .endc
 .end
@@ -182,6 +187,9 @@ def search_trials(data, half, eoc_time):
     codes = code_at(data, clock_edges + PERIOD / 2, half)
     ends = list(clock_edges[1:][np.diff(codes) != 0] + PERIOD / 2) + [eoc_time]
     trials = trial_counts(time, data["v(xdut.clkb)"], data["v(xdut.osc)"], half, ends)
+
+    # Drop an end that saw no new oscillator edge, as when the last decision moves the code back
+    trials = [trial for index, trial in enumerate(trials) if index == 0 or trial["last"] != trials[index - 1]["last"]]
     for trial in trials:
         trial["code"] = int(code_at(data, np.array([trial["last"]]), half)[0])
     return trials

@@ -24,6 +24,7 @@ BLOCKS = {
     "startup": "bias and oscillator",
     "comparator": "comparator",
     "dac": "dac",
+    "system": "whole circuit, calibrating",
 }
 
 

@@ -2,7 +2,7 @@
 
 The ota is a fully differential two-stage Miller opamp. An nfet_01v8_lvt input pair with lvt cascodes drives pfet_01v8_lvt loads, and each side has a pfet_01v8_lvt common-source second stage with an nfet current sink. Each Miller capacitor (26 x 26 um MIM) has a nulling resistor of eight R_u in parallel (1.25 kOhm), which places a left-half-plane zero near the second pole.
 
-The output common mode is sensed by two strings of eight R_u (80 kOhm per side) with a 7 x 7 um MIM bypass across each string. An lvt pair compares the sensed level with vcm. Its diode sets a quarter of each first-stage load, and the other three quarters come from a fixed reference diode, so the loop gain and the capacitance on the control node stay low.
+The output common mode is sensed by two strings of eight R_u (80 kOhm per side) with a 14 x 14 um MIM bypass across each string. An lvt pair compares the sensed level with vcm. Its diode sets a quarter of each first-stage load, and the other three quarters come from a fixed reference diode, so the loop gain and the capacitance on the control node stay low. The pair runs on one bias unit (12.5 uA), which keeps the common-mode crossing low enough to hold 45 degrees on the drawn int1 at code 0 (see the note on the common-mode margin of int1 after extraction). With half the design current in the controlled quarter, the output common mode sits 20 to 40 mV above vcm.
 
 The cascode gate (vcas) sits one weak-inversion V_sg below vdd. It therefore tracks the second-stage gate, which keeps both the input pair and the cascode saturated from ss_cold to ff_hot.
 
@@ -25,10 +25,10 @@ Every nfet mirror uses the ib diode as its unit (four 5 x 0.5 um fingers for 12.
 | ib diode | 12.5 uA |
 | tail | 100 uA |
 | second stage, each side | 150 uA |
-| common-mode amplifier | 25 uA |
+| common-mode amplifier | 12.5 uA |
 | cascode bias and load reference | 12.5 uA each |
 
-The total at tt is 469 uA.
+The total at tt is about 456 uA.
 
 ## Results
 

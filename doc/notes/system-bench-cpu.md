@@ -1,0 +1,54 @@
+# Run time of the system bench
+
+The calibrate-and-convert deck is the longest simulation of the project. With the repairs of the first cut in place, the deck at the former settings (1 ns maximum step, no device bypass) took 50 CPU-minutes at tt, about 80 at ss_cold and about 45 at ff_hot on the schematic netlists, on a machine that ran six to eight simulations at once. Three corners of that, with the other benches, would have taken the whole CI run past its 200 CPU-minutes.
+
+## Where the time goes
+
+A 14 us run of the deck at tt (supply ramp, reset hold and the start of the wait) gave these counts. The matrix load, which is the evaluation of about 490 MOSFETs, took 72% of the analysis time.
+
+| Quantity | Value |
+|---|---|
+| Accepted time points per clock cycle | 74 |
+| Newton iterations per time point | 3.8 |
+| Time points within 1 ns after each clock edge | 19 to 20 |
+| Time points in the rest of a cycle | one per ns, set by the 1 ns maximum step |
+
+The 184 unit resistors of the bias filters are linear elements and cost little. The oscillator's start-up chatter during the supply ramp took about 3 minutes of the first cut's run. The controller now enables the oscillator only after reset is released, so it no longer runs during the ramp and the reset hold. The simulated time itself is set by the product: the 10 us reset hold that the specification's users must give, the 128-cycle wait, six trials of nine periods and the 544 cycles of the conversion window.
+
+## Attempts
+
+Each change was run on the same netlist (schematic, tt) against the former settings. Times are user CPU on the loaded machine.
+
+| Change | 14 us deck | Whole deck | Search and density against the former settings |
+|---|---|---|---|
+| Former settings | 565 to 627 s | 50 min | code 14, counts 134 112 123 129 126 128, density error 0.110 %FS |
+| trtol 10 | 569 s | | identical time points: the step is not set by truncation error |
+| reltol 2e-3 | 539 s | | not run whole |
+| maximum step 2 ns | 511 s | | not run whole |
+| maximum step 3 ns | 457 s | | not run whole |
+| maximum step 5 ns | 456 s | | not run whole |
+| maximum step 3 ns and device bypass | 361 s | 29 min | code 14, counts 134 112 123 128 126 128, density error -0.086 %FS |
+| reltol 1e-4 and device bypass | slower than the former settings | | stopped |
+| reltol 5e-4 or 3e-4 and device bypass | 8% faster or 5% slower | | not run whole |
+| clock source without corners (tanh of a sine) | slower | | stopped |
+| former settings with the clock held low until 1 us before reset release | | 45.5 min | code 13, counts 134 113 124 130 127 129, density error 0.110 %FS |
+
+The last row changes nothing that the search sees, because the clock runs for 1 us before reset release and the oscillator starts only after it. Yet it moved every count by one or two and the final code from 14 to 13, because trials 5 and 6 sat one count either side of 128. The counts therefore carry about two counts of numerical spread at the former settings, and a check that asks for equal counts cannot tell a good setting from a bad one.
+
+The spread comes from the relax trips. One oscillator at tt, code 14, alone on its bias cell, gave these frequencies against a run with a 0.25 ns step (1.98970 MHz).
+
+| Settings | Frequency error | CPU |
+|---|---|---|
+| 0.25 ns step | reference | 236 s |
+| reltol 1e-4, 1 ns step | -0.003% | 100 s |
+| reltol 1e-4, 1 ns step, bypass | +0.055% | 62 s |
+| 0.5 ns step | +0.10% | 127 s |
+| 1 ns step (the former system settings) | +0.33% | 68 to 75 s |
+| 1 ns step, bypass | +0.55% | 70 s |
+| 3 ns step, bypass (the system settings now) | +0.58% | 33 s |
+
+## Result
+
+The deck now bypasses settled devices and allows a 3 ns step. Against the former settings it kept the code, moved one count by one (trial 4, 129 to 128, which sat at 128.7 cycles) and moved the density error by 0.196 %FS, and it took 29 instead of 50 CPU-minutes. The oscillator is about 0.25% faster in simulation than at the former settings, which moves the calibrated frequency and RC by about a third of a count. The supply bench and the measurement deck of the system bench, which time the oscillator to a fraction of a percent, keep reltol at 1e-4 with a 1 ns step and bypass, which is both closer to the 0.25 ns reference and cheaper than their former 0.5 ns step.
+
+The target of 30 CPU-minutes a corner is met at tt and missed at ss_cold, where the deck is about 1.6 times slower than at tt. The CI run's figures are in the README.
