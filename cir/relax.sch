@@ -20,13 +20,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {reference diode for ib, long for mirror accuracy} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MNT1 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MNT1 L=1 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=s1}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vss}
-T {tail of the direct pair} 560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNT2 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail of the direct pair, 50 uA so the delay holds at slow, cold and 1.62 V} 560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNT2 L=1 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=s2}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 3480 200 0 0 {name=l62 lab=y}
 C {lab_pin.sym} 3520 170 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 3520 200 0 1 {name=l64 lab=vdd}
 T {sized as the load pair so z sits mid-rail at balance} 3560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNG L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNG L=1 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l65 lab=z}
 C {lab_pin.sym} -20 400 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 20 430 0 1 {name=l67 lab=vss}
