@@ -49,6 +49,10 @@ build/layout/int1.gds: layout/int1.tcl
 # Extract int1 and fold its parallel fingers
 # The layout splits every wide device into fingers, and each finger would cost the benches one
 # more model evaluation, so identical parallel units are folded into one instance with m and mult.
+# The metal4 to metal3 overlap under the MIM top plates (84.03 aF/um2 in the kit's Magic rules)
+# is taken out as well, because the top plate shields it and the MIM model already holds it.
+MIM_SHIELDED_OVERLAP := 84.03
+
 extract: build/extracted/int1_merged.spice
 
 build/extracted/int1_merged.spice: build/layout/int1.gds build/netlist/int1.spice build/netlist/ota.spice layout/merge_parallel.py
@@ -56,7 +60,7 @@ build/extracted/int1_merged.spice: build/layout/int1.gds build/netlist/int1.spic
 	@rm -f build/extracted/int1.spice $@
 	@signoff extract signoff/int1.toml int1 >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	@test -s build/extracted/int1.spice || { cat build/layout/extract.log; exit 1; }
-	python3 layout/merge_parallel.py build/extracted/int1.spice $@
+	python3 layout/merge_parallel.py build/extracted/int1.spice $@ $(MIM_SHIELDED_OVERLAP)
 
 # Calibrate and convert at the typical corner
 typ: all

@@ -49,6 +49,36 @@ def number(value, line):
         raise NetlistError(f"parameter {value} is not a number: {line}") from error
 
 
+def drop_shielded_overlap(text, per_area):
+    """Take the metal4 to metal3 overlap under each MIM top plate out of the wiring capacitance.
+
+    The top plate shields metal3 from the metal4 above it, and the MIM model already holds that
+    field, but the extraction rules count the overlap as wiring. per_area is in aF/um2.
+    """
+    lines = logical_lines(text)
+    area = {}
+    for line in lines:
+        if line.startswith(("X", "x")) and MIM.search(line):
+            _, nets, _, params = split_instance(line, 2)
+            if nets[0] != nets[1]:
+                pair = frozenset(nets)
+                area[pair] = area.get(pair, 0.0) + number(params["w"], line) * number(params["l"], line)
+    output = []
+    for line in lines:
+        fields = line.split()
+        if line.startswith(("C", "c")) and len(fields) == 4 and frozenset(fields[1:3]) in area:
+            pair = frozenset(fields[1:3])
+            value = number(fields[3], line) - area.pop(pair) * per_area * 1e-18
+            if value < 0:
+                raise NetlistError(f"less wiring capacitance than the overlap under the MIM plates: {line}")
+            line = f"{fields[0]} {fields[1]} {fields[2]} {value:.6g}"
+        output.append(line)
+    if area:
+        names = ", ".join("-".join(sorted(pair)) for pair in area)
+        raise NetlistError(f"no wiring capacitance between the plates of {names}")
+    return "\n".join(output) + "\n"
+
+
 def merge(text):
     """Return the netlist with identical parallel MOSFETs and MIM units folded into one instance each.
 
@@ -110,12 +140,14 @@ def merge(text):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: merge_parallel.py EXTRACTED MERGED", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: merge_parallel.py EXTRACTED MERGED [SHIELDED_OVERLAP_AF_PER_UM2]", file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as handle:
             text = handle.read()
+        if len(argv) == 4:
+            text = drop_shielded_overlap(text, number(argv[3], "overlap argument"))
         merged = merge(text)
     except (OSError, NetlistError) as error:
         print(f"merge_parallel: {error}", file=sys.stderr)

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
-from merge_parallel import NetlistError, merge  # noqa: E402
+from merge_parallel import NetlistError, drop_shielded_overlap, merge  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 SCRIPT = ROOT / "layout" / "merge_parallel.py"
@@ -88,3 +88,25 @@ def test_a_missing_file_fails(tmp_path):
                              str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_overlap_under_the_plates_leaves_the_wiring():
+    # Two 6.45 um units between a and y hold 2 x 41.6025 um2 under their top plates
+    text = ("X6 a y sky130_fd_pr__cap_mim_m3_1 l=6.45 w=6.45\n"
+            "X7 a y sky130_fd_pr__cap_mim_m3_1 l=6.45 w=6.45\n"
+            "Cw0 y a 1.0e-14\n"
+            "Cw1 a vss 2.0e-15\n")
+    lines = drop_shielded_overlap(text, 84.03).splitlines()
+    assert float(lines[2].split()[3]) == pytest.approx(1.0e-14 - 2 * 41.6025 * 84.03e-18, rel=1e-5)
+    assert lines[3] == "Cw1 a vss 2.0e-15"
+
+
+def test_overlap_larger_than_the_wiring_fails():
+    text = "X6 a y sky130_fd_pr__cap_mim_m3_1 l=6.45 w=6.45\nCw0 a y 1.0e-15\n"
+    with pytest.raises(NetlistError):
+        drop_shielded_overlap(text, 84.03)
+
+
+def test_plates_without_wiring_capacitance_fail():
+    with pytest.raises(NetlistError):
+        drop_shielded_overlap("X6 a y sky130_fd_pr__cap_mim_m3_1 l=6.45 w=6.45\n", 84.03)
