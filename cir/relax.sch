@@ -454,7 +454,7 @@ C {sky130_fd_pr/res_high_po.sym} 2500 2000 0 0 {name=RT1 W=1.41 L=42.2 model=res
 C {lab_pin.sym} 2500 1970 0 1 {name=l333 lab=vdd}
 C {lab_pin.sym} 2500 2030 0 1 {name=l334 lab=T0}
 C {lab_pin.sym} 2480 2000 0 0 {name=l335 lab=vss}
-T {threshold ladder, ratio to the drive ladder sets r} 2560 1990 0 0 0.2 0.2 {}
+T {threshold ladder, 4 R_u + R_u/6 at each end and 3 R_u + R_u/4 between the taps, set for the drawn int1} 2560 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 2000 0 0 {name=RT2 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 1970 0 1 {name=l336 lab=T0}
 C {lab_pin.sym} 3000 2030 0 1 {name=l337 lab=T1}
@@ -488,20 +488,20 @@ C {lab_pin.sym} 2500 2170 0 1 {name=l357 lab=T3}
 C {lab_pin.sym} 2500 2230 0 1 {name=l358 lab=tp}
 C {lab_pin.sym} 2480 2200 0 0 {name=l359 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3000 2200 0 0 {name=RT10 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3000 2170 0 1 {name=l360 lab=tp}
-C {lab_pin.sym} 3000 2230 0 1 {name=l361 lab=T9}
+C {lab_pin.sym} 3000 2170 0 1 {name=l360 lab=T3}
+C {lab_pin.sym} 3000 2230 0 1 {name=l361 lab=tp}
 C {lab_pin.sym} 2980 2200 0 0 {name=l362 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3500 2200 0 0 {name=RT11 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3500 2170 0 1 {name=l363 lab=T9}
-C {lab_pin.sym} 3500 2230 0 1 {name=l364 lab=T10}
+C {lab_pin.sym} 3500 2170 0 1 {name=l363 lab=tp}
+C {lab_pin.sym} 3500 2230 0 1 {name=l364 lab=T9}
 C {lab_pin.sym} 3480 2200 0 0 {name=l365 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=RT12 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2370 0 1 {name=l366 lab=T10}
-C {lab_pin.sym} 0 2430 0 1 {name=l367 lab=T11}
+C {lab_pin.sym} 0 2370 0 1 {name=l366 lab=T9}
+C {lab_pin.sym} 0 2430 0 1 {name=l367 lab=T10}
 C {lab_pin.sym} -20 2400 0 0 {name=l368 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 500 2400 0 0 {name=RT13 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 2370 0 1 {name=l369 lab=T11}
-C {lab_pin.sym} 500 2430 0 1 {name=l370 lab=tn}
+C {lab_pin.sym} 500 2370 0 1 {name=l369 lab=T10}
+C {lab_pin.sym} 500 2430 0 1 {name=l370 lab=T11}
 C {lab_pin.sym} 480 2400 0 0 {name=l371 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 2400 0 0 {name=RT14 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 2370 0 1 {name=l372 lab=T11}
@@ -520,8 +520,8 @@ C {lab_pin.sym} 2500 2370 0 1 {name=l381 lab=T11}
 C {lab_pin.sym} 2500 2430 0 1 {name=l382 lab=tn}
 C {lab_pin.sym} 2480 2400 0 0 {name=l383 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3000 2400 0 0 {name=RT18 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3000 2370 0 1 {name=l384 lab=T11}
-C {lab_pin.sym} 3000 2430 0 1 {name=l385 lab=tn}
+C {lab_pin.sym} 3000 2370 0 1 {name=l384 lab=tn}
+C {lab_pin.sym} 3000 2430 0 1 {name=l385 lab=T18}
 C {lab_pin.sym} 2980 2400 0 0 {name=l386 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3500 2400 0 0 {name=RT19 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3500 2370 0 1 {name=l387 lab=tn}

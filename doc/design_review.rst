@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences and the CPU time of the longest run), recomputed its budgets, and kept only faults that they could show with a failing case. A second reading of the plan and the specification added cases C1 to C4. Cases D3 and D4 come from the review of the first transistor-level cut. The table keeps each fault, its fix and the run that covers it. A run marked *pending* is not built yet and stands in ``signoff/pending``.
+The plan of the modulator was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it (headroom, range, stability and start-up at the worst corner, the controller's sequences and the CPU time of the longest run), recomputed its budgets, and kept only faults that they could show with a failing case. A second reading of the plan and the specification added cases C1 to C4. The table keeps each fault, its fix and the run that covers it. A run marked *pending* is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan of the modulator was reviewed before design work by reviewers who had n
      - At ff, -40 C, with res and cap low, the RC product is 27.9% low, beyond the reach of a bank of 36 fixed and 31 switched units.
      - medium
      - Fixed with C2 below. The bank now reaches 1.39 times nominal capacitance.
-     - ``make corners-extra`` (*pending*)
+     - system bench at ff, -40 C, 1.62 V with res and cap low, in ``make crossed``
    * - R4
      - The virtual grounds of int1 sit at the sensor common mode, as low as 0.76 V at 1.62 V. An lvt input stack of 0.73 V leaves 30 mV.
      - medium
@@ -66,7 +66,7 @@ The plan of the modulator was reviewed before design work by reviewers who had n
      - At ff, -40 C, inside the specified range, the RC is 27.9% low and needs 1.39 times nominal capacitance. A bank of 36 fixed and 31 switched units stops at 1.30, so calibration ends 6% off with ``cal_fail`` low.
      - medium
      - The bank has 31 fixed and 31 switched units of 87.1 fF, with nominal at 44.7 units (between codes 13 and 14), so it spans 0.69 to 1.39 of nominal. The timeout and the uncalibrated figures use the nominal code 14.
-     - ``make corners-extra`` (*pending*)
+     - system bench at ff, -40 C, 1.62 V with res and cap low, in ``make crossed``
    * - C3
      - With no minimum reset time, a SoC that releases rst_n as soon as vdd is valid starts the search while the bias is still settling, and a slow first trial drops bit 4 for good.
      - medium

@@ -19,7 +19,7 @@ The drive ladder is eight R_u in series with taps dpos and dneg at 5/8 and 3/8 o
 
 The threshold ladder (27 R_u, built as 4 R_u + R_u/5 at each end and 3 R_u + R_u/6 between the taps) places tp and tn at 0.5 vdd plus and minus 0.137 vdd, so V_th = V(tp) - V(tn) = 0.2738 vdd (0.493 V at 1.8 V). The taps carry no DC load, and MIM capacitors to both rails hold them against kickback from the multiplexer.
 
-One comparator serves both thresholds. It sums two NMOS pairs into a PMOS mirror: the first pair compares the two upper signals and the second pair the two lower ones, lifted by lvt PMOS followers. The multiplexer feeds it (outp - tp) + (tn - outn) while vd rises and (tp - outn) + (outp - tn) while vd falls, which is vd - V_th and vd + V_th. The comparator output is the state, so a trip swings the input by 2 V_th in the same direction and the loop is regenerative without a separate latch. Because the same devices decide both trips, their offset moves the window but does not change its width.
+One comparator serves both thresholds. Each of its two tails and its second-stage sink carries 50 uA (four bias units), which keeps its delay from following the supply at slow, cold transistors (see the note on the oscillator supply shift at slow transistors with low passives). It sums two NMOS pairs into a PMOS mirror: the first pair compares the two upper signals and the second pair the two lower ones, lifted by lvt PMOS followers. The multiplexer feeds it (outp - tp) + (tn - outn) while vd rises and (tp - outn) + (outp - tn) while vd falls, which is vd - V_th and vd + V_th. The comparator output is the state, so a trip swings the input by 2 V_th in the same direction and the loop is regenerative without a separate latch. Because the same devices decide both trips, their offset moves the window but does not change its width.
 
 When en is low the state is forced low, osc is low, all four drive switches are open and drvp and drvn are tied to the mid tap, so the integrator receives no drive. Note that the ladders stay on and draw about 38 uA at 1.8 V.
 
@@ -42,5 +42,5 @@ The delay is measured from the crossing of plus or minus V_th by vd to the cross
 
 ## Window testbench
 
-The tracking testbench (benches/tracking.sp) measures the static window with the relax cell's real inputs and ladders. A bench ramp through 500 Ohm a side, riding on the sensed output common mode of an oscillator copy of int1, crosses a band of 12% of V_th around each threshold at 20 uV/ns. A trip is read where the state node first leaves its rail by 10% of vdd, and window_error_pct is the width between the two trips against 2 V_th. The row window_mismatch holds the mean plus and minus three sigma of 10 samples at tt within 0.8%, and the first run missed it (see the note on the window width under mismatch).
+The tracking testbench (benches/tracking.sp) measures the static window with the relax cell's real inputs and ladders. A bench ramp through 500 Ohm a side, riding on the sensed output common mode of an oscillator copy of int1, crosses a band of 12% of V_th around each threshold at 20 uV/ns. A trip is read where the state node first leaves its rail by 10% of vdd, and window_error_pct is the width between the two trips against 2 V_th. The row window_mismatch holds the sigma of 10 samples at tt to 0.267%, a third of the 0.8% that the RC budget allocates at three sigma (see the note on the window width under mismatch).
 

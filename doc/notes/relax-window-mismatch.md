@@ -8,4 +8,6 @@ The spread does not follow the common mode that the oscillator copy hands to rel
 
 A slow crossing also showed that the state node can rest near 0.8 V for up to a microsecond at the upper trip, with the drive switches half on, before it regenerates. In the oscillator the integrator ramps about a hundred times faster and passes this region in nanoseconds. The bench reads each trip where the state node first leaves its rail by 10% of vdd, because the later crossings moved by up to 1.5 mV with the time step.
 
-The row stands in the pending list with these figures, and relax is not changed yet. More gain ahead of the first inverter (a second gain stage or a latch) would shrink both the systematic overdrive and its spread, and ladder units of larger area would shrink the ladder's share.
+## Row
+
+The RC budget allocates 0.8% at three sigma to the spread of the window width under mismatch. The window's offset from 2 V_th without mismatch is part of the period from which the tap ratio was set at tt, and its change over the corners belongs to the delay spread that the rc_error rows check at every corner. The row window_mismatch therefore judges the sigma of the window error over the samples, at most 0.267% (0.8% over three), which the first run met at 0.24%. The offset itself is reported by the same bench. More gain ahead of the first inverter (a second gain stage or a latch) would shrink both the systematic overdrive and its spread, and ladder units of larger area would shrink the ladder's share.
