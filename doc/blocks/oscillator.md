@@ -16,7 +16,7 @@ The oscillator is a composite of a copy of int1 and the relax cell. It is writte
 
 ## Period and tap ratio
 
-The integrator ramps vd at the loaded drive divided by (R_in + R_tap) C, where R_tap is the 7.5 kOhm tap resistance of the drive ladder, between thresholds of plus and minus 0.2738 vdd. Against the effective drive of about 0.327 V at the integrator input the tap ratio is r = 1.51. The threshold ladder was chosen from runs at codes 13 and 14 so that the period interpolated to 44.7 units is 500 ns.
+The integrator ramps vd at the loaded drive divided by (R_in + R_tap) C, where R_tap is the 7.5 kOhm tap resistance of the drive ladder, between thresholds of plus and minus 0.2806 vdd. Against the effective drive of about 0.327 V at the integrator input the tap ratio is r = 1.55. The threshold ladder was first chosen on the schematic from runs at codes 13 and 14, so that the period interpolated to 44.7 units is 500 ns (r = 1.51, thresholds of 0.2738 vdd). With int1 drawn, the calibrated int1 came out 2.5 to 5.5% and the schematic int2 0.1 to 2.8% above their design RC, so the window was widened by 2.5% to centre the two (see the note on the RC error of the drawn int1).
 
 | Code | Period | Frequency |
 |---|---|---|

@@ -17,7 +17,7 @@ The relax cell turns a copy of int1 into a relaxation oscillator. It holds one c
 
 The drive ladder is eight R_u in series with taps dpos and dneg at 5/8 and 3/8 of vdd and a mid tap between them. While the state is low, drvp connects to dpos and drvn to dneg, so the integrator output vd = V(outp) - V(outn) ramps up. While the state is high the connection is crossed and vd ramps down.
 
-The threshold ladder (27 R_u, built as 4 R_u + R_u/5 at each end and 3 R_u + R_u/6 between the taps) places tp and tn at 0.5 vdd plus and minus 0.137 vdd, so V_th = V(tp) - V(tn) = 0.2738 vdd (0.493 V at 1.8 V). The taps carry no DC load, and MIM capacitors to both rails hold them against kickback from the multiplexer.
+The threshold ladder (27 R_u, built as 4 R_u + R_u/6 at each end and 3 R_u + R_u/4 between the taps) places tp and tn at 0.5 vdd plus and minus 0.1403 vdd, so V_th = V(tp) - V(tn) = 0.2806 vdd (0.505 V at 1.8 V). The taps carry no DC load, and MIM capacitors to both rails hold them against kickback from the multiplexer.
 
 One comparator serves both thresholds. Each of its two tails and its second-stage sink carries 50 uA (four bias units), which keeps its delay from following the supply at slow, cold transistors (see the note on the oscillator supply shift at slow transistors with low passives). It sums two NMOS pairs into a PMOS mirror: the first pair compares the two upper signals and the second pair the two lower ones, lifted by lvt PMOS followers. The multiplexer feeds it (outp - tp) + (tn - outn) while vd rises and (tp - outn) + (outp - tn) while vd falls, which is vd - V_th and vd + V_th. The comparator output is the state, so a trip swings the input by 2 V_th in the same direction and the loop is regenerative without a separate latch. Because the same devices decide both trips, their offset moves the window but does not change its width.
 
