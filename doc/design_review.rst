@@ -76,7 +76,7 @@ The plan of the modulator was reviewed before design work by reviewers who had n
      - The period scales with the distance between the two trip points, so window-comparator offset is calibrated into the integrators' RC and had no budget and no mismatch run.
      - medium
      - A 3-sigma window error of 0.8% is allocated in the RC budget. relax makes both trips with one comparator whose input is switched between the two thresholds, so the comparator's offset moves the window but does not change its width.
-     - ``window_mismatch`` and ``replica_tracking`` of the tracking bench, 10 mismatch samples at tt
+     - ``window_mismatch`` and ``replica_tracking`` of the tracking bench, 10 mismatch samples at tt; replica_tracking is met, window_mismatch is listed in pending at 0.318% sigma against 0.267% (three sigma 0.95% against the 0.8% allocated)
 
 The first transistor-level cut was then read as a design review reads it: its netlists, benches, sign-off configuration, pending list and the logs of one complete CI run, with one short deck of int1 and int2 at ss_cold, code 4, each on its own bias cell. Cases D1 to D5 come from that reading.
 
@@ -113,4 +113,4 @@ The first transistor-level cut was then read as a design review reads it: its ne
      - With the reset closed each virtual ground followed its output, so a collapsed output common mode cut off the input pair and held itself there. A 1 us dip of the supply to 0.3 V during the search latched both integrators at ss_cold.
      - medium
      - The reset gate reaches the output through ten R_u, so the virtual ground stays with the sensor and the reset cannot latch.
-     - ``reset_dip`` (dip bench) at every corner
+     - ``reset_dip`` (dip bench) at ss_cold, where the reset latched

@@ -36,11 +36,12 @@ All figures are from the schematic. The stand-in rows use an ideal integrator in
 | Window centre shift from mismatch, 7 samples | stand-in, tt | up to 38 mV |
 | Supply current at 1.8 V, comparator, logic and ladders | stand-in, tt | 0.16 mA |
 | Static window width against 2 V_th, no mismatch | tracking, tt | +0.59% |
-| Static window width against 2 V_th, 10 mismatch samples | tracking, tt | +0.48% mean, 0.24% sigma |
+| Static window width against 2 V_th, 10 mismatch samples, first cut (25 uA tails, narrower ladder) | tracking, tt | +0.48% mean, 0.24% sigma |
+| Static window width against 2 V_th, 10 mismatch samples, 50 uA tails and widened ladder | tracking, tt, CI run of 2026-12-20 | 0.318% sigma, missing the row's 0.267% |
 
 The delay is measured from the crossing of plus or minus V_th by vd to the crossing of drvp and drvn, so it includes the settling of the drive nodes through the 7.5 kOhm ladder tap. It misses the targets of 1.5 ns at tt and 2 ns at ss_cold.
 
 ## Window testbench
 
-The tracking testbench (benches/tracking.sp) measures the static window with the relax cell's real inputs and ladders. A bench ramp through 500 Ohm a side, riding on the sensed output common mode of an oscillator copy of int1, crosses a band of 12% of V_th around each threshold at 20 uV/ns. A trip is read where the state node first leaves its rail by 10% of vdd, and window_error_pct is the width between the two trips against 2 V_th. The row window_mismatch holds the sigma of 10 samples at tt to 0.267%, a third of the 0.8% that the RC budget allocates at three sigma (see the note on the window width under mismatch).
+The tracking testbench (benches/tracking.sp) measures the static window with the relax cell's real inputs and ladders. A bench ramp through 500 Ohm a side, riding on the sensed output common mode of an oscillator copy of int1, crosses a band of 12% of V_th around each threshold at 20 uV/ns. A trip is read where the state node first leaves its rail by 10% of vdd, and window_error_pct is the width between the two trips against 2 V_th. The row window_mismatch holds the sigma of 10 samples at tt to 0.267%, a third of the 0.8% that the RC budget allocates at three sigma (see the note on the window width under mismatch). The comparator with 50 uA tails misses this row, and the row is listed in pending with its best figure and the attempts made.
 

@@ -14,6 +14,6 @@ A differential reset (outputs shorted together, virtual grounds shorted together
 
 The reset gate now sits at the virtual ground and reaches the output through ten R_u in series (100 kOhm, five times R_in in int1). The virtual ground is then held mainly by the sensor through R_in, so it cannot follow a collapsed output, and the common-mode loop gain through the reset falls below 0.2. With the reset closed each integrator is a lossy integrator with a DC gain of R_leak/R_in and a time constant of about 0.4 us, so the loop keeps running as a damped modulator during the search, and it is already in its normal state when the reset opens at eoc. The gate is shrunk to 0.42 um, because the leak string sets the current.
 
-The supply-dip case is the dip bench (benches/dip.sp), kept as the project's own row reset_dip at every corner: the integrators must be back within 50 mV of their common mode within 4 us of the supply's return, with the reset still closed. The deck prints no figure when they are still away at the end, so a latched pair fails the row. Scratch runs of the same deck on the schematic before the layout gave 1.39 us at ss_cold, 0.60 us at tt and 0.47 us at ff_hot for the dip to 0.3 V, and 0.72 us at ss_cold for a dip to 0 V. The power-up case that latched before (lf_reset high from the ramp, DAC held) now ends with the virtual grounds at 0.83 V at ss_cold.
+The supply-dip case is the dip bench (benches/dip.sp), kept as the project's own row reset_dip at ss_cold, where the reset latched before its fix: the integrators must be back within 50 mV of their common mode within 4 us of the supply's return, with the reset still closed. The deck prints no figure when they are still away at the end, so a latched pair fails the row. Scratch runs of the same deck on the schematic before the layout gave 1.39 us at ss_cold, 0.60 us at tt and 0.47 us at ff_hot for the dip to 0.3 V, and 0.72 us at ss_cold for a dip to 0 V. The power-up case that latched before (lf_reset high from the ramp, DAC held) now ends with the virtual grounds at 0.83 V at ss_cold. The clean-clone CI run of commit 783f93e, with int1 extracted, gave 1.21 us at ss_cold.
 
 The controller still closes the reset one clock after rst_n and no longer needs to.
