@@ -23,39 +23,39 @@ Both cells use the port order vdd vss inp inn vgp vgn outp outn vcm ib c0 c1 c2 
 
 ## Results
 
-The calibration sets about code 4 at ss_cold and saturates near code 31 at ff_hot, so the stability and opamp testbenches hold the bank at codes 0 and 31, the two ends of its range. Every figure below is from the schematic netlists, with junction areas and estimated wire loads, and comes from one run of `signoff sim signoff/modulator.toml BENCH --corner CORNER` of the testbench named in the Run column. The opamp rows are specified at ss_cold only, and their tt figures come from the run that checked the testbench.
+The calibration sets about code 4 at ss_cold and saturates near code 31 at ff_hot, so the stability and opamp testbenches hold the bank at codes 0 and 31, the two ends of its range. The figures below come from one run of `signoff sim signoff/modulator.toml opamp stability startup --corner CORNER` at each corner on 2026-12-20. int1 is its extraction (build/extracted/int1_merged.spice), and int2, the dac, the comparator and the bias cell are schematics with junction areas and estimated wire loads. The opamp rows are specified at ss_cold only. The psrr figures are the earlier schematic runs of the first cut; CI runs the psrr bench on the extraction, and the README's results table carries its figure.
 
 | Figure | Run | Code | ss_cold | tt | ff_hot |
 |---|---|---|---|---|---|
-| pm_dm_deg, int1 | stability, schematic | 0 | 96.1 | 83.2 | 72.8 |
-| pm_dm_deg, int1 | stability, schematic | 31 | 91.8 | 76.1 | 66.7 |
-| pm_dm_deg, int2 | stability, schematic | 0 | 68.3 | 60.9 | 50.7 |
-| pm_dm_deg, int2 | stability, schematic | 31 | 53.7 | 41.1 | 36.1 |
-| pm_cm_deg, int1 | stability, schematic | 0 | 59.3 | 46.5 | 46.2 |
-| pm_cm_deg, int1 | stability, schematic | 31 | 68.4 | 69.6 | 69.0 |
-| pm_cm_deg, int2 | stability, schematic | 0 | 67.8 | 59.6 | 57.5 |
-| pm_cm_deg, int2 | stability, schematic | 31 | 70.5 | 70.6 | 69.5 |
-| gain_db, int1 | opamp, schematic | 0 | 67.7 | 66.0 | |
-| gain_db, int1 | opamp, schematic | 31 | 67.5 | 65.9 | |
-| ugb_mhz, int1 | opamp, schematic | 0 | 99.7 | 105.3 | |
-| ugb_mhz, int1 | opamp, schematic | 31 | 100.5 | 109.9 | |
-| psrr_db, nominal | psrr, schematic | 14 | 225 | 257 | 267 |
-| psrr_db, 20 mismatch samples | psrr, schematic | 14 | | 72.4 to 95.7 (19 of 20) | |
+| pm_dm_deg, int1 | stability | 0 | 77.1 | 69.3 | 61.3 |
+| pm_dm_deg, int1 | stability | 31 | 73.0 | 60.8 | 53.2 |
+| pm_dm_deg, int2 | stability | 0 | 79.0 | 66.6 | 56.9 |
+| pm_dm_deg, int2 | stability | 31 | 75.6 | 62.6 | 54.0 |
+| pm_cm_deg, int1 | stability | 0 | 57.6 | 48.9 | 49.7 |
+| pm_cm_deg, int1 | stability | 31 | 67.5 | 71.2 | 71.7 |
+| pm_cm_deg, int2 | stability | 0 | 63.9 | 52.8 | 53.0 |
+| pm_cm_deg, int2 | stability | 31 | 75.9 | 76.4 | 76.3 |
+| gain_db, int1 | opamp | 0 | 67.7 | 66.0 | 57.4 |
+| gain_db, int1 | opamp | 31 | 67.5 | 65.9 | 57.4 |
+| ugb_mhz, int1 | opamp | 0 | 97.3 | 102.6 | 113.7 |
+| ugb_mhz, int1 | opamp | 31 | 97.5 | 107.0 | 116.9 |
+| psrr_db, nominal, first cut | psrr, schematic | 14 | 225 | 257 | 267 |
+| psrr_db, 20 mismatch samples, first cut | psrr, schematic | 14 | | 72.4 to 95.7 (19 of 20) | |
 
 The unity-gain frequencies of the same loops, in MHz, are printed by the stability runs beside each margin.
 
 | Loop | Code | ss_cold | tt | ff_hot |
 |---|---|---|---|---|
-| int1 differential | 0 | 107.7 | 80.3 | 77.5 |
-| int1 differential | 31 | 114.8 | 96.9 | 97.8 |
-| int2 differential | 0 | 55.9 | 35.8 | 36.8 |
-| int2 differential | 31 | 60.2 | 54.9 | 59.3 |
-| int1 common-mode | 0 | 6.68 | 7.05 | 8.15 |
-| int1 common-mode | 31 | 8.43 | 9.51 | 10.81 |
-| int2 common-mode | 0 | 7.15 | 6.74 | 7.63 |
-| int2 common-mode | 31 | 8.56 | 9.63 | 10.99 |
+| int1 differential | 0 | 84.6 | 68.3 | 65.8 |
+| int1 differential | 31 | 87.7 | 78.1 | 79.1 |
+| int2 differential | 0 | 61.6 | 56.7 | 58.5 |
+| int2 differential | 31 | 63.6 | 64.1 | 68.6 |
+| int1 common-mode | 0 | 4.44 | 4.47 | 4.9 |
+| int1 common-mode | 31 | 5.57 | 5.98 | 6.36 |
+| int2 common-mode | 0 | 4.16 | 4.35 | 4.78 |
+| int2 common-mode | 31 | 5.42 | 5.92 | 6.31 |
 
-The int2 differential loop misses the specification at code 31 at tt and ff_hot, and at code 0 it is only 0.7 degrees above its limit at ff_hot. Its crossing moves up with the bank, towards the pole that R_z forms with the capacitance on vg2 (see the design note on int2 phase margin and R_z). The int1 common-mode loop is lowest at code 0, where it is 1.5 degrees (tt) and 1.2 degrees (ff_hot) above its limit. Every other figure clears its limit by at least 3.6 degrees.
+Every loop meets its row at the three corners. The lowest differential margins are at code 31 and ff_hot, 53.2 degrees for int1 and 54.0 degrees for int2, and the lowest common-mode margin is int1's at code 0 and tt, 48.9 degrees against 45. int1's gain at ff_hot (57.4 dB) lies below the 60 dB that the specification sets at ss_cold and 1.62 V only.
 
 The effective time constants were taken from the slope of the step response at tt and code 14, with lf_reset low. int1 gives 79.8 ns against 78.4 ns for R_in C, which matches the expected 1/w_u of about 1.5 ns. int2 gives 115.2 ns against 117.6 ns.
 

@@ -71,7 +71,7 @@ In the modulator configuration every testbench simulates this extraction. The in
 | common mode | 0 | 48.3 deg | 52.2 deg | 49.0 deg | 53.0 deg | 57.4 deg | 45 deg |
 | common mode | 31 | 71.6 deg | 74.4 deg | 72.1 deg | 75.1 deg | 67.8 deg | 45 deg |
 
-Every loop of the modulator meets its row at the three corners in the same runs. The lowest differential margin is int2's at code 31 and ff_hot (54.0 deg), and the lowest common-mode margin is int1's at code 0 and tt.
+Every loop of the modulator meets its row at the three corners in the same runs. These runs simulated Magic's extraction with the parallel fingers folded. The runs after the metal4 to metal3 overlap under the MIM plates was taken out of the simulated netlist are in the results of the block description of the integrators: there the lowest differential margin is int1's at code 31 and ff_hot (53.2 deg), and the lowest common-mode margin is int1's at code 0 and tt (48.9 deg).
 
 The supply-dip testbench (`signoff sim signoff/modulator.toml dip --corner ss_cold`) brought the integrators back within 1.21 us with the drawn reset (limit 4 us), against 1.05 us with the previous bypass capacitors and tail.
 
@@ -79,7 +79,7 @@ The layout costs about 4 degrees of the common-mode margin at code 0 and 8 to 10
 
 ## Parasitics to know about
 
-The extraction adds about 4.2 fF between the plates of every 6.45 um unit, because Magic counts the metal4 to metal3 overlap through the MIM as well. With the wiring, the fixed bank gains 172 fF (6.4%) and group 4 gains 87 fF in parallel with its units. The groups gain between 5.9% (group 0) and 6.4% (fixed units), and the oscillator uses the same extraction, so the calibration takes most of this up. It does move the RC product before calibration. Each 14 um bypass capacitor gains about 19 fF in the same way.
+The extraction adds about 4.2 fF between the plates of every 6.45 um unit, because Magic counts the metal4 to metal3 overlap through the MIM as well. With the wiring, the fixed bank gains 172 fF (6.4%) and group 4 gains 87 fF in parallel with its units. The groups gain between 5.9% (group 0) and 6.4% (fixed units), and the oscillator uses the same extraction, so the calibration takes most of this up. It does move the RC product before calibration. Each 14 um bypass capacitor gains about 19 fF in the same way. This is Magic's own extraction, on which signoff/int1.toml signs off. The netlist that the modulator's benches simulate, build/extracted/int1_merged.spice, is made from it by `make extract` (layout/merge_parallel.py): identical parallel fingers are folded into one instance, and the area term of the metal4 to metal3 overlap (84.03 aF/um2) under each MIM top plate is taken out of the capacitance between its plates, because the MIM model already holds that field. The fringe term is left in (see the note on the extra capacitance across every MIM).
 
 ## Changing the layout
 

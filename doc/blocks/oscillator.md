@@ -27,11 +27,11 @@ The integrator ramps vd at the loaded drive divided by (R_in + R_tap) C, where R
 | 16 | 523.4 ns | 1.911 MHz |
 | 31 | 684.0 ns | 1.462 MHz |
 
-These are tt figures on the schematic at 1.8 V. Code 16 comes from the supply testbench (f_nom_mhz) and the other codes from a scratch deck with the bias cell, with the period averaged after the first two periods. At code 16 the frequency is 1.522 MHz at ss_cold and 2.467 MHz at ff_hot (supply testbench, middle supply).
+These are tt figures of the first cut on the schematic at 1.8 V, before int1 was drawn and the window widened. Code 16 comes from the supply testbench of that time (f_nom_mhz) and the other codes from a scratch deck with the bias cell, with the period averaged after the first two periods. The present circuit, with int1 extracted and the wider window, runs at 1.928 MHz at code 14 and tt (supply testbench, 1.8 V, table below).
 
 ## Testbenches
 
-The supply testbench (benches/supply.sp) runs three oscillators at code 16, each with its own bias cell, on vdd_min, vdd and vdd_max. It times eight periods of each, as the calibration counter does, from the seventh rising edge to the fifteenth. It prints the three frequencies (f_low_mhz, f_nom_mhz and f_high_mhz) and shift_pct, the spread of the three frequencies over the frequency at vdd.
+The supply testbench (benches/supply.sp) runs three oscillators at the nominal code 14, each with its own bias cell, on vdd_min, vdd and vdd_max. It times eight periods of each, as the calibration counter does, from the seventh rising edge to the fifteenth. It prints the three frequencies (f_low_mhz, f_nom_mhz and f_high_mhz) and shift_pct, the spread of the three frequencies over the frequency at vdd.
 
 The oscillators start from the operating point, where the bias is already at its DC level. Their frequency and the average of vcm settle within the first four periods, which is 2 us at ss_cold and 1.6 us at ff_hot, so the seventh edge (4.0 us at ss_cold) leaves twice that time. The filters of the bias cell do not set this time, because they feed only the DAC. Note that the period scatters by about 0.03% from one 4-period average to the next at the 0.5 ns step, and shift_pct moved by up to 0.08 points between 8-period windows started from the third edge on. At ss_cold the corner's vdd equals vdd_min, so f_low_mhz and f_nom_mhz come from two copies at the same supply, and their difference shows this scatter.
 
@@ -39,13 +39,13 @@ The startup testbench (benches/startup.sp) ramps the supply from 0 V to vdd in 1
 
 | Figure | Run | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| f_low_mhz | supply, schematic | 1.9034 | 1.5212 | 2.4528 | |
-| f_nom_mhz | supply, schematic | 1.9107 | 1.5215 | 2.4670 | |
-| f_high_mhz | supply, schematic | 1.9147 | 1.5355 | 2.4674 | |
-| shift_pct | supply, schematic | 0.59% | 0.94% | 0.59% | at most 1% |
-| ready_us | startup, schematic | 2.61 us | 3.88 us | 2.40 us | at most 10 us |
+| f_low_mhz | supply | 1.9220 | 1.5321 | 2.4934 | |
+| f_nom_mhz | supply | 1.9278 | 1.5321 | 2.4967 | |
+| f_high_mhz | supply | 1.9309 | 1.5447 | 2.4967 | |
+| shift_pct | supply | 0.46% | 0.82% | 0.13% | at most 1% |
+| ready_us | startup | 2.61 us | 3.88 us | 2.40 us | at most 10 us |
 
-The supply figures come from one run of `signoff sim signoff/modulator.toml supply --corner CORNER` at each corner. One supply run takes 9 to 11 minutes of CPU time, and one startup run 2.5 to 4 minutes.
+The figures come from one run of `signoff sim signoff/modulator.toml supply --corner CORNER` and one of `signoff sim signoff/modulator.toml opamp stability startup --corner CORNER` at each corner on 2026-12-20, with int1's extraction in the oscillator and relax and bias as schematics. The supply bench runs at a reltol of 1e-4 with device bypass and a 1 ns step limit. At those settings its figure can move by more than half a point where the comparator's delay follows the supply: a scratch run of one of the comparator variants in the note on the window width under mismatch gave 1.63% with one thread and 0.98% with two threads at ss_cold, and 0.995% at a reltol of 1e-5 and a 0.2 ns step. One supply run takes about 5 minutes of CPU time, and one startup run 2.5 to 4 minutes.
 
 ## Start-up behaviour
 

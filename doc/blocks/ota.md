@@ -32,16 +32,14 @@ The total at tt is about 456 uA.
 
 ## Results
 
-All figures are from the schematic netlists with the integrator load of the opamp testbench (int1 at code 14, int2, dac, comparator and bias cell).
+The figures below are from one run of `signoff sim signoff/modulator.toml opamp --corner CORNER` at each corner on 2026-12-20, with the drawn int1 (its extraction) in situ: bank codes 0 and 31, int2, dac, comparator and bias cell as schematics. The specification sets gain and unity-gain bandwidth at ss_cold and 1.62 V only.
 
-| Figure | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| gain_db (opamp) | 67.7 | 65.9 | 57.3 |
-| gain times frequency at 10 MHz (MHz) | 101 | 107 | 118 |
-| ugb_mhz (opamp) | 407 | 329 | 267 |
-| input pair V_gs plus tail V_dsat (V) | 0.604 + 0.048 | 0.549 + 0.063 | 0.504 + 0.077 |
-| output common mode minus vcm (mV) | -39 | -42 | -43 |
+| Figure | Code | ss_cold | tt | ff_hot |
+|---|---|---|---|---|
+| gain_db (opamp) | 0 | 67.7 | 66.0 | 57.4 |
+| gain_db (opamp) | 31 | 67.5 | 65.9 | 57.4 |
+| ugb_mhz (opamp) | 0 | 97.3 | 102.6 | 113.7 |
+| ugb_mhz (opamp) | 31 | 97.5 | 107.0 | 116.9 |
 
-Note that ugb_mhz reads higher than the gain-bandwidth of the amplifier, because above about 100 MHz the bank couples vg to the output directly. Use the gain times frequency at 10 MHz, which the opamp testbench also reports, as the amplifier's own unity-gain frequency.
+The opamp testbench reads ugb_mhz as the gain at 10 MHz times 10 MHz, the amplifier's own gain-bandwidth. The 0 dB crossing of v(out)/v(vg), which it also prints, lies several times higher, because above about 100 MHz the bank couples vg to the output directly.
 
-The output common mode sits about 40 mV below vcm. The fixed loads and the tail do not share one mirror, so the common-mode amplifier must absorb a few uA of imbalance, and it has a low current gain to keep its phase margin. The output swing of 0.3 V per side has not been checked against gain yet.
