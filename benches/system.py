@@ -149,7 +149,10 @@ STEP = 3.1e-6
 SWING = 0.05
 SLOPE_WINDOW = (30e-9, 300e-9)
 OSC_START = 1.5e-6
-MEASURE_STOP = 7.5e-6
+# Nine rising edges after OSC_START down to 1.2 MHz. The oscillator at the nominal code runs at
+# about 1.38 MHz when the RC product is 45% high, the top of the bank's range. With fast
+# transistors, 85 C and high passives, 7.5 us gave only eight edges.
+MEASURE_STOP = 9e-6
 
 
 def say(message):

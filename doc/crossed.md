@@ -19,44 +19,44 @@ Run of 2026-12-20 by `make crossed`, at most two simulations at a time. The last
 
 | Block | Bench | Corner | Figure | Value | Unit | Works | Specification's row | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| int1 and its ota | opamp | ff_cold | gain_db | 66.9 | dB | yes | applies at ss_low_rc_162 only | schematic |
-| int1 and its ota | opamp | ff_cold | ugb_mhz | 160.6 | MHz | yes | applies at ss_low_rc_162 only | schematic |
-| int1 and its ota | opamp | ss_hot | gain_db | 65.12 | dB | yes | applies at ss_low_rc_162 only | schematic |
-| int1 and its ota | opamp | ss_hot | ugb_mhz | 73.8 | MHz | yes | applies at ss_low_rc_162 only | schematic |
-| int1 and its ota | opamp | ss_low_rc_162 | gain_db | 68.04 | dB | yes | int1_gain: met on the schematic | schematic |
-| int1 and its ota | opamp | ss_low_rc_162 | ugb_mhz | 164.3 | MHz | yes | int1_ugb: met on the schematic | schematic |
-| int1 and its ota | opamp | ss_low_rc_198 | gain_db | 69.03 | dB | yes | applies at ss_low_rc_162 only | schematic |
-| int1 and its ota | opamp | ss_low_rc_198 | ugb_mhz | 174.1 | MHz | yes | applies at ss_low_rc_162 only | schematic |
-| int1 and its ota | opamp | ff_high_rc_162 | gain_db | 56.53 | dB | yes | applies at ss_low_rc_162 only | schematic |
-| int1 and its ota | opamp | ff_high_rc_162 | ugb_mhz | 66.71 | MHz | yes | applies at ss_low_rc_162 only | schematic |
-| int1 and its ota | opamp | ff_high_rc_198 | gain_db | 56.64 | dB | yes | applies at ss_low_rc_162 only | schematic |
-| int1 and its ota | opamp | ff_high_rc_198 | ugb_mhz | 69.86 | MHz | yes | applies at ss_low_rc_162 only | schematic |
-| int1, int2 and bias | stability | ff_cold | pm_dm_deg | 55.36 to 79.95 (2 values) | deg | yes | stability_dm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ff_cold | pm_cm_deg | 52.22 to 115.5 (4 values) | deg | yes | stability_cm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ss_hot | pm_dm_deg | 60.65 to 82.83 (2 values) | deg | yes | stability_dm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ss_hot | pm_cm_deg | 56.03 to 104.9 (4 values) | deg | yes | stability_cm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ss_low_rc_162 | pm_dm_deg | 50.13 to 81.8 (2 values) | deg | yes | stability_dm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ss_low_rc_162 | pm_cm_deg | 63.4 to 94.33 (4 values) | deg | yes | stability_cm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ss_low_rc_198 | pm_dm_deg | 55.19 to 82.57 (2 values) | deg | yes | stability_dm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ss_low_rc_198 | pm_cm_deg | 57.94 to 115.2 (4 values) | deg | yes | stability_cm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ff_high_rc_162 | pm_dm_deg | 61.12 to 81.48 (2 values) | deg | yes | stability_dm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ff_high_rc_162 | pm_cm_deg | 53.88 to 99.97 (4 values) | deg | yes | stability_cm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ff_high_rc_198 | pm_dm_deg | 58.27 to 81.87 (2 values) | deg | yes | stability_dm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ff_high_rc_198 | pm_cm_deg | 53.66 to 96.82 (4 values) | deg | yes | stability_cm: met on the schematic | schematic |
-| int1 | psrr | ff_cold | psrr_db | 253.6 | dB | yes | none | schematic |
-| int1 | psrr | ss_hot | psrr_db | 257.9 | dB | yes | none | schematic |
-| int1 | psrr | ss_low_rc_162 | psrr_db | 207.2 | dB | yes | none | schematic |
-| int1 | psrr | ss_low_rc_198 | psrr_db | 257.9 | dB | yes | none | schematic |
-| int1 | psrr | ff_high_rc_162 | psrr_db | 261.9 | dB | yes | none | schematic |
-| int1 | psrr | ff_high_rc_198 | psrr_db | 255.5 | dB | yes | none | schematic |
-| relax and oscillator | supply | ff_cold | shift_pct | 0.1994 | % | yes | osc_supply: met on the schematic | schematic |
-| relax and oscillator | supply | ss_hot | shift_pct | 0.5642 | % | yes | osc_supply: met on the schematic | schematic |
-| relax and oscillator | supply | ss_low_rc_162 | shift_pct | 1.48 | % | yes | osc_supply: missed on the schematic | schematic |
-| relax and oscillator | supply | ff_high_rc_162 | shift_pct | 0.5058 | % | yes | osc_supply: met on the schematic | schematic |
-| bias and oscillator | startup | ff_cold | ready_us | 2.465 | us | yes | startup: met on the schematic | schematic |
+| int1 and its ota | opamp | ff_cold | gain_db | 66.82 to 66.88 (2 values) | dB | yes | applies at ss_low_rc_162 only | schematic |
+| int1 and its ota | opamp | ff_cold | ugb_mhz | 156.7 to 161 (2 values) | MHz | yes | applies at ss_low_rc_162 only | schematic |
+| int1 and its ota | opamp | ss_hot | gain_db | 65.04 to 65.21 (2 values) | dB | yes | applies at ss_low_rc_162 only | schematic |
+| int1 and its ota | opamp | ss_hot | ugb_mhz | 69.36 to 73.43 (2 values) | MHz | yes | applies at ss_low_rc_162 only | schematic |
+| int1 and its ota | opamp | ss_low_rc_162 | gain_db | 67.92 to 67.99 (2 values) | dB | yes | int1_gain: met on the schematic | schematic |
+| int1 and its ota | opamp | ss_low_rc_162 | ugb_mhz | 159.1 to 160 (2 values) | MHz | yes | int1_ugb: met on the schematic | schematic |
+| int1 and its ota | opamp | ss_low_rc_198 | gain_db | 68.9 to 69 (2 values) | dB | yes | applies at ss_low_rc_162 only | schematic |
+| int1 and its ota | opamp | ss_low_rc_198 | ugb_mhz | 168.1 to 172.7 (2 values) | MHz | yes | applies at ss_low_rc_162 only | schematic |
+| int1 and its ota | opamp | ff_high_rc_162 | gain_db | 56.6 to 56.63 (2 values) | dB | yes | applies at ss_low_rc_162 only | schematic |
+| int1 and its ota | opamp | ff_high_rc_162 | ugb_mhz | 63.12 to 66.86 (2 values) | MHz | yes | applies at ss_low_rc_162 only | schematic |
+| int1 and its ota | opamp | ff_high_rc_198 | gain_db | 56.71 to 56.74 (2 values) | dB | yes | applies at ss_low_rc_162 only | schematic |
+| int1 and its ota | opamp | ff_high_rc_198 | ugb_mhz | 66.46 to 70.02 (2 values) | MHz | yes | applies at ss_low_rc_162 only | schematic |
+| int1, int2 and bias | stability | ff_cold | pm_dm_deg | 58.98 to 68.06 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ff_cold | pm_cm_deg | 44.65 to 115.5 (6 values) | deg | yes | stability_cm: missed on the schematic | schematic |
+| int1, int2 and bias | stability | ss_hot | pm_dm_deg | 63.96 to 71.6 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ss_hot | pm_cm_deg | 51.62 to 104.9 (6 values) | deg | yes | stability_cm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ss_low_rc_162 | pm_dm_deg | 61.59 to 68.16 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ss_low_rc_162 | pm_cm_deg | 56.43 to 94.33 (6 values) | deg | yes | stability_cm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ss_low_rc_198 | pm_dm_deg | 61.17 to 69.81 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ss_low_rc_198 | pm_cm_deg | 50.85 to 115.2 (6 values) | deg | yes | stability_cm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ff_high_rc_162 | pm_dm_deg | 63.24 to 70.39 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ff_high_rc_162 | pm_cm_deg | 49.81 to 99.97 (6 values) | deg | yes | stability_cm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ff_high_rc_198 | pm_dm_deg | 63.46 to 68.26 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ff_high_rc_198 | pm_cm_deg | 50.55 to 96.82 (6 values) | deg | yes | stability_cm: met on the schematic | schematic |
+| int1 | psrr | ff_cold | psrr_db | 93.54 | dB | yes | none | schematic |
+| int1 | psrr | ss_hot | psrr_db | 90.47 | dB | yes | none | schematic |
+| int1 | psrr | ss_low_rc_162 | psrr_db | 93.47 | dB | yes | none | schematic |
+| int1 | psrr | ss_low_rc_198 | psrr_db | 93.49 | dB | yes | none | schematic |
+| int1 | psrr | ff_high_rc_162 | psrr_db | 90.52 | dB | yes | none | schematic |
+| int1 | psrr | ff_high_rc_198 | psrr_db | 90.45 | dB | yes | none | schematic |
+| relax and oscillator | supply | ff_cold | shift_pct | 0.6371 | % | yes | osc_supply: met on the schematic | schematic |
+| relax and oscillator | supply | ss_hot | shift_pct | 0.3676 | % | yes | osc_supply: met on the schematic | schematic |
+| relax and oscillator | supply | ss_low_rc_162 | shift_pct | 0.7963 | % | yes | osc_supply: met on the schematic | schematic |
+| relax and oscillator | supply | ff_high_rc_162 | shift_pct | 0.0385 | % | yes | osc_supply: met on the schematic | schematic |
+| bias and oscillator | startup | ff_cold | ready_us | 2.479 | us | yes | startup: met on the schematic | schematic |
 | bias and oscillator | startup | ss_hot | ready_us | 3.359 | us | yes | startup: met on the schematic | schematic |
 | bias and oscillator | startup | ss_low_rc_162 | ready_us | 2.933 | us | yes | startup: met on the schematic | schematic |
-| bias and oscillator | startup | ss_low_rc_198 | ready_us | 2.134 | us | yes | startup: met on the schematic | schematic |
+| bias and oscillator | startup | ss_low_rc_198 | ready_us | 2.113 | us | yes | startup: met on the schematic | schematic |
 | bias and oscillator | startup | ff_high_rc_162 | ready_us | 3.722 | us | yes | startup: met on the schematic | schematic |
 | bias and oscillator | startup | ff_high_rc_198 | ready_us | 3.399 | us | yes | startup: met on the schematic | schematic |
 | comparator | comparator | ff_cold | decision_ns | 0.6486 | ns | yes | none | schematic |
@@ -71,6 +71,30 @@ Run of 2026-12-20 by `make crossed`, at most two simulations at a time. The last
 | comparator | comparator | ff_high_rc_162 | errors | 0 |  | yes | none | schematic |
 | comparator | comparator | ff_high_rc_198 | decision_ns | 0.4781 | ns | yes | none | schematic |
 | comparator | comparator | ff_high_rc_198 | errors | 0 |  | yes | none | schematic |
+| whole circuit, calibrating | system | ff_cold | freq_error_pct | 0.5085 | % | yes | cal_freq: met on the schematic | schematic |
+| whole circuit, calibrating | system | ff_cold | rc_error_pct | -2.099 to 0.2262 (2 values) | % | yes | rc_error: met on the schematic | schematic |
+| whole circuit, calibrating | system | ff_cold | density_error_pct | -0.0275 | %FS | yes | function_corners: met on the schematic | schematic |
+| whole circuit, calibrating | system | ff_cold | cal_code | 29 |  | yes | none | schematic |
+| whole circuit, calibrating | system | ss_hot | freq_error_pct | 0.1215 | % | yes | cal_freq: met on the schematic | schematic |
+| whole circuit, calibrating | system | ss_hot | rc_error_pct | -2.342 to 0.1183 (2 values) | % | yes | rc_error: met on the schematic | schematic |
+| whole circuit, calibrating | system | ss_hot | density_error_pct | -0.1285 | %FS | yes | function_corners: met on the schematic | schematic |
+| whole circuit, calibrating | system | ss_hot | cal_code | 1 |  | yes | none | schematic |
+| whole circuit, calibrating | system | ss_low_rc_162 | freq_error_pct | -0.3673 | % | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ss_low_rc_162 | rc_error_pct | -0.4236 to 1.968 (2 values) | % | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ss_low_rc_162 | density_error_pct | -0.022 | %FS | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ss_low_rc_162 | cal_code | 31 |  | yes | none | schematic |
+| whole circuit, calibrating | system | ss_low_rc_198 | freq_error_pct | -0.6375 | % | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ss_low_rc_198 | rc_error_pct | -0.5029 to 1.836 (2 values) | % | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ss_low_rc_198 | density_error_pct | -0.022 | %FS | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ss_low_rc_198 | cal_code | 31 |  | yes | none | schematic |
+| whole circuit, calibrating | system | ff_high_rc_162 | freq_error_pct | not printed | % | no | applies at ff_cold, ss_hot only | none |
+| whole circuit, calibrating | system | ff_high_rc_162 | rc_error_pct | not printed | % | no | applies at ff_cold, ss_hot only | none |
+| whole circuit, calibrating | system | ff_high_rc_162 | density_error_pct | not printed | %FS | no | applies at ff_cold, ss_hot only | none |
+| whole circuit, calibrating | system | ff_high_rc_162 | cal_code | not printed |  | no | none | none |
+| whole circuit, calibrating | system | ff_high_rc_198 | freq_error_pct | not printed | % | no | applies at ff_cold, ss_hot only | none |
+| whole circuit, calibrating | system | ff_high_rc_198 | rc_error_pct | not printed | % | no | applies at ff_cold, ss_hot only | none |
+| whole circuit, calibrating | system | ff_high_rc_198 | density_error_pct | not printed | %FS | no | applies at ff_cold, ss_hot only | none |
+| whole circuit, calibrating | system | ff_high_rc_198 | cal_code | not printed |  | no | none | none |
 | dac | dac | ff_cold | i1_ua | 14.96 | uA | yes | none | schematic |
 | dac | dac | ff_cold | i2_ua | 5.467 | uA | yes | none | schematic |
 | dac | dac | ff_cold | i1_spread_pct | 0.2145 | % | yes | none | schematic |
@@ -104,7 +128,15 @@ Run of 2026-12-20 by `make crossed`, at most two simulations at a time. The last
 
 ## Failures
 
-- supply at ss_low_rc_162: shift_pct = 1.48 %, works yes, osc_supply: missed on the schematic
+- stability at ff_cold: pm_cm_deg = 44.65 to 115.5 (6 values) deg, works yes, stability_cm: missed on the schematic
+- system at ff_high_rc_162: freq_error_pct = not printed %, works no, applies at ff_cold, ss_hot only
+- system at ff_high_rc_162: rc_error_pct = not printed %, works no, applies at ff_cold, ss_hot only
+- system at ff_high_rc_162: density_error_pct = not printed %FS, works no, applies at ff_cold, ss_hot only
+- system at ff_high_rc_162: cal_code = not printed , works no, none
+- system at ff_high_rc_198: freq_error_pct = not printed %, works no, applies at ff_cold, ss_hot only
+- system at ff_high_rc_198: rc_error_pct = not printed %, works no, applies at ff_cold, ss_hot only
+- system at ff_high_rc_198: density_error_pct = not printed %FS, works no, applies at ff_cold, ss_hot only
+- system at ff_high_rc_198: cal_code = not printed , works no, none
 
 ## Not run
 
