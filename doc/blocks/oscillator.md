@@ -45,7 +45,7 @@ The startup testbench (benches/startup.sp) ramps the supply from 0 V to vdd in 1
 | shift_pct | supply | 0.46% | 0.82% | 0.13% | at most 1% |
 | ready_us | startup | 2.61 us | 3.88 us | 2.40 us | at most 10 us |
 
-The figures come from one run of `signoff sim signoff/modulator.toml supply --corner CORNER` and one of `signoff sim signoff/modulator.toml opamp stability startup --corner CORNER` at each corner on 2026-12-20, with int1's extraction in the oscillator and relax and bias as schematics. The supply bench runs at a reltol of 1e-4 with device bypass and a 1 ns step limit. At those settings its figure can move by more than half a point where the comparator's delay follows the supply: a scratch run of one of the comparator variants in the note on the window width under mismatch gave 1.63% with one thread and 0.98% with two threads at ss_cold, and 0.995% at a reltol of 1e-5 and a 0.2 ns step. One supply run takes about 5 minutes of CPU time, and one startup run 2.5 to 4 minutes.
+The figures come from one run of `signoff sim signoff/modulator.toml supply --corner CORNER` and one of `signoff sim signoff/modulator.toml opamp stability startup --corner CORNER` at each corner on 2026-12-20, with int1's extraction in the oscillator and relax and bias as schematics. The supply bench runs at a reltol of 1e-4 with device bypass and a 1 ns step limit. At those settings its figure can move by more than half a point where the comparator's delay follows the supply: a scratch run of one of the comparator variants in the note on the window width under mismatch gave 1.63% with one thread and 0.98% with two threads at ss_cold, and 0.995% at a reltol of 1e-5 and a 0.2 ns step. One supply run took 5.4 to 7.4 minutes of CPU time in the CI run of commit d8aecef, and one startup run 1.1 to 3.3 minutes.
 
 ## Start-up behaviour
 

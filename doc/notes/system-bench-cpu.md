@@ -51,4 +51,4 @@ The spread comes from the relax trips. One oscillator at tt, code 14, alone on i
 
 The deck now bypasses settled devices and allows a 3 ns step. Against the former settings it kept the code, moved one count by one (trial 4, 129 to 128, which sat at 128.7 cycles) and moved the density error by 0.196 %FS, and it took 29 instead of 50 CPU-minutes. The oscillator is about 0.25% faster in simulation than at the former settings, which moves the calibrated frequency and RC by about a third of a count. The supply bench and the measurement deck of the system bench, which time the oscillator to a fraction of a percent, keep reltol at 1e-4 with a 1 ns step and bypass, which is both closer to the 0.25 ns reference and cheaper than their former 0.5 ns step.
 
-In the clean-clone CI run of 2026-12-20 (commit fba6f5d, sampled from /proc every second) the whole system bench, both decks, took 32.5 CPU-minutes at tt, 37.1 at ss_cold and 34.1 at ff_hot, so the target of 30 CPU-minutes a corner is missed by 2.5 to 7 minutes. The whole CI run took 148 CPU-minutes against the limit of 200. The README lists every bench.
+In the clean-clone CI run of 2026-12-20 (commit d8aecef, sampled from /proc every second) the whole system bench, both decks, took 32.0 CPU-minutes at tt, 37.0 at ss_cold and 33.6 at ff_hot, so the target of 30 CPU-minutes a corner is missed by 2 to 7 minutes and stays listed in pending. The whole CI run took 140 CPU-minutes against the limit of 200. The README lists every bench.
