@@ -16,7 +16,7 @@ The RC budget allocates 0.8% at three sigma to the spread of the window width un
 
 Doubling the comparator's tails and second-stage sink to 50 uA (see the note on the oscillator supply shift at slow transistors with low passives) and widening the threshold ladder by 2.5% raised the sigma of the window error to 0.318% over the same 10 samples at tt, above the row's 0.267%. A likely cause, not isolated by a run: with twice the current at the same sizes, each pair and the mirror run at a higher overdrive, so their current-factor mismatch refers to a larger input offset.
 
-Ten changes to the comparator were tried on scratch copies. Each ran the tracking bench at tt (`signoff sim signoff/modulator.toml tracking --corner tt`, same seed, schematic relax and bias) and then the supply bench (`signoff sim signoff/modulator.toml supply --corner CORNER`, extracted int1) at the corners named. The supply figures are shift_pct; the row allows 1%.
+Twelve changes to the comparator were tried on scratch copies. Each ran the tracking bench at tt (`signoff sim signoff/modulator.toml tracking --corner tt`, same seed, schematic relax and bias) and then the supply bench (`signoff sim signoff/modulator.toml supply --corner CORNER`, extracted int1) at the corners named. The supply figures are shift_pct; the row allows 1%.
 
 | Attempt | Change to the comparator (pairs MN1a to MN2b, load mirror MPLa, MPLb, second-stage gate MPG, followers MPSa, MPSb, sink MNG) | Window sigma | Supply shift |
 |---|---|---|---|
