@@ -100,8 +100,10 @@ module cal_ctrl #(
                     end
                 end
 
+                // Hold the count at its top, because a period between 512 and 2048 cycles would
+                // wrap it below the target and keep a bit
                 COUNT: begin
-                    cycles <= cycles + 12'd1;
+                    if (cycles != '1) cycles <= cycles + 12'd1;
                     idle   <= osc_edge ? '0 : idle + 12'd1;
                     if (osc_edge) begin
                         edges <= edges + 4'd1;
