@@ -134,7 +134,7 @@ module cal_ctrl_tb;
         end
     end
 
-    // Enables and eoc move together once the first cycle after reset is over
+    // Count the cycles on which the enables and eoc disagree
     always @(posedge clk) begin
         if (rst_n !== 1'b1) begin
             cycles_since_release = 0;
@@ -148,7 +148,7 @@ module cal_ctrl_tb;
         end
     end
 
-    // Period from the oscillator equation, with each half period on the 1 ps grid of the model
+    // Compute the period from the oscillator equation, each half period on the model's 1 ps grid
     function automatic real period_ns(input real scale, input int bank_code);
         real tau1_ns;
         real lag_ns;
@@ -159,7 +159,7 @@ module cal_ctrl_tb;
         return 2.0 * $floor(period * 500.0 + 0.5) / 1000.0;
     endfunction
 
-    // Scale that puts one code's eight periods on a given count
+    // Find the scale that puts one code's eight periods on a given count
     function automatic real scale_for_count(input real count, input int bank_code);
         real lag_ns;
         real tau1_ns;
@@ -433,7 +433,7 @@ module cal_ctrl_tb;
         end
         $display("exact count: %0d cases, %0d failures so far", cases, failures);
 
-        // Oscillator far slower than the bank, between the counter's range and the timeout
+        // Slow the oscillator far beyond the bank, between the counter's range and the timeout
         $display("slow oscillator");
         for (int i = 0; i < 4; i++) begin
             slow_count = (i == 0) ? 4160.0 : (i == 1) ? 6200.0 : (i == 2) ? 8250.0 : 12000.0;
@@ -441,20 +441,20 @@ module cal_ctrl_tb;
             search_case($sformatf("slow oscillator, %0.0f counts at code 16", slow_count), scale, 0.0);
         end
 
-        // Stopped from the start, low and high
+        // Stop the oscillator from the start, low and high
         $display("stopped oscillator");
         oscillator.rc_scale = 1.0;
         stop_case("stopped low", 1.0, 0, 1'b0);
         stop_case("stopped high", 1.0, 0, 1'b1);
 
-        // Stopped during the wait, a discard, a count and the neighbour trial
+        // Stop it during the wait and at several points of the search
         for (int i = 0; i < 7; i++) begin
             edges = (i == 0) ? 3 : (i == 1) ? 9 : (i == 2) ? 14 : (i == 3) ? 19 : (i == 4) ? 30 : (i == 5) ? 45 : 53;
             stop_case($sformatf("stops after %0d edges", edges), 1.0, edges, i % 2);
         end
         $display("stopped oscillator: %0d cases, %0d failures so far", cases, failures);
 
-        // Reset during the wait, the search and the neighbour trial, short and long
+        // Reset during the wait and at several points of the search, short and long
         $display("reset during calibration");
         reset_case("reset during the wait", 1.0, 0, 100.0);
         for (int i = 0; i < 4; i++) begin
@@ -463,12 +463,12 @@ module cal_ctrl_tb;
             reset_case($sformatf("reset after %0d edges, 2 us", edges), 1.3 - 0.05 * i, edges, 2000.0);
         end
 
-        // Reset after a failed search clears cal_fail
+        // Clear cal_fail by a reset after a failed search
         stop_case("stopped before a reset", 1.0, 0, 1'b0);
         search_case("search after a failed one", 1.0, 0.0);
         $display("reset during calibration: %0d cases, %0d failures so far", cases, failures);
 
-        // Chatter at every edge, pulses in mid-phase and a burst while the oscillator starts
+        // Add chatter at every edge, pulses in mid-phase and a burst while the oscillator starts
         $display("glitching oscillator");
         chatter = 1'b1;
         for (int step = 0; step <= 12; step++) begin

@@ -1,0 +1,106 @@
+# Calibration controller
+
+cal_ctrl (rtl/cal_ctrl.sv) sets the 5-bit bank code of int1, int2 and the oscillator by a successive-approximation search at every power-up. It runs on clkb at 32 MHz and resets asynchronously on rst_n. The oscillator output is synchronized by two flip-flops, and the controller acts on its rising edges only. The same RTL runs inside the transistor-level system bench through ngspice's d_cosim, wrapped by rtl/cal_ctrl_cosim.sv into one input vector {osc, rst_n, clk} and one output vector {lf_reset, osc_en, cal_fail, eoc, code}.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 32 MHz clock (clkb from the clock buffer) |
+| rst_n | input | asynchronous reset, active low |
+| osc | input | calibration oscillator output, asynchronous |
+| code[4:0] | output | bank code, 16 in reset, the result after eoc |
+| eoc | output | high once the search has ended, held until reset |
+| cal_fail | output | high when a trial saw no oscillator edge for 2048 cycles |
+| osc_en | output | enables the oscillator from the first clock after reset until the end |
+| lf_reset | output | closes the integrator reset over the same interval as osc_en |
+
+## Parameters
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| WAIT_CYCLES | 128 | cycles from reset to the first trial |
+| PERIODS | 8 | oscillator periods counted in each trial |
+| TARGET | 128 | count of eight periods at 2 MHz |
+| TIMEOUT | 2048 | cycles without an oscillator edge that end the search |
+| FALLBACK | 14 | nominal code loaded when the search gives up |
+
+## Operation
+
+| State | Action | Leaves when |
+|---|---|---|
+| WAIT_START | raises osc_en and lf_reset, counts cycles | 128 cycles have passed |
+| DISCARD | skips the oscillator period in which the code changed | a rising edge arrives |
+| COUNT | counts clock cycles | eight more rising edges have arrived |
+| DECIDE | keeps the trial's bit when the count is below 128 and sets the next trial | at once, to DISCARD or DONE |
+| DONE | raises eoc, lowers osc_en and lf_reset, holds the code | reset only |
+
+The search starts from code 16 and tries bits 4 to 0 in turn. A bit is kept when eight periods take fewer than 128 cycles, because a fast oscillator means a small RC and needs more bank units. After bit 0 a sixth trial counts the neighbouring code on the other side of 128 (the last trial plus one if bit 0 was kept, minus one if it was dropped), and the code whose count lies nearer 128 is kept. A tie keeps the fifth trial. When all five bits are kept the search ends on code 31 without the sixth trial.
+
+The trial count holds at 4095 instead of wrapping, so an oscillator with a period between 512 and 2048 cycles drops every bit (see the note on the very slow oscillator). A trial in DISCARD or COUNT that sees no rising edge for 2048 cycles ends the search at once with code 14 and cal_fail high, and eoc follows one cycle later.
+
+A calibration takes 4 us of wait and about nine oscillator periods for each of the six trials. On the oscillator model with its design parameters the search ends on code 13 about 31 us after reset, and on codes 31 and 1 in 24 us and 35 us at 0.7 and 1.4 times the design RC. A stopped oscillator gives eoc 68 us after reset.
+
+## Testbench
+
+The self-checking testbench (benches/logic/cal_ctrl_tb.sv) runs cal_ctrl in Icarus with the oscillator model (model/relax_osc.sv) on its code and osc_en. Every stop, glitch and exact count is made in the testbench, in a path between the model's output and the controller's osc input. The path also delays the oscillator by a random 1 to 30 ns in each case, and reset is released at a random point of the clock cycle, from a fixed seed.
+
+The expected result is worked out from the oscillator's period equation, with each half period rounded to the model's 1 ps grid, and not from the controller. A trial at a code can count floor or ceil of eight periods over the clock period, widened by the chatter width where there is chatter, and no more than 4095. The search must end on the code whose eight-period count lies nearest 128, or on its neighbour where the neighbour's closest possible count is no farther from 128 than the nearest code's farthest one. The following checks are also made in every search:
+
+- the first trial is on code 16, and each next trial keeps or drops one bit and sets the next,
+- a bit is kept only where the count can be below 128, and dropped only where it can be 128 or more,
+- the sixth trial is next to the fifth, and the result is one of the two,
+- eoc comes within the time that the wait and the trial periods allow,
+- osc_en and lf_reset are high from the third clock edge after reset until eoc, and low with eoc,
+- the code, eoc and cal_fail hold for 3 us after eoc.
+
+| Case | Runs | What it checks |
+|---|---|---|
+| RC sweep | rc_scale 0.55 to 1.80 in steps of 0.01 | the search across the bank and beyond both ends, where it must end on code 31 or 0 |
+| Exact count | rc_scale that puts eight periods at exactly 4000 ns on each code 0 to 31 | a count of exactly 128 drops the bit, and the search ends on that code |
+| Slow oscillator | 4160, 6200, 8250 and 12000 counts at code 16 | counts beyond 4095 drop every bit, and no cal_fail is raised |
+| Stopped oscillator | osc held low, and held high, from reset | code 14 and cal_fail, with eoc between 2176 and 2178 cycles after reset |
+| Stop in the search | osc stops a quarter period after rising edge 3, 9, 14, 19, 30, 45 or 53, from the wait to the sixth trial | code 14 and cal_fail, with eoc 2049 to 2052 cycles after the last rising edge |
+| Reset in the search | rst_n low for 100 ns or 2 us in the wait and after 5, 20, 40 and 56 edges | every output at its reset value during reset, then a complete search |
+| Reset after a failure | a stopped search, then reset and a running oscillator | cal_fail is cleared and the search is right |
+| Chatter | every edge bounces twice within 3.5 ns, rc_scale 0.6 to 1.8 | edges that bounce within one clock period count once |
+| Mid-phase pulses | a 5 ns pulse in each half period, placed between two clock edges, rc_scale 0.6 to 1.8 | pulses that no clock edge samples change nothing |
+| Start-up burst | 700 MHz chatter for 0.6 us after osc_en rises, rc_scale 0.8 to 1.2 | chatter during the wait changes nothing |
+
+Note that a pulse that spans a clock edge is sampled and counted as a rising edge, which no case exercises. The testbench prints one line per case and, at the end, the number of failed checks as `failures = N`. It stops with an error if the simulation runs past 100 ms.
+
+## Reset test
+
+The reset test (benches/logic/cal_ctrl_reset_tb.sv) runs the co-simulation wrapper, so that the wrapper's port order is exercised too. Every input starts unknown. Reset is then asserted with the clock stopped, held for 8 cycles with the clock running, and released between two clock edges with osc low, and the controller runs 200 more cycles. Every output bit is sampled at those four points and at every cycle after release, and the test prints `reset_unknowns = N`, the number of the nine output bits that were X or Z at any sample.
+
+## Running the benches
+
+`python3 benches/logic.py` compiles both testbenches with `iverilog -g2012 -Wall`, runs them, and prints `failures = N` and `reset_unknowns = N`. It exits non-zero when a compilation or a simulation fails or a figure line is missing. It is the command bench logic in signoff/modulator.toml, judged by the rows logic_bench and logic_reset. Run it with `signoff sim signoff/modulator.toml logic --corner tt`.
+
+| Figure | Value | Run |
+|---|---|---|
+| failures | 0 (213 cases, 4564 checks) | `signoff sim signoff/modulator.toml logic --corner tt`, commit 4d4deb2, 2026-12-20, model |
+| reset_unknowns | 0 | same run, RTL |
+
+The run takes about 5 s of CPU time.
+
+The planted fault tests/faults/keep_on_target.patch makes DECIDE keep a bit when the count equals 128. With it applied to a copy and `make rtl` run there, the same command gave failures = 50, one in each of 50 cases: the exact-count case at every code from 1 to 31, and 19 sweep, glitch and reset cases in which a trial counted exactly 128 and kept its bit. Every one of those searches still ended on an allowed code, so it is the check of each bit decision that finds the fault.
+
+## Flow
+
+flow/cal_ctrl.tcl runs the stock OpenROAD flow scripts for sky130hd from synthesis to the final report, with flow/config.mk and the constraints in flow/cal_ctrl.sdc, and then times the routed database by itself. It works in $SIGNOFF_DIR/orfs, never inside the project, with two threads and TMPDIR=/tmp for Yosys's abc. Run it through `signoff sim signoff/modulator.toml flow --corner tt`, which is the command bench flow. It prints `slack_ns`, the worst of setup and hold at both corners, and `violations`, the count of the last detailed routing iteration, and fails when the flow stops or a report or figure is missing.
+
+The constraints set a 31.25 ns clock with 0.25 ns of uncertainty, 20% of the period as input and output delay, and a derate of 0.95 on early and 1.05 on late delays. The flow repairs and reports two corners, slow (sky130_fd_sc_hd ss, -40 C, 1.60 V, next to the slow corner's 1.62 V) and fast (ff, -40 C, 1.95 V, the fastest library, which covers the fast corner at 85 C too), with a hold margin of 0.1 ns. The final timing reads the extracted parasitics of the flow's own 6_final.spef with the clock propagated. The flow's `make lvs` fails as installed and is not used.
+
+| Result | Value |
+|---|---|
+| Setup slack, slow | 21.461 ns |
+| Hold slack, slow | 0.880 ns |
+| Setup slack, fast | 23.764 ns |
+| Hold slack, fast | 0.098 ns |
+| slack_ns | 0.098 ns |
+| violations | 0 |
+| Standard cells, without fill and tap cells | 547, of which 70 are flip-flops and 39 hold delay cells |
+| Cell area (report_design_area) | 5249 um2 at 50% utilization |
+
+These come from the run of `signoff sim signoff/modulator.toml flow --corner tt` on commit 4d4deb2 on 2026-12-20, with the timing after detailed routing and RC extraction. The flow took 6.4 minutes of CPU time (4.5 minutes of wall time on two threads), most of it in pin access, which the global and the detailed router each run.
