@@ -61,7 +61,8 @@ if {$violations eq ""} {
     fail "no violation count in $route_log"
 }
 
-# Time the routed database at both corners with the project's constraints and extracted parasitics
+# Time the routed database at both corners with the project's constraints and extracted parasitics.
+# The two libraries must stay those of SLOW_LIB_FILES and FAST_LIB_FILES in config.mk.
 set liberty [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set timing_script [file join $work timing.tcl]
 set handle [open $timing_script w]
@@ -73,6 +74,9 @@ read_db @ODB@
 read_sdc @SDC@
 set_propagated_clock [all_clocks]
 read_spef @SPEF@
+if {![check_setup -verbose -no_clock -no_input_delay -no_output_delay -unconstrained_endpoints -loops]} {
+    error "the constraints leave part of the design untimed"
+}
 foreach corner {slow fast} {
     puts [format "timing: %s setup %.3f" $corner [sta::worst_slack -scene $corner -max]]
     puts [format "timing: %s hold %.3f" $corner [sta::worst_slack -scene $corner -min]]
@@ -105,6 +109,9 @@ foreach corner {slow fast} {
             fail "no $check slack at the $corner corner in $timing_log"
         }
         puts "flow: $corner $check slack $slack ns"
+        if {$slack >= 31.25} {
+            fail "$check slack at the $corner corner exceeds the clock period, so nothing was timed"
+        }
         if {$worst eq "" || $slack < $worst} {
             set worst $slack
         }
