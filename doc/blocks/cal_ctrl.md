@@ -103,4 +103,4 @@ The constraints set a 31.25 ns clock with 0.25 ns of uncertainty, 20% of the per
 | Standard cells, without fill and tap cells | 547, of which 70 are flip-flops and 39 hold delay cells |
 | Cell area (report_design_area) | 5249 um2 at 50% utilization |
 
-These come from the run of `signoff sim signoff/modulator.toml flow --corner tt` on commit 4d4deb2 on 2026-12-20, with the timing after detailed routing and RC extraction. The flow took 6.4 minutes of CPU time (4.5 minutes of wall time on two threads), most of it in pin access, which the global and the detailed router each run.
+These come from the run of `signoff sim signoff/modulator.toml flow --corner tt` on commit 60671b6 on 2026-12-20, with the timing after detailed routing and RC extraction, and an earlier run on commit 4d4deb2 gave the same figures. The two runs took 7.7 and 6.4 minutes of CPU time (5.4 and 4.5 minutes of wall time on two threads), most of it in pin access, which the global and the detailed router each run.
