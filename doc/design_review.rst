@@ -36,7 +36,7 @@ The plan of the modulator was reviewed before design work by reviewers who had n
      - A dead oscillator made every trial time out with a saturated count, so the search dropped every bit and raised eoc with code 0 and nothing to warn the SoC.
      - medium
      - A trial with no oscillator edge for 2048 cycles ends the search, loads the nominal code and raises ``cal_fail``.
-     - ``cal_fail`` is in the controller; stopped-oscillator case of the logic bench (*pending*)
+     - stopped-oscillator and stopped-mid-search cases of the logic bench, which expect code 14 with ``cal_fail``; the slow-oscillator cases, which found the trial count wrapping past 4095 (see the note on the very slow oscillator)
    * - R6
      - With R_z = R_u/3 and I2 = 6 uA the loop coefficients were B/A = 2.21 and k0/A = 0.745 instead of 2 and 0.875, costing 2 to 5 dB of SQNR with extra loop delay.
      - medium
