@@ -8,8 +8,8 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(COMPOSITES:%=build/netlist/%.spi
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/modulator.toml
 
-.PHONY: all netlist rtl layout extract typ test crossed clean
-all: netlist rtl layout extract
+.PHONY: all netlist rtl model model-step layout extract typ test crossed clean
+all: netlist rtl model layout extract
 
 netlist: $(NETLISTS)
 
@@ -33,6 +33,27 @@ rtl: build/rtl/cal_ctrl.vvp
 build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s cal_ctrl_cosim -o $@ $^
+
+# Build the modulator model in Verilator for the benches, and check that it compiles in Icarus
+MODEL_SOURCES := model/relax_osc.sv model/rcdsm_loop.sv model/modulator_tb.sv rtl/cal_ctrl.sv
+VERILATOR_FLAGS := --binary --timing -O3 -j 2 -Wno-fatal -Wno-ZERODLY -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND
+
+model: build/model/Vmodulator_tb build/model/modulator_tb.vvp
+
+build/model/Vmodulator_tb: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	@echo "building the model"
+	@verilator $(VERILATOR_FLAGS) --top-module modulator_tb -Mdir build/model/obj $(MODEL_SOURCES) \
+		>build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+	cp build/model/obj/Vmodulator_tb $@
+
+build/model/modulator_tb.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -s modulator_tb -o $@ $(MODEL_SOURCES)
+
+# Show that halving the model's integration step moves its SNDR by less than 0.5 dB
+model-step: build/model/Vmodulator_tb
+	python3 model/step_check.py
 
 # Draw int1 in Magic from the kit's device generators
 layout: build/layout/int1.gds
