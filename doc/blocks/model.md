@@ -56,11 +56,11 @@ ngspice's transient devices are silent and it has no periodic noise analysis, so
 
 ## Benches
 
-The planted fault tests/faults/dac_i2_half.patch draws int2's DAC source, sink and cascodes with half their fingers, so I2 falls to 2.28 uA at tt. Applied to a copy of commit 3713c51 and run with `signoff sim signoff/modulator.toml sndr --corner tt` after `make netlist`, it gave sndr_db = 53.02 dB against the row's 62 dB.
-
 The sndr bench (benches/sndr.py) runs the four block decks, then four conversions of 65536 cycles, each after its own calibration: a coherent sine of 50.29 kHz at -6 dBFS at the pins, the same with 3 ns more and 3 ns less loop delay, and -3 dBFS. measure/spectrum.py computes the SNDR in 0 to 250 kHz under a Hann window, leaving out the three bins next to DC and taking five bins as the signal. The bench prints sndr_db, which the sndr row holds to 62 dB at every corner, and sndr_late_db, sndr_early_db, sndr_m3dbfs_db, cal_code, relax_delay_ns, noise_uv and dac_noise_uv, which gate nothing.
 
 The agreement bench (benches/agreement.py) runs the loop on transistors at code 13 (bias, int1, int2, comparator and DAC, clock through 50 Ohm with 200 ps edges, sensor at a quarter of full scale through 500 Ohm a side), released from reset on a falling clock edge. It takes the system bench's simulator options and reads 512 bits after 32 cycles of settling. It then runs the block decks and the model at the same code and input, and prints density_diff_pct, the difference of the two densities in % of full scale, which the model_agreement row holds to 1 %FS at tt. It also prints the code that the model's own calibration finds.
+
+The planted fault tests/faults/dac_i2_half.patch draws int2's DAC source, sink and cascodes with half their fingers, so I2 falls to 2.28 uA at tt. Applied to a copy of commit 3713c51 and run with `signoff sim signoff/modulator.toml sndr --corner tt` after `make netlist`, it gave sndr_db = 53.02 dB against the row's 62 dB.
 
 ## Results
 
