@@ -60,7 +60,7 @@ def transistors(work, values):
     time = data["time"]
     half = values["half_vdd"]
     start = RELEASE + SETTLE_CYCLES * PERIOD
-    bits, edges = sample_at_edges(time, data["v(clk)"], data["v(bs)"], half, start, CYCLES)
+    bits, _ = sample_at_edges(time, data["v(clk)"], data["v(bs)"], half, start, CYCLES)
     return density(bits)
 
 
