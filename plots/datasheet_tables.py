@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Datasheet tables from a signoff run"""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DATASHEET = ROOT / "doc" / "datasheet.md"
+LIMITS = ROOT / "signoff" / "modulator.limits.toml"
+OWN = ROOT / "signoff" / "modulator.toml"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+TRANSISTORS = "int1 extracted, other blocks schematic"
+NETLISTS = {
+    "sndr": "model, parameters from block runs (int1 extracted, other blocks schematic)",
+    "sndr_stretch": "model, parameters from block runs (int1 extracted, other blocks schematic)",
+    "model_agreement": "model against transistors (int1 extracted, other blocks schematic)",
+    "logic_bench": "RTL and oscillator model in Icarus",
+    "logic_reset": "RTL in Icarus",
+    "flow_slack": "routed controller, sky130_fd_sc_hd",
+    "flow_violations": "routed controller, sky130_fd_sc_hd",
+    "int1_psrr": "int1 extracted, its loads schematic",
+    "int1_gain": "int1 extracted, its loads schematic",
+    "int1_ugb": "int1 extracted, its loads schematic",
+    "int1_ugb_layout": "int1, Magic's own extraction",
+}
+
+
+def say(message):
+    print(f"datasheet_tables: {message}", flush=True)
+
+
+def read_values(path):
+    """Values of each row at each corner, in the order signoff wrote them."""
+    if not path.is_file():
+        raise SystemExit(f"datasheet_tables: missing {path}")
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            where = record["where"]
+            corner = where.split()[0].rstrip(",")
+            values.setdefault(record["row"], {}).setdefault(corner, []).append((where, float(record["value"])))
+    return values
+
+
+def read_figures(log):
+    """Every 'name = number' line of a bench's log, in order."""
+    if not log.is_file():
+        raise SystemExit(f"datasheet_tables: missing {log}")
+    figures = []
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)", line.strip())
+        if match:
+            figures.append((match.group(1), float(match.group(2))))
+    return figures
+
+
+def figure(figures, name, index=0):
+    found = [value for key, value in figures if key == name]
+    if len(found) <= index:
+        raise SystemExit(f"datasheet_tables: no figure {name} (#{index + 1}) in a bench log")
+    return found[index]
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']}")
+    if "max" in row:
+        parts.append(f"at most {row['max']}")
+    return ", ".join(parts) if parts else "no limit"
+
+
+def cell(entries):
+    """One corner of a row: its value, or the span of its values and how many there are."""
+    if not entries:
+        return ""
+    numbers = [value for _, value in entries]
+    label = entries[0][0]
+    statistic = label.split(",", 1)[1].strip() if "," in label else ""
+    if len(numbers) == 1:
+        return number(numbers[0]) + (f" ({statistic})" if statistic else "")
+    count = f"{len(numbers)} values" + (f", each the {statistic}" if statistic else "")
+    return f"{number(min(numbers))} to {number(max(numbers))} ({count})"
+
+
+def rows_table(run):
+    limits = tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(OWN.read_text()).get("spec", [])
+    values = read_values(run / "modulator" / "spec" / "values.csv")
+    int1 = read_values(run / "int1" / "spec" / "values.csv")
+    lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Netlists |", "|---|---|---|---|---|---|---|"]
+    for row in limits:
+        name = row["name"]
+        found = values.get(name, {})
+        stretch = row.get("stretch") and "stretch" not in row["about"]
+        about = row["about"] + (" (stretch)" if stretch else "")
+        corners = [cell(found.get(corner, [])) for corner in CORNERS]
+        if not any(corners):
+            corners = ["not measured"] + [""] * (len(CORNERS) - 1)
+        lines.append(f"| {about} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(corners)
+                     + f" | {NETLISTS.get(name, TRANSISTORS)} |")
+    ugb = int1.get("int1_ugb", {})
+    lines.append("| First-integrator opamp unity-gain bandwidth, slow and cold at 1.62 V, on Magic's own extraction "
+                 "(signoff/int1.toml) | at least 64 | MHz | " + " | ".join(cell(ugb.get(c, [])) for c in CORNERS)
+                 + f" | {NETLISTS['int1_ugb_layout']} |")
+    return lines
+
+
+def calibration_table(run):
+    lines = ["| Corner | Code | Trials (code: count) | Time to eoc | Frequency error, code 14 | Frequency error, calibrated "
+             "| RC error of int1 and int2, code 14 | RC error of int1 and int2, calibrated |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        figures = read_figures(run / "modulator" / "spec" / "system" / corner / "command.log")
+        code = int(figure(figures, "cal_code"))
+        trials = []
+        index = 1
+        while any(key == f"trial{index}_code" for key, _ in figures):
+            trials.append(f"{int(figure(figures, f'trial{index}_code'))}: {int(figure(figures, f'trial{index}_count'))}")
+            index += 1
+        calibrated = [figure(figures, "rc_error_pct", i) for i in range(2)]
+        nominal = [figure(figures, "rc_uncal_pct", i) for i in range(2)]
+        lines.append(f"| {corner} | {code} | {', '.join(trials)} | {figure(figures, 'cal_time_us'):.1f} us "
+                     f"| {figure(figures, 'freq_uncal_pct'):+.2f}% | {figure(figures, 'freq_error_pct'):+.2f}% "
+                     f"| {nominal[0]:+.2f}%, {nominal[1]:+.2f}% | {calibrated[0]:+.2f}%, {calibrated[1]:+.2f}% |")
+    return lines
+
+
+def model_table(run):
+    names = [("sndr_db", "SNDR at -6 dBFS", "dB"), ("sndr_late_db", "SNDR with 3 ns more loop delay", "dB"),
+             ("sndr_early_db", "SNDR with 3 ns less loop delay", "dB"), ("sndr_m3dbfs_db", "SNDR at -3 dBFS", "dB"),
+             ("cal_code", "Code found by the model's own calibration", ""),
+             ("noise_uv", "Input-referred noise of the loop filter in band, estimate from .noise", "uVrms"),
+             ("dac_noise_uv", "DAC noise with the bit held, in band, estimate from .noise", "uVrms")]
+    logs = {corner: read_figures(run / "modulator" / "spec" / "sndr" / corner / "command.log") for corner in CORNERS}
+    lines = ["| Figure | Unit | tt | ss_cold | ff_hot |", "|---|---|---|---|---|"]
+    for key, label, unit in names:
+        lines.append(f"| {label} | {unit} | " + " | ".join(number(figure(logs[c], key)) for c in CORNERS) + " |")
+    return lines
+
+
+def replace_block(text, name, lines, source):
+    begin = f"<!-- begin {name} -->"
+    end = f"<!-- end {name} -->"
+    if begin not in text or end not in text:
+        raise SystemExit(f"datasheet_tables: doc/datasheet.md has no {name} block")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    body = [f"<!-- generated by plots/datasheet_tables.py from {source}; edit the script, not the table -->"] + lines
+    return head + begin + "\n" + "\n".join(body) + "\n" + end + tail
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="build/signoff of a whole signoff run of both configurations")
+    parser.add_argument("source", help="the run, as the tables should name it")
+    arguments = parser.parse_args()
+
+    text = DATASHEET.read_text()
+    say(f"reading {arguments.run}")
+    text = replace_block(text, "rows", rows_table(arguments.run), arguments.source)
+    text = replace_block(text, "calibration", calibration_table(arguments.run), arguments.source)
+    text = replace_block(text, "model", model_table(arguments.run), arguments.source)
+    DATASHEET.write_text(text)
+    say("wrote doc/datasheet.md")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
