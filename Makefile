@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(COMPOSITES:%=build/netlist/%.spi
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/modulator.toml
 
-.PHONY: all netlist rtl layout extract typ test crossed clean
+.PHONY: all netlist rtl layout extract typ test crossed plots oscsweep spectrum clean
 all: netlist rtl layout extract
 
 netlist: $(NETLISTS)
@@ -72,6 +72,26 @@ test: all
 # Run the block benches at the crossed corners, outside CI, and record them in doc/crossed.md
 crossed: all
 	python3 crossed/run.py
+
+# Datasheet plots, outside CI
+# plots redraws every picture from the data recorded in doc/. oscsweep and spectrum simulate the
+# transistors again and rewrite that data, and spectrum keeps its record even when the run fails.
+plots:
+	python3 plots/calibration.py
+	python3 plots/oscillator.py
+	python3 plots/spectrum.py
+
+oscsweep: all
+	python3 plots/oscsweep.py
+	python3 plots/oscillator.py
+
+spectrum: all
+	@rm -rf build/plots/spectrum
+	@mkdir -p build/plots
+	@git describe --always --dirty >build/plots/spectrum.commit
+	-/usr/bin/time -v signoff sim plots/plots.toml spectrum --corner tt --out build/plots/spectrum \
+		>build/plots/spectrum.log 2>&1
+	python3 plots/spectrum.py build/plots/spectrum.log
 
 clean:
 	rm -rf build spec
