@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(COMPOSITES:%=build/netlist/%.spi
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/modulator.toml
 
-.PHONY: all netlist rtl model model-step layout extract typ test crossed plots oscsweep spectrum clean
+.PHONY: all netlist rtl model model-step layout extract typ test crossed plots oscsweep spectrum modelplots clean
 all: netlist rtl model layout extract
 
 netlist: $(NETLISTS)
@@ -97,10 +97,12 @@ crossed: all
 # Datasheet plots, outside CI
 # plots redraws every picture from the data recorded in doc/. oscsweep and spectrum simulate the
 # transistors again and rewrite that data, and spectrum keeps its record even when the run fails.
+# modelplots runs the model again.
 plots:
 	python3 plots/calibration.py
 	python3 plots/oscillator.py
 	python3 plots/spectrum.py
+	python3 plots/model.py
 
 oscsweep: all
 	python3 plots/oscsweep.py
@@ -113,6 +115,9 @@ spectrum: all
 	-/usr/bin/time -v signoff sim plots/plots.toml spectrum --corner tt --out build/plots/spectrum \
 		>build/plots/spectrum.log 2>&1
 	python3 plots/spectrum.py build/plots/spectrum.log
+
+modelplots: model
+	python3 plots/model.py --simulate
 
 clean:
 	rm -rf build spec

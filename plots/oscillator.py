@@ -5,6 +5,8 @@ import csv
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -22,6 +24,11 @@ COUNT_MHZ = 8 * 32
 
 def say(message):
     print(f"oscillator: {message}", flush=True)
+
+
+def inverse(value):
+    """Count from frequency in MHz and back, kept finite at the axis ends."""
+    return COUNT_MHZ / np.maximum(value, 1e-3)
 
 
 def read_csv(path):
@@ -55,7 +62,8 @@ def main():
     axis.set_xticks(range(32), minor=True)
     axis.set_xlabel("Bank code (dotted: calibrated code of each corner)")
     axis.set_ylabel("Frequency (MHz)")
-    counts = axis.secondary_yaxis("right", functions=(lambda mhz: COUNT_MHZ / mhz, lambda count: COUNT_MHZ / count))
+    counts = axis.secondary_yaxis("right", functions=(inverse, inverse))
+    counts.set_yticks([80, 100, 128, 160, 200])
     counts.set_ylabel("Count over eight periods")
     axis.set_title("Oscillator on transistors, int1 extracted", fontsize=10)
     axis.grid(alpha=0.3)

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasurementError  # noqa: E402
-from measure.spectrum import bipolar, read_bits, sndr_db  # noqa: E402
+from measure.spectrum import DC_BINS, bipolar, read_bits, sndr_db  # noqa: E402
 
 BITS = ROOT / "doc" / "spectrum_tt_bits.txt"
 RECORD = ROOT / "doc" / "spectrum_tt.md"
@@ -25,6 +25,7 @@ RUN = Path("spec") / "spectrum" / "tt"
 COMMAND = "make spectrum (signoff sim plots/plots.toml spectrum --corner tt)"
 SAMPLE_RATE = 32e6
 BAND = 250e3
+TITLE = "Loop on transistors at tt, code 13, int1 extracted"
 
 
 def say(message):
@@ -51,17 +52,18 @@ def read_log(log):
             "minutes": minutes, "values": values, "bench_log": bench_log}
 
 
-def write_bits(bits, run, hertz, level):
+def write_bits(path, bits, title, hertz, level):
+    """Bits packed as hex under a title line and a line of figures."""
     packed = np.packbits(bits.astype(np.uint8)).tobytes().hex()
-    lines = [f"# bitstream of {run}, written by plots/spectrum.py from plots/spectrum_bench.py",
+    lines = [f"# {title}",
              f"# bits {bits.size}, input_hz {hertz:.4f}, input_dbfs {level:.3f}, packed most significant bit first",
              *(packed[start:start + 64] for start in range(0, len(packed), 64))]
-    BITS.write_text("\n".join(lines) + "\n")
-    say(f"wrote {BITS.relative_to(ROOT)}")
+    path.write_text("\n".join(lines) + "\n")
+    say(f"wrote {path.relative_to(ROOT)}")
 
 
-def read_recorded():
-    text = BITS.read_text()
+def read_packed(path):
+    text = path.read_text()
     header = dict(re.findall(r"(\w+) (-?[\d.]+)", text.splitlines()[1]))
     packed = bytes.fromhex("".join(line for line in text.splitlines() if not line.startswith("#")))
     count = int(header["bits"])
@@ -69,7 +71,7 @@ def read_recorded():
     return bits, float(header["input_hz"]), float(header["input_dbfs"])
 
 
-def plot(bits, hertz, sndr, title):
+def plot(picture, bits, hertz, sndr, title):
     # Hann-windowed spectrum in dB against a full-scale sine
     count = bits.size
     samples = bipolar(bits)
@@ -79,21 +81,21 @@ def plot(bits, hertz, sndr, title):
     level = 20 * np.log10(np.maximum(spectrum, 1e-12))
 
     figure, axis = plt.subplots(figsize=(5.5, 3.8), dpi=100)
-    axis.semilogx(frequency[1:], level[1:], linewidth=0.6, color="tab:blue")
+    axis.semilogx(frequency[DC_BINS:], level[DC_BINS:], linewidth=0.6, color="tab:blue")
     axis.axvline(BAND, color="black", linestyle="--", linewidth=0.8)
     axis.text(BAND * 1.08, -20, "250 kHz", fontsize=8)
-    axis.set_xlim(SAMPLE_RATE / count, SAMPLE_RATE / 2)
+    axis.set_xlim(frequency[DC_BINS], SAMPLE_RATE / 2)
     axis.set_ylim(-160, 5)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("dBFS, Hann window")
     axis.set_title(title, fontsize=10)
-    axis.text(0.03, 0.05, f"SNDR {sndr:.1f} dB in 250 kHz, {hertz / 1e3:.2f} kHz input, {count} cycles",
+    axis.text(0.03, 0.92, f"SNDR {sndr:.1f} dB in 250 kHz, {hertz / 1e3:.2f} kHz input, {count} cycles",
               transform=axis.transAxes, fontsize=8)
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
-    figure.savefig(PICTURE)
+    figure.savefig(picture)
     plt.close(figure)
-    say(f"wrote {PICTURE.relative_to(ROOT)} ({PICTURE.stat().st_size // 1024} kB)")
+    say(f"wrote {picture.relative_to(ROOT)} ({picture.stat().st_size // 1024} kB)")
 
 
 def write_record(run, result):
@@ -138,10 +140,11 @@ def record(log):
         write_record(run, [("Result", f"failed: {error}")])
         return 1
     name = f"{COMMAND} at commit {run['commit']} on {run['day']}"
-    write_bits(bits, name, hertz, level)
+    write_bits(BITS, bits, f"bitstream of {name}, written by plots/spectrum.py from plots/spectrum_bench.py",
+               hertz, level)
     write_record(run, [("Cycles", bits.size), ("Input", f"{hertz / 1e3:.4f} kHz, {level:.2f} dBFS at the pins"),
                        ("SNDR in 250 kHz", f"{sndr:.1f} dB")])
-    plot(bits, hertz, sndr, "Loop on transistors at tt, code 13, int1 extracted")
+    plot(PICTURE, bits, hertz, sndr, TITLE)
     say(f"SNDR {sndr:.2f} dB")
     return 0
 
@@ -151,9 +154,9 @@ def main():
         return record(Path(sys.argv[1]))
 
     # Redraw from the recorded bitstream
-    bits, hertz, _ = read_recorded()
+    bits, hertz, _ = read_packed(BITS)
     sndr = sndr_db(bipolar(bits), SAMPLE_RATE, BAND, hertz)
-    plot(bits, hertz, sndr, "Loop on transistors at tt, code 13, int1 extracted")
+    plot(PICTURE, bits, hertz, sndr, TITLE)
     return 0
 
 
