@@ -116,8 +116,12 @@ spectrum: all
 		>build/plots/spectrum.log 2>&1
 	python3 plots/spectrum.py build/plots/spectrum.log
 
-modelplots: model
-	python3 plots/model.py --simulate
+modelplots: all
+	@rm -rf build/plots/model
+	@mkdir -p build/plots
+	@git describe --always --dirty >build/plots/model.commit
+	signoff sim plots/plots.toml model --corner tt --out build/plots/model
+	python3 plots/model.py build/plots/model
 
 clean:
 	rm -rf build spec
