@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transistor loop spectrum bench"""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -12,18 +13,16 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasurementError, read_wrdata, sample_at_edges, density  # noqa: E402
+from measure.spectrum import coherent_frequency  # noqa: E402
 from system import CONVERT, run_ngspice, code_bits, settings, PERIOD, SPAN  # noqa: E402
 
 CODE = 13
-CYCLES = 8192
-BIN = 23
 LEVEL_DBFS = -6.0
 R_SOURCE = 500
 R_IN = 20e3
 RELEASE = 1e-6
 CLEAR = 2e-6
 START = CLEAR + 128 * PERIOD
-STOP = START + (CYCLES + 8) * PERIOD
 
 DECK = """spectrum of the loop at a fixed code
 .include {header}
@@ -63,7 +62,10 @@ cbs bs 0 100f
 # Take the options, step and saves of the calibrate-and-convert deck as they are
 CONTROL = CONVERT[CONVERT.index(".control"):]
 
-SAVES = "v(clk) v(bs) v(inp) v(inn)"
+# The same without device bypass and with a 1 ns step, the system bench's former settings
+FORMER = CONTROL.replace("option bypass=1", "option bypass=0").replace("tran 0.1n {stop} 0 3n", "tran 0.1n {stop} 0 1n")
+
+SAVES = "v(clk) v(bs) v(inp) v(inn) v(q) v(clkb) v(x2p) v(x2n) v(xdac.a) v(xdac.qb)"
 
 
 def say(message):
@@ -79,28 +81,39 @@ def amplitude(times, values, hertz):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cycles", type=int, default=8192)
+    parser.add_argument("--settings", choices=("system", "former"), default="system")
+    arguments = parser.parse_args()
+    cycles = arguments.cycles
+    control = CONTROL if arguments.settings == "system" else FORMER
+    if control is FORMER and ("option bypass=1" not in CONTROL or "tran 0.1n {stop} 0 3n" not in CONTROL):
+        say("failed: the system bench's control block no longer holds the settings that are replaced")
+        return 1
+    stop = START + (cycles + 8) * PERIOD
     work = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     values = settings()
     vdd = values["vdd"]
-    hertz = BIN / (CYCLES * PERIOD)
+    hertz = coherent_frequency(1 / PERIOD, cycles, WANTED_HZ)
 
     # Scale the source so the pins see the level through the source and input resistors
     peak = SPAN / 2 * 10 ** (LEVEL_DBFS / 20)
     side = peak / 2 * (R_IN + R_SOURCE) / R_IN
 
     deck = work / "loop.sp"
-    deck.write_text((DECK + CONTROL).format(**values, half_vdd=vdd / 2, side=side, hertz=hertz, bits=code_bits(CODE),
+    deck.write_text((DECK + control).format(**values, half_vdd=vdd / 2, side=side, hertz=hertz, bits=code_bits(CODE),
                                 release=RELEASE, release_end=RELEASE + 200e-12, clear=CLEAR,
-                                clear_end=CLEAR + 1e-9, stop=STOP, saves=SAVES))
+                                clear_end=CLEAR + 1e-9, stop=stop, saves=SAVES))
     try:
-        say(f"running {CYCLES} cycles at code {CODE}, {hertz / 1e3:.4f} kHz, to {STOP * 1e6:.2f} us")
+        say(f"running {cycles} cycles at code {CODE}, {hertz / 1e3:.4f} kHz, to {stop * 1e6:.2f} us, "
+            f"{arguments.settings} settings")
         run_ngspice(deck, work / "loop.log")
         data = read_wrdata(work / "convert.txt")
         time = data["time"]
 
         # Bitstream at the rising clock edges
-        bits, edges = sample_at_edges(time, data["v(clk)"], data["v(bs)"], vdd / 2, START, CYCLES)
+        bits, edges = sample_at_edges(time, data["v(clk)"], data["v(bs)"], vdd / 2, START, cycles)
         np.savetxt(work / "bitstream.txt", bits.astype(int), fmt="%d")
         np.savetxt(work / "edges.txt", edges, fmt="%.6e")
 
@@ -110,7 +123,7 @@ def main():
     except MeasurementError as error:
         say(f"failed: {error}")
         return 1
-    say(f"wrote {CYCLES} bits from {edges[0] * 1e6:.3f} us, density {density(bits):.4f}")
+    say(f"wrote {cycles} bits from {edges[0] * 1e6:.3f} us, density {density(bits):.4f}")
     print(f"input_dbfs = {level:.3f}")
     print(f"input_hz = {hertz:.4f}")
     print(f"code = {CODE}")
