@@ -17,6 +17,7 @@ from measure.spectrum import coherent_frequency  # noqa: E402
 from system import CONVERT, run_ngspice, code_bits, settings, PERIOD, SPAN  # noqa: E402
 
 CODE = 13
+WANTED_HZ = 90e3
 LEVEL_DBFS = -6.0
 R_SOURCE = 500
 R_IN = 20e3
