@@ -18,14 +18,17 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasurementError  # noqa: E402
 from measure.spectrum import DC_BINS, bipolar, read_bits, sndr_db  # noqa: E402
 
-BITS = ROOT / "doc" / "spectrum_tt_bits.txt"
-RECORD = ROOT / "doc" / "spectrum_tt.md"
-PICTURE = ROOT / "doc" / "spectrum_tt.png"
-RUN = Path("spec") / "spectrum" / "tt"
-COMMAND = "make spectrum (signoff sim plots/plots.toml spectrum --corner tt)"
 SAMPLE_RATE = 32e6
 BAND = 250e3
-TITLE = "Loop on transistors at tt, code 13, int1 extracted"
+
+# Make target, simulator settings and picture title of each spectrum bench
+BENCHES = {
+    "spectrum": ("make spectrum", "the simulator options of the system bench's calibrate-and-convert deck "
+                 "(device bypass and a 3 ns maximum step)", "Loop on transistors at tt, code 13, int1 extracted"),
+    "spectrum_former": ("make spectrum-former", "the system bench's former settings (no device bypass and a "
+                        "1 ns maximum step, with its loosened absolute tolerances)",
+                        "Loop on transistors at tt, code 13, no bypass, 1 ns step"),
+}
 
 
 def say(message):
@@ -36,8 +39,12 @@ def figures(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
-def read_log(log):
-    """Run name, exit status, CPU minutes and the bench's figures from the log of make spectrum."""
+def paths(bench):
+    return (ROOT / "doc" / f"{bench}_tt_bits.txt", ROOT / "doc" / f"{bench}_tt.md", ROOT / "doc" / f"{bench}_tt.png")
+
+
+def read_log(log, bench):
+    """Run name, exit status, CPU minutes and the bench's figures from the log of a spectrum target."""
     text = log.read_text(errors="replace")
     commit_file = log.with_suffix(".commit")
     commit = commit_file.read_text().strip() if commit_file.is_file() else "unknown"
@@ -46,7 +53,7 @@ def read_log(log):
     user = re.search(r"User time \(seconds\): ([\d.]+)", text)
     system = re.search(r"System time \(seconds\): ([\d.]+)", text)
     minutes = (float(user.group(1)) + float(system.group(1))) / 60 if user and system else None
-    bench_log = log.parent / "spectrum" / RUN / "command.log"
+    bench_log = log.with_suffix("") / "spec" / bench / "tt" / "command.log"
     values = figures(bench_log.read_text(errors="replace")) if bench_log.is_file() else {}
     return {"commit": commit, "day": day, "exit": int(status.group(1)) if status else None,
             "minutes": minutes, "values": values, "bench_log": bench_log}
@@ -98,37 +105,45 @@ def plot(picture, bits, hertz, sndr, title):
     say(f"wrote {picture.relative_to(ROOT)} ({picture.stat().st_size // 1024} kB)")
 
 
-def write_record(run, result):
+def write_record(bench, run, result):
+    target, settings, _ = BENCHES[bench]
+    bits_path, record_path, picture = paths(bench)
     minutes = f"{run['minutes']:.1f}" if run["minutes"] is not None else "not recorded"
     text = "\n".join([
         "# Transistor spectrum at tt",
         "",
-        "This file, doc/spectrum_tt_bits.txt and doc/spectrum_tt.png are written by plots/spectrum.py, which "
-        "`make spectrum` runs. Do not edit them by hand.",
+        f"This file, {bits_path.relative_to(ROOT)} and {picture.relative_to(ROOT)} are written by "
+        f"plots/spectrum.py, which `{target}` runs. Do not edit them by hand.",
         "",
         "The loop of bias, int1, int2, comparator and dac runs at the typical calibrated code 13, without the "
         "oscillator and the calibration controller, on the transistors (int1 extracted, the other blocks "
         "schematic). The sensor drives a -6 dBFS sine at a coherent frequency through 500 Ohm a side, and the "
         "clock comes through 50 Ohm with 200 ps edges. The integrators are held in reset until 2 us, and the "
         "bitstream is taken at the rising clock edges from 128 cycles later. The bench is "
-        "plots/spectrum_bench.py, with the simulator options of the system bench's calibrate-and-convert deck. "
+        f"plots/spectrum_bench.py, with {settings}. "
         "SNDR is taken under a Hann window over 0 to 250 kHz by the project's spectral measurement.",
         "",
         "| Item | Value |",
         "|---|---|",
-        f"| Run | {COMMAND}, corner tt, {run['day']}, commit {run['commit']} |",
+        f"| Run | {target} (signoff sim plots/plots.toml {bench} --corner tt), {run['day']}, "
+        f"commit {run['commit']} |",
         f"| Exit status of the simulation | {run['exit'] if run['exit'] is not None else 'not recorded'} |",
         f"| CPU minutes | {minutes} |",
         *(f"| {name} | {value} |" for name, value in result),
         "",
     ])
-    RECORD.write_text(text)
-    say(f"wrote {RECORD.relative_to(ROOT)}")
+    record_path.write_text(text)
+    say(f"wrote {record_path.relative_to(ROOT)}")
 
 
 def record(log):
-    """Record a run of make spectrum, its failure included."""
-    run = read_log(log)
+    """Record a run of a spectrum target, its failure included."""
+    bench = log.stem
+    if bench not in BENCHES:
+        raise SystemExit(f"spectrum: {log} is not the log of a spectrum bench")
+    target, _, title = BENCHES[bench]
+    bits_path, _, picture = paths(bench)
+    run = read_log(log, bench)
     try:
         if run["exit"] != 0:
             raise MeasurementError(f"the simulation exited with {run['exit']}, see {run['bench_log']}")
@@ -137,14 +152,14 @@ def record(log):
         sndr = sndr_db(bipolar(bits), SAMPLE_RATE, BAND, hertz)
     except (MeasurementError, KeyError, OSError) as error:
         say(f"failed: {error}")
-        write_record(run, [("Result", f"failed: {error}")])
+        write_record(bench, run, [("Result", f"failed: {error}")])
         return 1
-    name = f"{COMMAND} at commit {run['commit']} on {run['day']}"
-    write_bits(BITS, bits, f"bitstream of {name}, written by plots/spectrum.py from plots/spectrum_bench.py",
+    name = f"{target} at commit {run['commit']} on {run['day']}"
+    write_bits(bits_path, bits, f"bitstream of {name}, written by plots/spectrum.py from plots/spectrum_bench.py",
                hertz, level)
-    write_record(run, [("Cycles", bits.size), ("Input", f"{hertz / 1e3:.4f} kHz, {level:.2f} dBFS at the pins"),
+    write_record(bench, run, [("Cycles", bits.size), ("Input", f"{hertz / 1e3:.4f} kHz, {level:.2f} dBFS at the pins"),
                        ("SNDR in 250 kHz", f"{sndr:.1f} dB")])
-    plot(PICTURE, bits, hertz, sndr, TITLE)
+    plot(picture, bits, hertz, sndr, title)
     say(f"SNDR {sndr:.2f} dB")
     return 0
 
@@ -153,10 +168,14 @@ def main():
     if len(sys.argv) > 1:
         return record(Path(sys.argv[1]))
 
-    # Redraw from the recorded bitstream
-    bits, hertz, _ = read_packed(BITS)
-    sndr = sndr_db(bipolar(bits), SAMPLE_RATE, BAND, hertz)
-    plot(PICTURE, bits, hertz, sndr, TITLE)
+    # Redraw each recorded bitstream
+    for bench, (_, _, title) in BENCHES.items():
+        bits_path, _, picture = paths(bench)
+        if not bits_path.is_file():
+            say(f"no recorded bitstream of {bench}")
+            continue
+        bits, hertz, _ = read_packed(bits_path)
+        plot(picture, bits, hertz, sndr_db(bipolar(bits), SAMPLE_RATE, BAND, hertz), title)
     return 0
 
 
