@@ -1,0 +1,41 @@
+# Datasheet plots
+
+Every plot of the datasheet is a small PNG in doc/, drawn by a script in plots/ from data recorded beside it in doc/. `make plots` redraws all of them from that data in a few seconds and simulates nothing. The simulations behind the data run outside CI through `signoff sim` with plots/plots.toml, which holds the three corners of the specification, the drawn int1 and the benches below. You need matplotlib besides the packages of the build.
+
+| Picture | Shows | Script | Recorded data | Remade by | Netlists |
+|---|---|---|---|---|---|
+| calibration.png | code and count of every trial of the search | plots/calibration.py | calibration_trials.csv | a signoff run, see below | int1 extracted, other blocks schematic |
+| oscillator_sweep.png | oscillator frequency against code | plots/oscillator.py | oscillator_sweep.csv, oscillator_sweep.md | `make oscsweep` | int1 extracted, relax and bias schematic |
+| spectrum_tt.png | spectrum of the loop at tt | plots/spectrum.py | spectrum_tt_bits.txt, spectrum_tt.md | `make spectrum` | int1 extracted, other blocks schematic |
+| spectrum_former_tt.png | the same at tighter simulator settings | plots/spectrum.py | spectrum_former_tt_bits.txt, spectrum_former_tt.md | `make spectrum-former` | int1 extracted, other blocks schematic |
+| model_spectrum.png | spectrum of the model at -6 dBFS | plots/model.py | model_spectrum_bits.txt | `make modelplots` | model |
+| model_sndr.png | SNDR of the model against input level | plots/model.py | model_sndr.csv | `make modelplots` | model |
+| int1_layout.png | the drawn int1 | layout/int1_png.py | build/layout/int1.gds | see the layout of int1 | layout |
+
+Each recorded file names the run that wrote it (command, corner, date and commit). Bitstreams are kept as hex, most significant bit first, under two comment lines.
+
+## Calibration search
+
+The picture shows the code and the count of 32 MHz cycles over eight oscillator periods for each of the six trials of the SAR search at tt, ss_cold and ff_hot. The last trial counts the neighbour of the fifth on the other side of 128, and the controller keeps whichever of the two counts lies nearer to 128. The data come from the system bench of a full `signoff run signoff/modulator.toml`, which prints `trialN_code` and `trialN_count` in each corner's log. The report itself holds only the row figures, so the script reads the logs beside it:
+
+    python3 plots/calibration.py build/signoff/modulator/report.json
+
+This rewrites calibration_trials.csv from the run and redraws the picture. The recorded data come from the CI run of commit f478639 on 2026-12-20 (calibrated codes 13 at tt, 3 at ss_cold and 26 at ff_hot).
+
+## Oscillator frequency against code
+
+`make oscsweep` runs plots/oscillator.sp at codes 0, 4, 8, ..., 28 and 31 at each corner, one oscillator with its own bias cell per run. Two corners run side by side with one code at a time in each, so at most two simulations run at once. The deck times eight periods from the seventh rising edge after the operating point, as the supply testbench does, and stops after the fifteenth edge at ss_cold. The picture marks 2 MHz (a count of 128), every code of the bank and the calibrated code of each corner from the calibration search above. The recorded run of 2026-12-20 at commit 958990d (`python3 plots/oscsweep.py -j 1`, one corner at a time beside a spectrum run) took 8.5, 10.2 and 11.2 CPU-minutes at tt, ss_cold and ff_hot (29.9 in all).
+
+At the same code and corner, the oscillator alone on its bias cell runs 0.1 to 1.0% slower than in the system bench's search, over the nine trials that share a swept code (codes 8, 12 and 16 at tt, 4, 8 and 16 at ss_cold, 16, 24 and 28 at ff_hot, in the CI run above). At tt, for example, code 16 gives 1.850 MHz here and 1.868 MHz in the search. Interpolated between the swept codes, the curves cross 2 MHz at codes 2.9 at ss_cold, 26.0 at ff_hot and 12.3 at tt. The search chose 3, 26 and 13, because at tt the system bench's oscillator counted 127 at code 12 and exactly 128 at code 13.
+
+## Transistor spectrum
+
+`make spectrum` runs the loop of bias, int1, int2, comparator and dac at the typical calibrated code 13, without the oscillator and the controller, from reset. The sensor drives a coherent -6 dBFS sine through 500 Ohm a side, scaled up by R_s/R_in so that the pins see -6 dBFS, and the clock comes through 50 Ohm with 200 ps edges. The bench takes 8192 bits at the rising clock edges from 6 us on, and plots/spectrum.py takes the SNDR in 250 kHz under a Hann window with the project's spectral measurement (measure/spectrum.py). The record in spectrum_tt.md holds the result or the failure. `make spectrum-former` runs 4096 cycles of the same loop without device bypass and with a 1 ns maximum step.
+
+## Model
+
+`make modelplots` runs plots/model_bench.py through `signoff sim`. It first takes the model's parameters from the block decks at tt, as the sndr bench does, and then calibrates and converts a 50 kHz sine at -6 dBFS over 65536 cycles and at 14 levels from -80 to 0 dBFS over 16384 cycles each. The run of 2026-12-20 at commit f861404 took 1.6 CPU-minutes. The model calibrated to code 12 and gave 65.6 dB at -6 dBFS, the same figure as the sndr bench at tt, with a peak of 67.4 dB at -4 dBFS.
+
+## Layout of int1
+
+int1_layout.png was checked on 2026-12-20 against a picture made again from build/layout/int1.gds of the present layout script, and the two are identical pixel for pixel.
