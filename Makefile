@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(COMPOSITES:%=build/netlist/%.spi
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/modulator.toml
 
-.PHONY: all netlist rtl model model-step layout extract typ test crossed clean
+.PHONY: all netlist rtl model model-step layout extract typ test crossed plots oscsweep spectrum spectrum-former modelplots clean
 all: netlist rtl model layout extract
 
 netlist: $(NETLISTS)
@@ -93,6 +93,42 @@ test: all
 # Run the block benches at the crossed corners, outside CI, and record them in doc/crossed.md
 crossed: all
 	python3 crossed/run.py
+
+# Datasheet plots, outside CI
+# plots redraws every picture from the data recorded in doc/. oscsweep and spectrum simulate the
+# transistors again and rewrite that data, and spectrum keeps its record even when the run fails.
+# modelplots runs the model again.
+plots:
+	python3 plots/calibration.py
+	python3 plots/oscillator.py
+	python3 plots/spectrum.py
+	python3 plots/model.py
+
+oscsweep: all
+	python3 plots/oscsweep.py
+	python3 plots/oscillator.py
+
+# Simulate one spectrum bench at tt, then record it in doc/ even when the simulation fails
+define spectrum_run
+	@rm -rf build/plots/$(1)
+	@mkdir -p build/plots
+	@git describe --always --dirty >build/plots/$(1).commit
+	-/usr/bin/time -v signoff sim plots/plots.toml $(1) --corner tt --out build/plots/$(1) >build/plots/$(1).log 2>&1
+	python3 plots/spectrum.py build/plots/$(1).log
+endef
+
+spectrum: all
+	$(call spectrum_run,spectrum)
+
+spectrum-former: all
+	$(call spectrum_run,spectrum_former)
+
+modelplots: all
+	@rm -rf build/plots/model
+	@mkdir -p build/plots
+	@git describe --always --dirty >build/plots/model.commit
+	signoff sim plots/plots.toml model --corner tt --out build/plots/model
+	python3 plots/model.py build/plots/model
 
 clean:
 	rm -rf build spec
