@@ -1,6 +1,6 @@
 # Datasheet plots
 
-Every plot of the datasheet is a small PNG in doc/, drawn by a script in plots/ from data recorded beside it in doc/. `make plots` redraws all of them from that data in a few seconds and simulates nothing. The simulations behind the data run outside CI through `signoff sim` with plots/plots.toml, which holds the three corners of the specification, the drawn int1 and the benches below. You need matplotlib besides the packages of the build.
+Every plot of the datasheet is a small PNG in doc/, drawn by a script in plots/ from data recorded beside it in doc/. `make plots` redraws all of them from that data in a few seconds and simulates nothing. The simulations behind the data run outside CI through `signoff sim` with plots/plots.toml, which holds the three corners of the specification, the drawn int1 and the benches below. You need matplotlib besides the packages of the build (`python3 -m pip install -r plots/requirements.txt`).
 
 | Picture | Shows | Script | Recorded data | Remade by | Netlists |
 |---|---|---|---|---|---|
