@@ -32,6 +32,13 @@ At the same code and corner, the oscillator alone on its bias cell runs 0.1 to 1
 
 `make spectrum` runs the loop of bias, int1, int2, comparator and dac at the typical calibrated code 13, without the oscillator and the controller, from reset. The sensor drives a coherent -6 dBFS sine through 500 Ohm a side, scaled up by R_s/R_in so that the pins see -6 dBFS, and the clock comes through 50 Ohm with 200 ps edges. The bench takes 8192 bits at the rising clock edges from 6 us on, and plots/spectrum.py takes the SNDR in 250 kHz under a Hann window with the project's spectral measurement (measure/spectrum.py). The record in spectrum_tt.md holds the result or the failure. `make spectrum-former` runs 4096 cycles of the same loop without device bypass and with a 1 ns maximum step.
 
+| Run | Settings | Cycles | Input | SNDR | CPU minutes |
+|---|---|---|---|---|---|
+| `make spectrum`, commit 115d87c, 2026-12-20 | system bench (bypass, 3 ns step) | 8192 | 89.84 kHz | 51.7 dB | 38.9 |
+| `signoff sim plots/plots.toml spectrum_former --corner tt`, commit 40e309a, 2026-12-20 | former (no bypass, 1 ns step) | 4096 | 101.56 kHz | 57.8 dB | 32.6 |
+
+Neither figure is the circuit's SNDR yet. In the first run the DAC latch flipped once during its hold phase, a fault of the simulator that sets a flat floor across the band, and the int2 swing depends on the maximum step (see the note on the DAC latch flipped by the simulator). Use the transistor spectra in the datasheet only with that caveat. A rerun of the first deck with the quantizer and latch nodes saved (commit 40e309a, 40.0 CPU-minutes) gave the same bitstream bit for bit.
+
 ## Model
 
 `make modelplots` runs plots/model_bench.py through `signoff sim`. It first takes the model's parameters from the block decks at tt, as the sndr bench does, and then calibrates and converts a 50 kHz sine at -6 dBFS over 65536 cycles and at 14 levels from -80 to 0 dBFS over 16384 cycles each. The run of 2026-12-20 at commit f861404 took 1.6 CPU-minutes. The model calibrated to code 12 and gave 65.6 dB at -6 dBFS, the same figure as the sndr bench at tt, with a peak of 67.4 dB at -4 dBFS.

@@ -1,0 +1,25 @@
+# Spectrum bench: DAC latch flipped by the simulator
+
+The first transistor spectrum at tt (`make spectrum`, 8192 cycles, commit 115d87c, 2026-12-20) gave 51.7 dB SNDR at -6 dBFS against the 62 dB that the specification asks of the model. Its in-band floor is flat at about -73 dBFS a bin from the lowest bins up to 250 kHz, so the loop does not shape it.
+
+## Cause
+
+In one cycle of the 8192 (at 124.98 us) bs rose 11 ns after the rising clock, while the DAC latch holds, and fell again after the next falling edge. A second run of the same deck with the quantizer and latch nodes saved gave the same bitstream bit for bit and showed what happened. The quantizer's input was under 1 mV at that rising edge and q stayed low. Through the hold phase the latch node a alternated by about 12 mV from one time point to the next, which is the ringing of the trapezoidal rule, and in one time step of 3 ns it went to 1.76 V with no event at its inputs. bs overshot to 1.89 V in the next steps. The DAC therefore gave int1 a wrong pulse of about a third of a period, and the loop cannot shape an error at its input.
+
+The deck uses the simulator options of the system bench's calibrate-and-convert deck: device bypass, a 3 ns maximum step and absolute tolerances of 10 uV and 100 pA. Windows of 4096 cycles of the same bitstream that leave the flipped cycle out, or weight it near zero, give 69 to 71 dB, and a window centred on it gives 50 dB (Blackman-Harris window, scratch calculation outside the product's measurement).
+
+A run of 4096 cycles with the system bench's former settings (no device bypass, a 1 ns maximum step, the same tolerances) had no flip: every bs edge came 0.76 to 0.86 ns after the falling clock and q never settled later than 1.1 ns after the rising clock. It gave 57.8 dB, and int2's differential output at the decisions was 117 mV rms against 78 mV in the first run.
+
+The maximum step, not only the bypass, changes the loop. Scratch runs of the first 1024 cycles of the same deck (same 89.84 kHz input) gave these figures against the saved run.
+
+| Settings | int2 output at the decisions, rms | Bits that differ from the first run | CPU |
+|---|---|---|---|
+| bypass, 3 ns step (system bench) | 77.0 mV | the reference | part of the 8192-cycle run |
+| no bypass, 3 ns step | 85.0 mV | 427 of 1024 | 6.9 min |
+| no bypass, 1 ns step (former settings) | 116.4 mV | 440 of 1024 | 8.7 min |
+
+The loop is chaotic, so a different bitstream is expected, but the swing of int2 should not move by half with the step.
+
+## Fix
+
+None yet. The flip comes from the simulator, not from the latch, so the circuit is not changed. The two settings give loops that differ in more than the flip, so neither 51.7 nor 57.8 dB is the circuit's SNDR until a run at a smaller step agrees with one of them. Note that the system bench converts with the same settings, and a flip within its 512 cycles would move the density error by up to about 0.2 %FS.
