@@ -30,7 +30,7 @@ At the same code and corner, the oscillator alone on its bias cell runs 0.1 to 1
 
 ## Transistor spectrum
 
-`make spectrum` runs the loop of bias, int1, int2, comparator and dac at the typical calibrated code 13, without the oscillator and the controller, from reset. The sensor drives a coherent -6 dBFS sine through 500 Ohm a side, scaled up by R_s/R_in so that the pins see -6 dBFS, and the clock comes through 50 Ohm with 200 ps edges. The bench takes 8192 bits at the rising clock edges from 6 us on, and plots/spectrum.py takes the SNDR in 250 kHz under a Hann window with the project's spectral measurement (measure/spectrum.py). The record in spectrum_tt.md holds the result or the failure. `make spectrum-former` runs 4096 cycles of the same loop without device bypass and with a 1 ns maximum step.
+`make spectrum` runs the loop of bias, int1, int2, comparator and dac at the typical calibrated code 13, without the oscillator and the controller, from reset. The sensor drives a coherent -6 dBFS sine through 500 Ohm a side, scaled up by 1 + R_s/R_in so that the pins see -6 dBFS, and the clock comes through 50 Ohm with 200 ps edges. The bench takes 8192 bits at the rising clock edges from 6 us on, and plots/spectrum.py takes the SNDR in 250 kHz under a Hann window with the project's spectral measurement (measure/spectrum.py). The record in spectrum_tt.md holds the result or the failure. `make spectrum-former` runs 4096 cycles of the same loop without device bypass and with a 1 ns maximum step.
 
 | Run | Settings | Cycles | Input | SNDR | CPU minutes |
 |---|---|---|---|---|---|
