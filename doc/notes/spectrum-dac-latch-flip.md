@@ -17,9 +17,10 @@ The maximum step, not only the bypass, changes the loop. Scratch runs of the fir
 | bypass, 3 ns step (system bench) | 77.0 mV | the reference | part of the 8192-cycle run |
 | no bypass, 3 ns step | 85.0 mV | 427 of 1024 | 6.9 min |
 | no bypass, 1 ns step (former settings) | 116.4 mV | 440 of 1024 | 8.7 min |
+| no bypass, 0.5 ns step | 73.7 mV | | 14.5 min |
 
-The loop is chaotic, so a different bitstream is expected, but the swing of int2 should not move by half with the step.
+The loop is chaotic, so a different bitstream is expected, but the swing of int2 should not move by half with the step. It does not fall steadily as the step shrinks either: the 1 ns step gives the largest swing, and the 0.5 ns step comes back near the system bench's settings.
 
 ## Fix
 
-None yet. The flip comes from the simulator, not from the latch, so the circuit is not changed. The two settings give loops that differ in more than the flip, so neither 51.7 nor 57.8 dB is the circuit's SNDR until a run at a smaller step agrees with one of them. Note that the system bench converts with the same settings, and a flip within its 512 cycles would move the density error by up to about 0.2 %FS.
+None yet. The flip comes from the simulator, not from the latch, so the circuit is not changed. The settings give loops that differ in more than the flip, so neither 51.7 nor 57.8 dB is the circuit's SNDR until a full record at a step of 0.5 ns or less is run and a smaller step agrees with it. Note that the system bench converts with the same settings, and a flip within its 512 cycles would move the density error by up to about 0.2 %FS.
