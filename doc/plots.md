@@ -37,7 +37,7 @@ At the same code and corner, the oscillator alone on its bias cell runs 0.1 to 1
 | `signoff sim plots/plots.toml spectrum --corner tt`, commit 115d87c, 2026-12-20 | system bench (bypass, 3 ns step) | 8192 | 89.84 kHz | 51.7 dB | 38.9 |
 | `signoff sim plots/plots.toml spectrum_former --corner tt`, commit 40e309a, 2026-12-20 | former (no bypass, 1 ns step) | 4096 | 101.56 kHz | 57.8 dB | 32.6 |
 
-Both runs were started by hand with the command line that the make target now runs, under /usr/bin/time, and recorded with `python3 plots/spectrum.py LOG` as the target does. Neither figure is the circuit's SNDR yet. In the first run the DAC latch flipped once during its hold phase, a fault of the simulator that sets a flat floor across the band, and the int2 swing depends on the maximum step (see the note on the DAC latch flipped by the simulator). Use the transistor spectra in the datasheet only with that caveat. A rerun of the first deck with the quantizer and latch nodes saved (commit 40e309a, 40.0 CPU-minutes) gave the same bitstream bit for bit.
+Both runs were started by hand with the command line that the make target now runs, under /usr/bin/time, and recorded with `python3 plots/spectrum.py LOG` as the target does. Neither figure is the circuit's SNDR yet. In the first run the DAC latch flipped once during its hold phase, a fault of the simulator that sets a flat floor across the band. The second run had no flip, but no full record at a smaller step confirms it (see the note on the DAC latch flipped by the simulator). Use the transistor spectra in the datasheet only with that caveat. A rerun of the first deck with the quantizer and latch nodes saved (commit 40e309a, 40.0 CPU-minutes) gave the same bitstream bit for bit.
 
 ## Model
 
