@@ -22,9 +22,6 @@ foreach name {SIGNOFF_DIR PDK_ROOT} {
 }
 set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
 set work [file normalize [file join $env(SIGNOFF_DIR) orfs]]
-if {[string first "$root/" "$work/"] == 0} {
-    fail "the run folder $work lies inside the project"
-}
 file delete -force $work
 file mkdir $work
 

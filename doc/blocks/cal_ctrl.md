@@ -88,7 +88,7 @@ The planted fault tests/faults/keep_on_target.patch makes DECIDE keep a bit when
 
 ## Flow
 
-flow/cal_ctrl.tcl runs the stock OpenROAD flow scripts for sky130hd from synthesis to the final report, with flow/config.mk and the constraints in flow/cal_ctrl.sdc, and then times the routed database by itself. It works in $SIGNOFF_DIR/orfs, never inside the project, with two threads and TMPDIR=/tmp for Yosys's abc. Run it through `signoff sim signoff/modulator.toml flow --corner tt`, which is the command bench flow. It prints `slack_ns`, the worst of setup and hold at both corners, and `violations`, the count of the last detailed routing iteration, and fails when the flow stops or a report or figure is missing.
+flow/cal_ctrl.tcl runs the stock OpenROAD flow scripts for sky130hd from synthesis to the final report, with flow/config.mk and the constraints in flow/cal_ctrl.sdc, and then times the routed database by itself. It works in $SIGNOFF_DIR/orfs, under the project's build folder, with two threads and TMPDIR=/tmp for Yosys's abc. Run it through `signoff sim signoff/modulator.toml flow --corner tt`, which is the command bench flow. It prints `slack_ns`, the worst of setup and hold at both corners, and `violations`, the count of the last detailed routing iteration, and fails when the flow stops or a report or figure is missing.
 
 The constraints set a 31.25 ns clock with 0.25 ns of uncertainty, 20% of the period as input and output delay, and a derate of 0.95 on early and 1.05 on late delays. The flow repairs and reports two corners, slow (sky130_fd_sc_hd ss, -40 C, 1.60 V, next to the slow corner's 1.62 V) and fast (ff, -40 C, 1.95 V, the fastest library, which covers the fast corner at 85 C too), with a hold margin of 0.1 ns. The final timing reads the extracted parasitics of the flow's own 6_final.spef with the clock propagated. The flow's `make lvs` fails as installed and is not used.
 
