@@ -18,7 +18,7 @@ from measure import MeasurementError  # noqa: E402
 from measure.spectrum import bipolar, read_bits, sndr_db  # noqa: E402
 from spectrum import figures, plot, read_packed, write_bits, SAMPLE_RATE, BAND  # noqa: E402
 
-BITS = ROOT / "doc" / "model_spectrum_bits.txt"
+BITS = ROOT / "build" / "plots" / "model_spectrum_bits.txt"
 SPECTRUM = ROOT / "doc" / "model_spectrum.png"
 TABLE = ROOT / "doc" / "model_sndr.csv"
 SWEEP = ROOT / "doc" / "model_sndr.png"
@@ -33,7 +33,7 @@ def say(message):
 
 
 def record(out):
-    """Keep the bits and the sweep of a run of the model bench in doc/."""
+    """Keep the sweep of a run of the model bench in doc/ and its bits in the build folder."""
     folder = out / RUN
     commit_file = out.with_suffix(".commit")
     commit = commit_file.read_text().strip() if commit_file.is_file() else "unknown"
@@ -88,9 +88,13 @@ def main():
     if len(sys.argv) > 1:
         record(Path(sys.argv[1]))
 
-    # Redraw both pictures from the recorded data
-    bits, hertz, _ = read_packed(BITS)
-    plot(SPECTRUM, bits, hertz, sndr_db(bipolar(bits), SAMPLE_RATE, BAND, hertz), TITLE)
+    # Redraw the spectrum from the build folder and the sweep from doc/
+    if BITS.is_file():
+        bits, hertz, _ = read_packed(BITS)
+        plot(SPECTRUM, bits, hertz, sndr_db(bipolar(bits), SAMPLE_RATE, BAND, hertz), TITLE)
+    else:
+        say(f"no bitstream in {BITS.relative_to(ROOT)}, so {SPECTRUM.relative_to(ROOT)} is left; "
+            "`make modelplots` remakes both")
     plot_sweep()
     return 0
 

@@ -40,7 +40,8 @@ def figures(text):
 
 
 def paths(bench):
-    return (ROOT / "doc" / f"{bench}_tt_bits.txt", ROOT / "doc" / f"{bench}_tt.md", ROOT / "doc" / f"{bench}_tt.png")
+    return (ROOT / "build" / "plots" / f"{bench}_tt_bits.txt", ROOT / "doc" / f"{bench}_tt.md",
+            ROOT / "doc" / f"{bench}_tt.png")
 
 
 def read_log(log, bench):
@@ -62,6 +63,7 @@ def read_log(log, bench):
 def write_bits(path, bits, title, hertz, level):
     """Bits packed as hex under a title line and a line of figures."""
     packed = np.packbits(bits.astype(np.uint8)).tobytes().hex()
+    path.parent.mkdir(parents=True, exist_ok=True)
     lines = [f"# {title}",
              f"# bits {bits.size}, input_hz {hertz:.4f}, input_dbfs {level:.3f}, packed most significant bit first",
              *(packed[start:start + 64] for start in range(0, len(packed), 64))]
@@ -112,8 +114,8 @@ def write_record(bench, run, result):
     text = "\n".join([
         "# Transistor spectrum at tt",
         "",
-        f"This file, {bits_path.relative_to(ROOT)} and {picture.relative_to(ROOT)} are written by "
-        f"plots/spectrum.py, which `{target}` runs. Do not edit them by hand.",
+        f"This file and {picture.relative_to(ROOT)} are written by plots/spectrum.py, which `{target}` runs. "
+        f"Do not edit them by hand. The bitstream stays in {bits_path.relative_to(ROOT)} and is not committed.",
         "",
         "The loop of bias, int1, int2, comparator and dac runs at the typical calibrated code 13, without the "
         "oscillator and the calibration controller, on the transistors (int1 extracted, the other blocks "
@@ -168,11 +170,12 @@ def main():
     if len(sys.argv) > 1:
         return record(Path(sys.argv[1]))
 
-    # Redraw each recorded bitstream
-    for bench, (_, _, title) in BENCHES.items():
+    # Redraw each bitstream kept in the build folder
+    for bench, (target, _, title) in BENCHES.items():
         bits_path, _, picture = paths(bench)
         if not bits_path.is_file():
-            say(f"no recorded bitstream of {bench}")
+            say(f"no bitstream in {bits_path.relative_to(ROOT)}, so {picture.relative_to(ROOT)} is left; "
+                f"`{target}` remakes both")
             continue
         bits, hertz, _ = read_packed(bits_path)
         plot(picture, bits, hertz, sndr_db(bipolar(bits), SAMPLE_RATE, BAND, hertz), title)

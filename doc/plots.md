@@ -1,18 +1,18 @@
 # Datasheet plots
 
-Every plot of the datasheet is a small PNG in doc/, drawn by a script in plots/ from data recorded beside it in doc/. `make plots` redraws all of them from that data in a few seconds and simulates nothing. The simulations behind the data run outside CI through `signoff sim` with plots/plots.toml, which holds the three corners of the specification, the drawn int1 and the benches below. You need matplotlib besides the packages of the build (`python3 -m pip install -r plots/requirements.txt`).
+Every plot of the datasheet is a small PNG in doc/, drawn by a script in plots/. The calibration, oscillator and SNDR-against-level plots are drawn from tables recorded beside them in doc/. The three spectra are drawn from bitstreams that stay in build/plots and are not committed, so each is remade by its own make target. `make plots` redraws every picture whose data is at hand in a few seconds and simulates nothing. The simulations behind the data run outside CI through `signoff sim` with plots/plots.toml, which holds the three corners of the specification, the drawn int1 and the benches below. You need matplotlib besides the packages of the build (`python3 -m pip install -r plots/requirements.txt`).
 
 | Picture | Shows | Script | Recorded data | Remade by | Netlists |
 |---|---|---|---|---|---|
 | calibration.png | code and count of every trial of the search | plots/calibration.py | calibration_trials.csv | a signoff run, see below | int1 extracted, other blocks schematic |
 | oscillator_sweep.png | oscillator frequency against code | plots/oscillator.py | oscillator_sweep.csv, oscillator_sweep.md | `make oscsweep` | int1 extracted, relax and bias schematic |
-| spectrum_tt.png | spectrum of the loop at tt | plots/spectrum.py | spectrum_tt_bits.txt, spectrum_tt.md | `make spectrum` | int1 extracted, other blocks schematic |
-| spectrum_former_tt.png | the same at tighter simulator settings | plots/spectrum.py | spectrum_former_tt_bits.txt, spectrum_former_tt.md | `make spectrum-former` | int1 extracted, other blocks schematic |
-| model_spectrum.png | spectrum of the model at -6 dBFS | plots/model.py | model_spectrum_bits.txt | `make modelplots` | model |
+| spectrum_tt.png | spectrum of the loop at tt | plots/spectrum.py | spectrum_tt.md | `make spectrum` | int1 extracted, other blocks schematic |
+| spectrum_former_tt.png | the same at tighter simulator settings | plots/spectrum.py | spectrum_former_tt.md | `make spectrum-former` | int1 extracted, other blocks schematic |
+| model_spectrum.png | spectrum of the model at -6 dBFS | plots/model.py | none | `make modelplots` | model |
 | model_sndr.png | SNDR of the model against input level | plots/model.py | model_sndr.csv | `make modelplots` | model |
 | int1_layout.png | the drawn int1 | layout/int1_png.py | build/layout/int1.gds | see the layout of int1 | layout |
 
-Each recorded file names the run that wrote it (command, corner, date and commit). Bitstreams are kept as hex, most significant bit first, under two comment lines.
+Each recorded file names the run that wrote it (command, corner, date and commit). Bitstreams are written to build/plots as hex, most significant bit first, under two comment lines.
 
 ## Calibration search
 
