@@ -40,8 +40,8 @@ The plan of the modulator was reviewed before design work by reviewers who had n
    * - R6
      - With R_z = R_u/3 and I2 = 6 uA the loop coefficients were B/A = 2.21 and k0/A = 0.745 instead of 2 and 0.875, costing 2 to 5 dB of SQNR with extra loop delay.
      - medium
-     - int2 carries R_z = R_u/2 (5 kOhm) in series with its bank, and the DAC's second cell gives I2 = 4.52 uA.
-     - sndr bench at every corner (*pending*)
+     - int2 carries R_z = R_u/2 + R_u/10 (6.0 kOhm) between its virtual ground and its bank (see D1), and the DAC's second cell gives I2 = 4/11 I1 (4.55 uA at tt), solved for the real loop delay.
+     - sndr bench at every corner, which also prints the SNDR with 3 ns more and 3 ns less loop delay
    * - R7
      - Measurement copies of the oscillator and both integrators on the code pins made the calibrate-and-convert run take 20 to 30 minutes a corner.
      - medium
@@ -93,7 +93,7 @@ The first transistor-level cut was then read as a design review reads it: its ne
      - In int2 the bank sat between the virtual ground and a node bk, with R_z from bk to the output. Switched-off units tied their free plate to vcm and still hung from bk, so R_z carried their current too, its drop settled over about 200 ns, and the bench's 20 to 80 ns slope window read int2's time constant 9.8% low at ss_cold. The loop coefficients also moved with the code.
      - high
      - R_z sits between the virtual ground and the bank, and the switches close on the bank side, so off units load only the output. R_z = 6.0 kOhm with I2 = 4/11 I1 is solved for 2.1 ns of excess loop delay (DAC 0.6 ns and 1/w_u 1.5 ns at tt).
-     - ``rc_error_pct`` of int2 at every corner, with the slope taken 30 to 300 ns after the step; the sndr bench (*pending*)
+     - ``rc_error_pct`` of int2 at every corner, with the slope taken 30 to 300 ns after the step; the sndr bench, whose model takes int2's R_z between the virtual ground and the bank
    * - D2
      - The calibrated frequency came from a separate deck whose oscillator shared a bias cell with integrator copies stepped into their rails, and no run recorded the counts of the search.
      - high

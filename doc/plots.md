@@ -20,7 +20,7 @@ The picture shows the code and the count of 32 MHz cycles over eight oscillator 
 
     python3 plots/calibration.py build/signoff/modulator/report.json
 
-This rewrites calibration_trials.csv from the run and redraws the picture. The recorded data come from the CI run of commit f478639 on 2026-12-20 (calibrated codes 13 at tt, 3 at ss_cold and 26 at ff_hot).
+This rewrites calibration_trials.csv from the run and redraws the picture. The recorded data come from the CI run of commit 5d6aa09 on 2026-12-21 (calibrated codes 13 at tt, 3 at ss_cold and 26 at ff_hot).
 
 ## Oscillator frequency against code
 
