@@ -106,4 +106,4 @@ You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d
 | planted fault keep_on_target (logic) | one run | 0.1 |
 | int1: opamp on Magic's extraction, DRC, LVS, extraction, planted layout fault | ss_cold | under 0.6 |
 
-Building, the tests and the model's compilation take the other 2 to 3 minutes. The run is over the 200 CPU-minutes that a machine with 2 cores allows, and is listed in `signoff/pending`. The same benches took about 1.35 times the CPU time that they took in the CI run of commit d8aecef on 2026-12-20 (system 32.0, 37.0 and 33.6, supply 19.2, stability 1.8 and tracking 1.9 minutes there), with identical figures, so part of the excess is the speed of the machine on the day; at that run's speed the same work comes to about 155 CPU-minutes. The system bench still takes more than the 30 CPU-minutes a corner aimed at (see the note on its run time).
+Building, the tests and the model's compilation take the other 2 to 3 minutes. The run is over the 200 CPU-minutes that a machine with 2 cores allows, and is listed in `signoff/pending`. The same benches took about 1.35 times the CPU time that they took in the CI run of commit d8aecef on 2026-12-20 (system 32.0, 37.0 and 33.6, supply 19.2, stability 1.8 and tracking 1.9 minutes there), with identical figures, so part of the excess is the speed of the machine on the day; at that run's speed the same work comes to about 155 CPU-minutes. The system bench still takes more than the 30 CPU-minutes a corner aimed at (see the note on its run time). A last run on commit 02539d0, which changed only documents and the pending list, gave the same figures to the last digit and SIGNOFF OPEN, exited 0 in 57 minutes and used 231 CPU-minutes, with stability at 3.1 and tracking at 3.3 minutes, so the machine was slower again.
