@@ -13,7 +13,7 @@ from model_parameters import (CONTROL, PERIOD, bench_main, code_bits, measure_pa
                               say, settings)
 
 BENCH = "agreement"
-CODE = 13
+CODE = 12
 CYCLES = 512
 SETTLE_CYCLES = 32
 INPUT = 0.125

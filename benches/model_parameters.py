@@ -209,9 +209,7 @@ def child_seconds():
 
 
 def run_ngspice(deck_path, log_path):
-    start = child_seconds()
     system.run_ngspice(deck_path, log_path)
-    print(f"{deck_path.stem}: {child_seconds() - start:.1f} s of CPU time", flush=True)
     return Path(log_path).read_text(errors="replace")
 
 

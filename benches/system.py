@@ -2,6 +2,7 @@
 """Whole-circuit system bench"""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -18,7 +19,8 @@ PERIOD = 1 / 32e6
 CYCLES = 512
 SETTLE_CYCLES = 32
 RESET_RELEASE = 11e-6
-STOP = 67e-6
+# Ceiling of the calibrate-and-convert run, which stops by itself once the window after eoc is in
+STOP = 80e-6
 TARGET_HZ = 2e6
 NOMINAL_CODE = 14
 SPAN = 1.0
@@ -27,6 +29,23 @@ INPUT = 0.125
 # Design time constants at the nominal 44.7 bank units, from the kit's typical R_u and C_u
 TAU1 = 77.9e-9
 TAU2 = 116.8e-9
+
+# Simulator settings of the calibrate-and-convert deck
+SETTINGS = """set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* Keep the default trtol of 7, which ngspice lowers to 1 when the controller's XSPICE devices are
+* present; the other benches run at 7. The lower value cost 40% more time points.
+set xtrtol=7
+option klu
+* Loosen the absolute tolerances to 10 uV and 100 pA, far below the mV and uA signals, because they
+* cut the run time of the whole circuit by about 40%
+option abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* Bypass settled devices and allow a 3 ns step, which cut the run by 40%. The search at tt kept
+* its code and moved one count by one, less than the former settings moved on their own when only
+* the clock was held during reset (see the note on the system bench's run time).
+option bypass=1
+"""
 
 CONVERT = """system calibrate and convert
 .include {header}
@@ -64,19 +83,18 @@ ccode3 code3 0 100f
 ccode4 code4 0 100f
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option klu
-* Loosen the absolute tolerances to 10 uV and 100 pA, far below the mV and uA signals, because they
-* cut the run time of the whole circuit by about 40%
-option abstol=1e-10 vntol=1e-5 chgtol=1e-13
-* Bypass settled devices and allow a 3 ns step, which cut the run by 40%. The search at tt kept
-* its code and moved one count by one, less than the former settings moved on their own when only
-* the clock was held during reset (see the note on the system bench's run time).
-option bypass=1
-save {saves}
+{settings}save {saves}
+
+* Stop once the settling cycles and the conversion window after eoc are in
+stop when v(eoc) > {half_vdd}
 tran 0.1n {stop} 0 3n
+let eoc_time = time[length(time) - 1]
+if eoc_time < {stop_early}
+  let window_end = eoc_time + {window}
+  delete all
+  stop when time > $&window_end
+  resume
+end
 wrdata convert.txt {saves}
 .endc
 .end
@@ -85,7 +103,7 @@ wrdata convert.txt {saves}
 CONVERT_SAVES = ("v(clk) v(xdut.clkb) v(xdut.osc) v(bs) v(inp) v(inn) v(eoc) v(cal_fail) "
                  "v(code0) v(code1) v(code2) v(code3) v(code4) i(vsupply)")
 
-MEASURE = """system oscillator and integrator time constants
+MEASURE = """system {title}
 .include {header}
 .include {netlist}
 .include {root}/build/netlist/oscillator.spice
@@ -104,10 +122,6 @@ vclear clear 0 pwl(0 {vdd} {clear} {vdd} {clear_end} 0)
 vstep_p step_p 0 pwl(0 {half_vdd} {step} {half_vdd} {step_end} {{{half_vdd} + {swing}}})
 vstep_n step_n 0 pwl(0 {half_vdd} {step} {half_vdd} {step_end} {{{half_vdd} - {swing}}})
 
-* Oscillator at the nominal code on a bias cell of its own
-xbias_osc vdd 0 vref rst_n high vcm_osc ib1_osc ib2_osc ibo_osc ibr_osc vbp_osc vbpc_osc vbn_osc vbnc_osc bias
-xoscillator vdd 0 high ibo_osc ibr_osc vcm_osc {nominal_bits} osc oscillator
-cosc osc 0 10f
 {blocks}
 .control
 set num_threads=1
@@ -117,9 +131,16 @@ set wr_vecnames
 option klu reltol=1e-4 bypass=1
 save {saves}
 tran 0.1n {stop} 0 1n
-wrdata measure.txt {saves}
+wrdata {data} {saves}
 .endc
 .end
+"""
+
+OSCILLATOR = """
+* Oscillator at the nominal code on a bias cell of its own
+xbias_osc vdd 0 vref rst_n high vcm_osc ib1_osc ib2_osc ibo_osc ibr_osc vbp_osc vbpc_osc vbn_osc vbnc_osc bias
+xoscillator vdd 0 high ibo_osc ibr_osc vcm_osc {bits} osc oscillator
+cosc osc 0 10f
 """
 
 # Each integrator sits on a bias cell of its own, loaded by its next stage
@@ -153,6 +174,8 @@ OSC_START = 1.5e-6
 # about 1.38 MHz when the RC product is 45% high, the top of the bank's range. With fast
 # transistors, 85 C and high passives, 7.5 us gave only eight edges.
 MEASURE_STOP = 9e-6
+# The integrators need only their slope window, so they run in a deck of their own that ends with it
+INTEGRATOR_STOP = STEP + SLOPE_WINDOW[1] + 50e-9
 
 
 def say(message):
@@ -160,12 +183,16 @@ def say(message):
 
 
 def run_ngspice(deck_path, log_path):
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
                                 cwd=deck_path.parent)
     text = Path(log_path).read_text(errors="replace")
     if result.returncode != 0 or "simulation(s) aborted" in text or "\nError" in text:
         raise MeasurementError(f"ngspice failed on {deck_path.name}, see {log_path}")
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+    print(f"{deck_path.stem}: {seconds:.1f} s of CPU time", flush=True)
 
 
 def code_bits(code):
@@ -202,8 +229,10 @@ def convert(work):
     values = settings()
     vdd = values["vdd"]
     deck = work / "convert.sp"
-    deck.write_text(CONVERT.format(**values, half=INPUT / 2, release=RESET_RELEASE,
-                                   release_end=RESET_RELEASE + 200e-12, stop=STOP, saves=CONVERT_SAVES))
+    window = (SETTLE_CYCLES + CYCLES + 3) * PERIOD
+    deck.write_text(CONVERT.format(**values, settings=SETTINGS, half=INPUT / 2, half_vdd=vdd / 2, release=RESET_RELEASE,
+                                   release_end=RESET_RELEASE + 200e-12, stop=STOP, stop_early=STOP - window,
+                                   window=window, saves=CONVERT_SAVES))
     vvp = work / "cal_ctrl.vvp"
     if not vvp.exists():
         vvp.symlink_to(ROOT / "build" / "rtl" / "cal_ctrl.vvp")
@@ -255,32 +284,43 @@ def measure(work, code):
     values = settings()
     vdd = values["vdd"]
     codes = {"cal": code} if code == NOMINAL_CODE else {"cal": code, "nom": NOMINAL_CODE}
-    blocks = ""
-    saves = ["v(osc)"]
-    for label, value in codes.items():
-        for stage, name, load in (("1", "int1", INT1_LOAD), ("2", "int2", INT2_LOAD)):
-            tag = f"{name}_{label}"
-            blocks += INTEGRATOR.format(name=name, tag=tag, code=value, stage=stage, bits=code_bits(value),
-                                        load=load.format(tag=tag))
-            saves += [f"v(in_p_{tag})", f"v(in_n_{tag})", f"v(out_p_{tag})", f"v(out_n_{tag})"]
-    deck = work / "measure.sp"
-    deck.write_text(MEASURE.format(**values, blocks=blocks, saves=" ".join(saves), release=MEASURE_RELEASE,
-                                   release_end=MEASURE_RELEASE + 200e-12, clear=CLEAR, clear_end=CLEAR + 1e-9,
-                                   step=STEP, step_end=STEP + 1e-9, half_vdd=vdd / 2, swing=SWING,
-                                   nominal_bits=code_bits(NOMINAL_CODE), stop=MEASURE_STOP))
-    say(f"running the oscillator at code {NOMINAL_CODE} and the integrators at codes {sorted(set(codes.values()))}")
-    run_ngspice(deck, work / "measure.log")
-    data = read_wrdata(work / "measure.txt")
-    time = data["time"]
+    common = dict(**values, release=MEASURE_RELEASE, release_end=MEASURE_RELEASE + 200e-12, clear=CLEAR,
+                  clear_end=CLEAR + 1e-9, step=STEP, step_end=STEP + 1e-9, half_vdd=vdd / 2, swing=SWING)
+
+    # Oscillator at the nominal code
+    deck = work / "measure_oscillator.sp"
+    deck.write_text(MEASURE.format(**common, title="oscillator at the nominal code", data="oscillator.txt",
+                                   blocks=OSCILLATOR.format(bits=code_bits(NOMINAL_CODE)), saves="v(osc)",
+                                   stop=MEASURE_STOP))
+    say(f"running the oscillator at code {NOMINAL_CODE}")
+    run_ngspice(deck, work / "measure_oscillator.log")
+    oscillator = read_wrdata(work / "oscillator.txt")
 
     # Oscillator at the nominal code over eight periods after its bias has settled
-    edges = crossings(time, data["v(osc)"], vdd / 2, rising=True)
+    edges = crossings(oscillator["time"], oscillator["v(osc)"], vdd / 2, rising=True)
     edges = edges[edges >= OSC_START]
     if edges.size < 9:
         raise MeasurementError(f"only {edges.size} oscillator edges after {OSC_START} s")
     hertz = 8 / (edges[8] - edges[0])
     say(f"code {NOMINAL_CODE}: {hertz / 1e6:.4f} MHz over eight periods from {edges[0] * 1e6:.3f} us")
     print(f"freq_uncal_pct = {(hertz / TARGET_HZ - 1) * 100:.4f}")
+
+    # Integrators at the calibrated and nominal codes
+    blocks = ""
+    saves = []
+    for label, value in codes.items():
+        for stage, name, load in (("1", "int1", INT1_LOAD), ("2", "int2", INT2_LOAD)):
+            tag = f"{name}_{label}"
+            blocks += INTEGRATOR.format(name=name, tag=tag, code=value, stage=stage, bits=code_bits(value),
+                                        load=load.format(tag=tag))
+            saves += [f"v(in_p_{tag})", f"v(in_n_{tag})", f"v(out_p_{tag})", f"v(out_n_{tag})"]
+    deck = work / "measure_integrators.sp"
+    deck.write_text(MEASURE.format(**common, title="integrator time constants", data="integrators.txt",
+                                   blocks=blocks, saves=" ".join(saves), stop=INTEGRATOR_STOP))
+    say(f"running the integrators at codes {sorted(set(codes.values()))}")
+    run_ngspice(deck, work / "measure_integrators.log")
+    data = read_wrdata(work / "integrators.txt")
+    time = data["time"]
 
     # Time constants from the slope once R_z's step has settled
     start, stop = STEP + SLOPE_WINDOW[0], STEP + SLOPE_WINDOW[1]

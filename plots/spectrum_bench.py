@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasurementError, read_wrdata, sample_at_edges, density  # noqa: E402
 from measure.spectrum import coherent_frequency  # noqa: E402
-from system import CONVERT, run_ngspice, code_bits, settings, PERIOD, SPAN  # noqa: E402
+from system import SETTINGS, run_ngspice, code_bits, settings, PERIOD, SPAN  # noqa: E402
 
 CODE = 13
 WANTED_HZ = 90e3
@@ -60,8 +60,14 @@ cbs bs 0 100f
 
 """
 
-# Take the options, step and saves of the calibrate-and-convert deck as they are
-CONTROL = CONVERT[CONVERT.index(".control"):]
+# Take the options and step of the calibrate-and-convert deck as they are
+CONTROL = """.control
+""" + SETTINGS + """save {saves}
+tran 0.1n {stop} 0 3n
+wrdata convert.txt {saves}
+.endc
+.end
+"""
 
 # The same without device bypass and with a 1 ns step, the system bench's former settings
 FORMER = CONTROL.replace("option bypass=1", "option bypass=0").replace("tran 0.1n {stop} 0 3n", "tran 0.1n {stop} 0 1n")

@@ -52,3 +52,42 @@ The spread comes from the relax trips. One oscillator at tt, code 14, alone on i
 The deck now bypasses settled devices and allows a 3 ns step. Against the former settings it kept the code, moved one count by one (trial 4, 129 to 128, which sat at 128.7 cycles) and moved the density error by 0.196 %FS, and it took 29 instead of 50 CPU-minutes. The oscillator is about 0.25% faster in simulation than at the former settings, which moves the calibrated frequency and RC by about a third of a count. The supply bench and the measurement deck of the system bench, which time the oscillator to a fraction of a percent, keep reltol at 1e-4 with a 1 ns step and bypass, which is both closer to the 0.25 ns reference and cheaper than their former 0.5 ns step.
 
 In the clean-clone CI run of 2026-12-20 (commit d8aecef, sampled from /proc every second) the whole system bench, both decks, took 32.0 CPU-minutes at tt, 37.0 at ss_cold and 33.6 at ff_hot, so the target of 30 CPU-minutes a corner is missed by 2 to 7 minutes and stays listed in pending. The whole CI run took 140 CPU-minutes against the limit of 200. The README lists every bench.
+
+## Second round
+
+The CI run of 2026-12-21 on commit 5d6aa09 took 43.0, 45.9 and 44.8 CPU-minutes for the system bench at tt, ss_cold and ff_hot, and the whole run 210 CPU-minutes against 200. The log of the calibrate-and-convert deck says why this deck cost more per cycle than the other transistor decks: "Reducing trtol to 1 for xspice 'A' devices". ngspice lowers the truncation-error tolerance from its default of 7 to 1 for the whole circuit as soon as an XSPICE device is present, and the controller's co-simulation brings three. The agreement bench, which runs the same loop without the controller, placed 44 time points a cycle against 61 here. This also explains why trtol 10 in the first round left every time point where it was.
+
+The first 6 us of the deck at tt (supply ramp and reset, the clock running), run side by side with the other trials:
+
+| Change | Accepted points | Rejected | Iterations | CPU |
+|---|---|---|---|---|
+| Settings of the first round (trtol forced to 1) | 10764 | 1428 | 48438 | 159 s |
+| `set xtrtol=7`, the default trtol | 7967 | 838 | 38185 | 128 s |
+| `set xtrtol=3` | 8877 | 1290 | 44109 | 147 s |
+| method gear | 13553 | 3018 | 61714 | 191 s |
+| reltol 2e-3 | 9678 | 1314 | 44545 | 147 s |
+| chgtol 1e-12 | 7839 | 826 | 38648 | 140 s |
+| itl4 40, trtol 20 or newtrunc | identical to the first row | | | |
+| comparator clock held low (a diagnosis, not a setting) | 5997 | 15 | 13428 | 42 s |
+| clock source at 0 V (a diagnosis) | 2040 | 21 | 4769 | 16 s |
+
+The comparator and the DAC switching on every clock edge set three quarters of the cost, and nothing in the settings changes that. The deck now keeps the default trtol with `set xtrtol=7`, as every other bench has it, and leaves chgtol and reltol where the first round put them.
+
+The deck also ran to a fixed 67 us, sized for the slowest search, although the conversion window ends 547 cycles after eoc (about 58.5 us at tt). It now stops itself: a `stop when` on eoc halts the run, the end of the window is set from that time, and the run resumes to it. A search that never raises eoc runs to the 80 us ceiling and fails on the missing eoc, as before.
+
+The measurement deck ran the oscillator and four integrators with their bias cells to 9 us, because the oscillator needs nine edges after its bias settles, while the integrators' slope window ends at 3.4 us. The integrators now run in a deck of their own that stops at 3.45 us.
+
+The whole deck at tt, both versions side by side on the same machine:
+
+| Deck | Stop | Accepted points | Rejected | Iterations | CPU |
+|---|---|---|---|---|---|
+| First round, trtol forced to 1 | 67 us | 131513 | 20181 | 610234 | 1941 s |
+| trtol 7, stop 547 cycles after eoc | 58.25 us | 81441 | 10665 | 411186 | 1251 s |
+
+The new deck takes about 35% less CPU time. The two measurement decks took 51 s and 45 s alone.
+
+## Spread of the search between environments
+
+The same deck gives the same result every time in one environment: two runs of the former deck in one shell gave identical counts of iterations and time points, and three copies of a 12 us deck run side by side agreed to the last point. Between environments it does not. The former deck run in a shell gave the counts 138, 116, 127, 132, 129, 127 where both CI runs of 5d6aa09 and 02539d0 gave 137, 116, 127, 132, 128, 127, and the new deck gave code 12 with counts 138, 115, 126, 132, 130, 127 through `signoff sim` and code 12 by another path (138, 115, 128, 121, 124, 126) when run directly. The cause was not found. A likely one is rounding that depends on where the process's memory lies, which the chaotic comparator decisions amplify. It is of the size of the numerical spread found in the first round, about two counts, and every calibration row keeps a margin of several counts.
+
+The oscillator in the new deck also runs closer to the isolated oscillator deck. At tt and code 13 it gave 1.9741 MHz against 1.9945 MHz in the CI run of 5d6aa09, and the period equation with the isolated deck's parameters gives 1.969 MHz, so the 1.5% gap that the model's description reported between the whole circuit and the isolated deck shrinks to about 0.3%.
