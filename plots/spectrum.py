@@ -117,7 +117,7 @@ def write_record(bench, run, result):
         f"This file and {picture.relative_to(ROOT)} are written by plots/spectrum.py, which `{target}` runs. "
         f"Do not edit them by hand. The bitstream stays in {bits_path.relative_to(ROOT)} and is not committed.",
         "",
-        "The loop of bias, int1, int2, comparator and dac runs at the typical calibrated code 13, without the "
+        "The loop of bias, int1, int2, comparator and dac runs at code 13, within one code of the search's result at tt, without the "
         "oscillator and the calibration controller, on the transistors (int1 extracted, the other blocks "
         "schematic). The sensor drives a -6 dBFS sine at a coherent frequency through 500 Ohm a side, and the "
         "clock comes through 50 Ohm with 200 ps edges. The integrators are held in reset until 2 us, and the "

@@ -17,18 +17,18 @@ At every power-up the modulator tunes its own RC time constant. A relaxation osc
 
 ## Results
 
-The table below is the `spec/table.md` of `signoff run signoff/modulator.toml` from the CI run of 2026-12-21 on a clean clone of commit 5d6aa09, which ended SIGNOFF OPEN. The last column, added here, names the netlists. In every transistor bench the first integrator (int1) is its extraction from the Magic layout, folded for simulation as the description of int1's layout explains. Every other block (int2, dac, comparator, relax, bias, clock buffer) is a schematic netlist with junction areas and estimated wire loads, which is why signoff words each status "on the schematic". The SNDR rows are judged on the real-number model, whose parameters the sndr bench takes from block simulations of those netlists at each corner. The logic rows run the controller's RTL in Icarus, and the flow rows the routed controller.
+The table below is the `spec/table.md` of `signoff run signoff/modulator.toml` from the CI run of 2026-12-21 on a clean clone of commit 8d002c8, which ended SIGNOFF OPEN. The last column, added here, names the netlists. In every transistor bench the first integrator (int1) is its extraction from the Magic layout, folded for simulation as the description of int1's layout explains. Every other block (int2, dac, comparator, relax, bias, clock buffer) is a schematic netlist with junction areas and estimated wire loads, which is why signoff words each status "on the schematic". The SNDR rows are judged on the real-number model, whose parameters the sndr bench takes from block simulations of those netlists at each corner. The logic rows run the controller's RTL in Icarus, and the flow rows the routed controller.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| Calibrated oscillator frequency error from 2 MHz, transistors | at least -4, at most 4 | -0.3262 | % | ss_cold | -0.3262 | -0.076 | met on the schematic | int1 extracted, other blocks schematic |
-| Calibrated oscillator frequency error, stretch | at least -2, at most 2 | -0.3262 | % | ss_cold | -0.3262 | -0.076 | met on the schematic (stretch) | int1 extracted, other blocks schematic |
-| Oscillator frequency error at the mid code before calibration, reported beside the calibrated error | no limit | -3.6629 | % | tt | -23.401 | 24.659 | measured on the schematic (stretch) | int1 extracted, other blocks schematic |
-| Integrator RC product after calibration against nominal, each integrator, transistors | at least -5, at most 5 | -2.7511 | % | ss_cold | -2.7511 | 2.1183 | met on the schematic | int1 extracted, other blocks schematic |
-| Integrator RC product at the mid code before calibration, reported beside the calibrated error | no limit | 4.4123 | % | tt | -21.288 | 30.953 | measured on the schematic (stretch) | int1 extracted, other blocks schematic |
-| Bitstream density error at a DC input of a quarter of full scale after calibration, typical, transistors | at least -1, at most 1 | 0.1095 | %FS | tt | 0.1095 | 0.1095 | met on the schematic | int1 extracted, other blocks schematic |
-| Bitstream density error at a DC input of a quarter of full scale after calibration, every corner, transistors | at least -1, at most 1 | 0.1095 | %FS | tt | -0.0485 | 0.1095 | met on the schematic | int1 extracted, other blocks schematic |
-| Power while modulating, typical, 1.8 V, 27 C, transistors | at most 7 | 1.9625 | mW | tt | 1.9625 | 1.9625 | met on the schematic | int1 extracted, other blocks schematic |
+| Calibrated oscillator frequency error from 2 MHz, transistors | at least -4, at most 4 | 0.9497 | % | tt | 0.006 | 0.9497 | met on the schematic | int1 extracted, other blocks schematic |
+| Calibrated oscillator frequency error, stretch | at least -2, at most 2 | 0.9497 | % | tt | 0.006 | 0.9497 | met on the schematic (stretch) | int1 extracted, other blocks schematic |
+| Oscillator frequency error at the mid code before calibration, reported beside the calibrated error | no limit | -3.6627 | % | tt | -23.402 | 24.66 | measured on the schematic (stretch) | int1 extracted, other blocks schematic |
+| Integrator RC product after calibration against nominal, each integrator, transistors | at least -5, at most 5 | -2.7627 | % | ss_cold | -2.7627 | 2.008 | met on the schematic | int1 extracted, other blocks schematic |
+| Integrator RC product at the mid code before calibration, reported beside the calibrated error | no limit | 4.4088 | % | tt | -21.301 | 30.946 | measured on the schematic (stretch) | int1 extracted, other blocks schematic |
+| Bitstream density error at a DC input of a quarter of full scale after calibration, typical, transistors | at least -1, at most 1 | -0.0858 | %FS | tt | -0.0858 | -0.0858 | met on the schematic | int1 extracted, other blocks schematic |
+| Bitstream density error at a DC input of a quarter of full scale after calibration, every corner, transistors | at least -1, at most 1 | -0.0858 | %FS | tt | -0.0858 | 0.0829 | met on the schematic | int1 extracted, other blocks schematic |
+| Power while modulating, typical, 1.8 V, 27 C, transistors | at most 7 | 1.961 | mW | tt | 1.961 | 1.961 | met on the schematic | int1 extracted, other blocks schematic |
 | Oscillator frequency shift at a fixed code across 1.62 to 1.98 V, transistors | at most 1 | 0.8196 | % | ss_cold | 0.13016 | 0.8196 | met on the schematic | int1 extracted, other blocks schematic |
 | First-integrator differential PSRR at 100 kHz under mismatch, typical, extracted | at least 50 | 71.876 | dB | tt sample 6 | 71.876 | 92.675 | met on the schematic | int1 extracted, its loads schematic |
 | First-integrator opamp DC gain, slow and cold at 1.62 V, extracted | at least 60 | 67.475 | dB | ss_cold | 67.475 | 67.656 | met on the schematic | int1 extracted, its loads schematic |
@@ -38,7 +38,7 @@ The table below is the `spec/table.md` of `signoff run signoff/modulator.toml` f
 | Time from the supply ramp to settled bias and a running oscillator, transistors | at most 10 | 3.8772 | us | ss_cold | 2.4 | 3.8772 | met on the schematic | int1 extracted, other blocks schematic |
 | SNDR at -6 dBFS in 250 kHz after calibration, model with corner parameters | at least 62 | 64.783 | dB | ss_cold | 64.783 | 65.599 | met on the schematic | model, parameters from blocks with int1 extracted |
 | SNDR at -6 dBFS in 250 kHz after calibration, model, stretch | at least 68 | 64.783 | dB | ss_cold | 64.783 | 65.599 | missed on the schematic (stretch) | model, parameters from blocks with int1 extracted |
-| Model against transistors, bitstream density over 512 cycles at a quarter of full scale | at most 1 | 0.1953 | %FS | tt | 0.1953 | 0.1953 | met on the schematic | model against int1 extracted, other blocks schematic |
+| Model against transistors, bitstream density over 512 cycles at a quarter of full scale | at most 1 | 0 | %FS | tt | 0 | 0 | met on the schematic | model against int1 extracted, other blocks schematic |
 | Failures of the self-checking controller bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and oscillator model in Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup and hold slack of the routed controller at slow and fast corners, 32 MHz, 5% derate | at least 0 | 0.098 | ns | tt | 0.098 | 0.098 | met | routed controller, sky130_fd_sc_hd |
@@ -85,25 +85,25 @@ You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, checks for the tools, builds everything from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The CI run of 2026-12-21 on a clean clone of commit 5d6aa09, with an empty HOME, alone on the machine but for one short stability run near its end, exited 0 in 56 minutes on 8 cores and used 210 CPU-minutes (208 of user time and 2 of system time, measured with /usr/bin/time). The planted faults were all caught: cz_side (stability), dac_i2_half (sndr), keep_on_target (logic_bench) and, in int1's configuration, bank_column_on_vss (LVS). The system bench's three corners run side by side and set the wall time. The CPU minutes of each bench in that run, summed over its corners and samples and sampled from /proc every second, were:
+`.ci/run` installs the Python packages, checks for the tools, builds everything from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The CI run of 2026-12-21 on a clean clone of commit 8d002c8, with an empty HOME and alone on the machine, exited 0 in 40.5 minutes on 8 cores and used 175 CPU-minutes (173.6 of user time and 1.6 of system time, measured with /usr/bin/time). The planted faults were all caught: cz_side (stability), dac_i2_half (sndr), keep_on_target (logic_bench) and, in int1's configuration, bank_column_on_vss (LVS). The system bench's three corners run side by side and set the wall time. The CPU minutes of each bench in that run, summed over its corners and samples and sampled from /proc every second, were:
 
 | Bench | Corners or samples | CPU minutes |
 |---|---|---|
-| system (calibrate and convert, then the measurement deck) | tt, ss_cold, ff_hot | 43.0, 45.9, 44.8 (138.6) |
-| supply | tt, ss_cold, ff_hot | 9.0, 6.7, 15.8 (31.5) |
-| startup | tt, ss_cold, ff_hot | 1.6, 4.4, 2.0 (7.9) |
-| flow (stock sky130hd flow of the controller and its timing) | one run | 6.8 |
-| sndr (block decks and four model conversions) | tt, ss_cold, ff_hot | 1.7, 1.6, 1.7 (5.0) |
-| agreement (transistor loop and model at code 13) | tt | 4.6 |
-| dip | ss_cold | 3.5 |
-| psrr | 20 mismatch samples at tt | 3.4 |
-| tracking | 10 mismatch samples at tt | 2.7 |
-| stability | tt, ss_cold, ff_hot | 2.6 |
-| opamp | ss_cold | 0.2 |
+| system (calibrate and convert, then the oscillator deck and the integrator deck) | tt, ss_cold, ff_hot | 30.4, 34.9, 28.3 (93.6) |
+| supply | tt, ss_cold, ff_hot | 9.9, 7.3, 9.0 (26.1) |
+| startup | tt, ss_cold, ff_hot | 2.0, 5.1, 2.4 (9.4) |
+| flow (stock sky130hd flow of the controller and its timing) | one run | 7.6 |
+| sndr (block decks and four model conversions) | tt, ss_cold, ff_hot | 2.0, 1.8, 1.8 (5.6) |
+| agreement (transistor loop and model at code 12) | tt | 5.5 |
+| dip | ss_cold | 4.2 |
+| psrr | 20 mismatch samples at tt | 3.7 |
+| tracking | 10 mismatch samples at tt | 2.8 |
+| stability | tt, ss_cold, ff_hot | 2.8 |
+| opamp | ss_cold | 0.1 |
 | logic (controller testbench and reset test in Icarus) | one run | 0.1 |
-| planted fault dac_i2_half (sndr) | tt, ss_cold, ff_hot | 4.6 |
-| planted fault cz_side (stability) | tt, ss_cold, ff_hot | 2.0 |
+| planted fault dac_i2_half (sndr) | tt, ss_cold, ff_hot | 5.8 |
+| planted fault cz_side (stability) | tt, ss_cold, ff_hot | 3.2 |
 | planted fault keep_on_target (logic) | one run | 0.1 |
-| int1: opamp on Magic's extraction, DRC, LVS, extraction, planted layout fault | ss_cold | under 0.6 |
+| int1: opamp on Magic's extraction, DRC, LVS, extraction, planted layout fault | ss_cold | about 1 |
 
-Building, the tests and the model's compilation take the other 2 to 3 minutes. The run is over the 200 CPU-minutes that a machine with 2 cores allows, and is listed in `signoff/pending`. The same benches took about 1.35 times the CPU time that they took in the CI run of commit d8aecef on 2026-12-20 (system 32.0, 37.0 and 33.6, supply 19.2, stability 1.8 and tracking 1.9 minutes there), with identical figures, so part of the excess is the speed of the machine on the day; at that run's speed the same work comes to about 155 CPU-minutes. The system bench still takes more than the 30 CPU-minutes a corner aimed at (see the note on its run time). A last run on commit 02539d0, which changed only documents and the pending list, gave the same figures to the last digit and SIGNOFF OPEN, exited 0 in 57 minutes and used 231 CPU-minutes, with stability at 3.1 and tracking at 3.3 minutes, so the machine was slower again.
+Building, the tests and the model's compilation take the other 2 minutes. The run is under the 200 CPU-minutes that a machine with 2 cores allows. The CPU time of the same work moves from day to day on this machine: the benches that did not change took 4 to 20% more than in the CI run of commit 5d6aa09 earlier the same day. The system bench takes 28 to 35 CPU-minutes a corner, against the 30 aimed at (see the note on its run time), so ss_cold and tt are still listed in `signoff/pending`.

@@ -20,17 +20,17 @@ The picture shows the code and the count of 32 MHz cycles over eight oscillator 
 
     python3 plots/calibration.py build/signoff/modulator/report.json
 
-This rewrites calibration_trials.csv from the run and redraws the picture. The recorded data come from the CI run of commit 5d6aa09 on 2026-12-21 (calibrated codes 13 at tt, 3 at ss_cold and 26 at ff_hot).
+This rewrites calibration_trials.csv from the run and redraws the picture. The recorded data come from the CI run of commit 8d002c8 on 2026-12-21 (calibrated codes 12 at tt, 3 at ss_cold and 26 at ff_hot).
 
 ## Oscillator frequency against code
 
 `make oscsweep` runs plots/oscillator.sp at codes 0, 4, 8, ..., 28 and 31 at each corner, one oscillator with its own bias cell per run. Two corners run side by side with one code at a time in each, so at most two simulations run at once. The deck times eight periods from the seventh rising edge after the operating point, as the supply testbench does, and stops after the fifteenth edge at ss_cold. The picture marks 2 MHz (a count of 128), every code of the bank and the calibrated code of each corner from the calibration search above. The recorded run of 2026-12-20 at commit 958990d (`python3 plots/oscsweep.py -j 1`, one corner at a time beside a spectrum run) took 8.5, 10.2 and 11.2 CPU-minutes at tt, ss_cold and ff_hot (29.9 in all).
 
-At the same code and corner, the oscillator alone on its bias cell runs 0.1 to 1.0% slower than in the system bench's search, over the nine trials that share a swept code (codes 8, 12 and 16 at tt, 4, 8 and 16 at ss_cold, 16, 24 and 28 at ff_hot, in the CI run above). At tt, for example, code 16 gives 1.850 MHz here and 1.868 MHz in the search. Interpolated between the swept codes, the curves cross 2 MHz at codes 2.9 at ss_cold, 26.0 at ff_hot and 12.3 at tt. The search chose 3, 26 and 13, because at tt the system bench's oscillator counted 127 at code 12 and exactly 128 at code 13.
+At the same code and corner, the oscillator alone on its bias cell runs 0.25 to 0.66% slower than in the system bench's search, over the ten trials that share a swept code (codes 8, 12 twice and 16 at tt, 4, 8 and 16 at ss_cold, 16, 24 and 28 at ff_hot, in the CI run above). At tt, for example, code 16 gives 1.850 MHz here and 1.858 MHz in the search. Interpolated between the swept codes, the curves cross 2 MHz at codes 2.9 at ss_cold, 26.0 at ff_hot and 12.3 at tt. The search chose 3, 26 and 12. At tt the system bench's oscillator counted 127 at code 12 and 130 at code 13.
 
 ## Transistor spectrum
 
-`make spectrum` runs the loop of bias, int1, int2, comparator and dac at the typical calibrated code 13, without the oscillator and the controller, from reset. The sensor drives a coherent -6 dBFS sine through 500 Ohm a side, scaled up by 1 + R_s/R_in so that the pins see -6 dBFS, and the clock comes through 50 Ohm with 200 ps edges. The bench takes 8192 bits at the rising clock edges from 6 us on, and plots/spectrum.py takes the SNDR in 250 kHz under a Hann window with the project's spectral measurement (measure/spectrum.py). The record in spectrum_tt.md holds the result or the failure. `make spectrum-former` runs 4096 cycles of the same loop without device bypass and with a 1 ns maximum step.
+`make spectrum` runs the loop of bias, int1, int2, comparator and dac at code 13, within one code of the search's result at tt, without the oscillator and the controller, from reset. The sensor drives a coherent -6 dBFS sine through 500 Ohm a side, scaled up by 1 + R_s/R_in so that the pins see -6 dBFS, and the clock comes through 50 Ohm with 200 ps edges. The bench takes 8192 bits at the rising clock edges from 6 us on, and plots/spectrum.py takes the SNDR in 250 kHz under a Hann window with the project's spectral measurement (measure/spectrum.py). The record in spectrum_tt.md holds the result or the failure. `make spectrum-former` runs 4096 cycles of the same loop without device bypass and with a 1 ns maximum step.
 
 | Run | Settings | Cycles | Input | SNDR | CPU minutes |
 |---|---|---|---|---|---|

@@ -58,7 +58,7 @@ ngspice's transient devices are silent and it has no periodic noise analysis, so
 
 The sndr bench (benches/sndr.py) runs the four block decks, then four conversions of 65536 cycles, each after its own calibration: a coherent sine of 50.29 kHz at -6 dBFS at the pins, the same with 3 ns more and 3 ns less loop delay, and -3 dBFS. measure/spectrum.py computes the SNDR in 0 to 250 kHz under a Hann window, leaving out the three bins next to DC and taking five bins as the signal. The bench prints sndr_db, which the sndr row holds to 62 dB at every corner, and sndr_late_db, sndr_early_db, sndr_m3dbfs_db, cal_code, relax_delay_ns, noise_uv and dac_noise_uv, which gate nothing.
 
-The agreement bench (benches/agreement.py) runs the loop on transistors at code 13 (bias, int1, int2, comparator and DAC, clock through 50 Ohm with 200 ps edges, sensor at a quarter of full scale through 500 Ohm a side), released from reset on a falling clock edge. It takes the system bench's simulator options and reads 512 bits after 32 cycles of settling. It then runs the block decks and the model at the same code and input, and prints density_diff_pct, the difference of the two densities in % of full scale, which the model_agreement row holds to 1 %FS at tt. It also prints the code that the model's own calibration finds.
+The agreement bench (benches/agreement.py) runs the loop on transistors at code 12, where the search settles at tt (bias, int1, int2, comparator and DAC, clock through 50 Ohm with 200 ps edges, sensor at a quarter of full scale through 500 Ohm a side), released from reset on a falling clock edge. It takes the system bench's simulator options and reads 512 bits after 32 cycles of settling. It then runs the block decks and the model at the same code and input, and prints density_diff_pct, the difference of the two densities in % of full scale, which the model_agreement row holds to 1 %FS at tt. It also prints the code that the model's own calibration finds.
 
 The planted fault tests/faults/dac_i2_half.patch draws int2's DAC source, sink and cascodes with half their fingers, so I2 falls to 2.28 uA at tt. Applied to a copy of commit 3713c51 and run with `signoff sim signoff/modulator.toml sndr --corner tt` after `make netlist`, it gave sndr_db = 53.02 dB against the row's 62 dB.
 
@@ -73,7 +73,8 @@ The figures below are model figures, with parameters from the extracted int1 and
 | sndr_early_db, 3 ns less loop delay | 66.92 | 66.80 | 65.90 |
 | sndr_m3dbfs_db, -3 dBFS | 65.81 | 64.97 | 66.08 |
 | cal_code of the model | 12 | 3 | 26 |
-| Code of the system bench's search, transistors | 13 | 3 | 26 |
+| Code of the system bench's search, transistors (CI run of commit 5d6aa09) | 13 | 3 | 26 |
+| Code of the system bench's search, transistors (CI run of commit 8d002c8) | 12 | 3 | 26 |
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -93,8 +94,8 @@ The figures below are model figures, with parameters from the extracted int1 and
 
 A scratch run of the model with the tt parameters and every noise source off gave 67.9 dB at code 12, and 68.2 dB with the loop filter's noise alone. The DAC's noise estimate therefore costs about 2.5 dB, and the quantization noise alone sits just under the stretch row. The comparator offset is the ramp's resolution, not a measured offset.
 
-At tt the model's calibration settles one code below the search on transistors. The isolated oscillator deck runs at 519.0 ns at code 14, as the system bench's own measurement deck does (its freq_uncal_pct of -3.66% at tt is 518.9 ns), and the period equation then places code 13 at 508 ns, a count of 130, and code 12 at 497 ns, a count of 127. The whole-circuit run of the system bench settled on code 13 within 0.33% of 2 MHz, so the oscillator in that deck runs about 1.5% faster at code 13 than the isolated deck and the equation give.
+In the CI runs up to commit 5d6aa09 the model's calibration settled one code below the search on transistors at tt. The isolated oscillator deck runs at 519.0 ns at code 14, as the system bench's own measurement deck does (its freq_uncal_pct of -3.66% at tt is 518.9 ns), and the period equation then places code 13 at 508 ns, a count of 130, and code 12 at 497 ns, a count of 127. The whole-circuit run of the system bench settled on code 13 within 0.33% of 2 MHz, so the oscillator in that deck ran about 1.5% faster at code 13 than the isolated deck and the equation give. That deck then ran with the truncation-error tolerance that ngspice lowers to 1 when XSPICE devices are present. With the default of 7 restored, the CI run of commit 8d002c8 measured 1.9741 MHz at code 13 (506.6 ns, a count of 130), 0.3% from the equation, and settled on code 12 as the model does. The setting was the only change before eoc, so the gap came from the simulator's settings and not from the circuit (see the note on the system bench's run time).
 
-The agreement bench gave a density of 0.62109 on transistors and 0.62305 in the model at code 13, so density_diff_pct = 0.195 %FS, one bit in 512, against the row's 1 %FS. The model's own calibration there found code 12.
+The agreement bench runs at code 12. In the CI run of commit 8d002c8 it gave a density of 0.62109 on transistors and 0.62109 in the model, so density_diff_pct = 0 against the row's 1 %FS, and the model's own calibration found code 12. At code 13, in the CI run of commit 5d6aa09, the two densities were 0.62109 and 0.62305 (0.195 %FS, one bit in 512).
 
-In these runs one sndr run took 1.24 to 1.36 CPU-minutes a corner, of which the four block decks took 55 to 70 s, and the agreement run took 3.52 CPU-minutes, of which the transistor loop took 2.6 minutes. Both benches print their own total at the end. With two runs side by side the decks took up to 40% longer.
+In the runs of commit 3713c51 one sndr run took 1.24 to 1.36 CPU-minutes a corner, of which the four block decks took 55 to 70 s, and the agreement run took 3.52 CPU-minutes, of which the transistor loop took 2.6 minutes. Both benches print their own total at the end. With two runs side by side the decks took up to 40% longer.

@@ -91,3 +91,9 @@ The new deck takes about 35% less CPU time. The two measurement decks took 51 s 
 The same deck gives the same result every time in one environment: two runs of the former deck in one shell gave identical counts of iterations and time points, and three copies of a 12 us deck run side by side agreed to the last point. Between environments it does not. The former deck run in a shell gave the counts 138, 116, 127, 132, 129, 127 where both CI runs of 5d6aa09 and 02539d0 gave 137, 116, 127, 132, 128, 127, and the new deck gave code 12 with counts 138, 115, 126, 132, 130, 127 through `signoff sim` and code 12 by another path (138, 115, 128, 121, 124, 126) when run directly. The cause was not found. A likely one is rounding that depends on where the process's memory lies, which the chaotic comparator decisions amplify. It is of the size of the numerical spread found in the first round, about two counts, and every calibration row keeps a margin of several counts.
 
 The oscillator in the new deck also runs closer to the isolated oscillator deck. At tt and code 13 it gave 1.9741 MHz against 1.9945 MHz in the CI run of 5d6aa09, and the period equation with the isolated deck's parameters gives 1.969 MHz, so the 1.5% gap that the model's description reported between the whole circuit and the isolated deck shrinks to about 0.3%.
+
+## Result of the second round
+
+In the CI run of 2026-12-21 on commit 8d002c8 (clean clone, empty HOME, alone on the machine) the system bench took 30.4, 34.9 and 28.3 CPU-minutes at tt, ss_cold and ff_hot, against 43.0, 45.9 and 44.8 in the CI run of commit 5d6aa09 earlier the same day, and the whole run took 175 CPU-minutes against 210. Every row kept its status. The searches ended on codes 12, 3 and 26, with frequency errors of +0.95, +0.23 and +0.01% and density errors of -0.086, +0.083 and -0.049 %FS. The tt search moved from code 13 to 12 because code 13 now counts 130 instead of 128. The aim of 30 CPU-minutes a corner is still missed at tt and ss_cold and stays in pending. What is left is the switching of the comparator and the DAC on every clock edge.
+
+The per-bench table in the README for the run of 5d6aa09 counted one process of the supply bench twice, because the sampler keyed each process by its name and an exiting process showed an empty one. The supply bench took 23.6 CPU-minutes in that run, not 31.5. The total of 210 CPU-minutes, from /usr/bin/time, was not affected.
