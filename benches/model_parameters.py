@@ -2,7 +2,6 @@
 
 import math
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -17,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasurementError, read_wrdata, crossings, slope, time_constant, mean_in_window  # noqa: E402
 from measure.spectrum import read_bits  # noqa: E402
 import system  # noqa: E402
-from system import code_bits  # noqa: E402
+from system import child_seconds, code_bits  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "Vmodulator_tb"
 PERIOD = 31.25e-9
@@ -201,11 +200,6 @@ def bench_main(bench, body):
         return 1
     say(bench, f"{child_seconds() / 60:.2f} CPU-minutes in ngspice and the model")
     return 0
-
-
-def child_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_ngspice(deck_path, log_path):

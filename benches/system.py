@@ -182,17 +182,20 @@ def say(message):
     print(f"system: {message}", flush=True)
 
 
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(deck_path, log_path):
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = child_seconds()
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
                                 cwd=deck_path.parent)
     text = Path(log_path).read_text(errors="replace")
     if result.returncode != 0 or "simulation(s) aborted" in text or "\nError" in text:
         raise MeasurementError(f"ngspice failed on {deck_path.name}, see {log_path}")
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
-    print(f"{deck_path.stem}: {seconds:.1f} s of CPU time", flush=True)
+    print(f"{deck_path.stem}: {child_seconds() - start:.1f} s of CPU time", flush=True)
 
 
 def code_bits(code):

@@ -60,17 +60,20 @@ cbs bs 0 100f
 
 """
 
-# Take the options and step of the calibrate-and-convert deck as they are
+# Take the options of the calibrate-and-convert deck as they are
 CONTROL = """.control
 """ + SETTINGS + """save {saves}
-tran 0.1n {stop} 0 3n
+tran 0.1n {stop} 0 {largest}
 wrdata convert.txt {saves}
 .endc
 .end
 """
 
-# The same without device bypass and with a 1 ns step, the system bench's former settings
-FORMER = CONTROL.replace("option bypass=1", "option bypass=0").replace("tran 0.1n {stop} 0 3n", "tran 0.1n {stop} 0 1n")
+# The same without device bypass, the system bench's former settings
+FORMER = CONTROL.replace("option bypass=1", "option bypass=0")
+
+# Largest step of each: 3 ns as the system bench has it, 1 ns as it had it
+LARGEST = {"system": "3n", "former": "1n"}
 
 SAVES = "v(clk) v(bs) v(inp) v(inn) v(q) v(clkb) v(x2p) v(x2n) v(xdac.a) v(xdac.qb)"
 
@@ -94,7 +97,7 @@ def main():
     arguments = parser.parse_args()
     cycles = arguments.cycles
     control = CONTROL if arguments.settings == "system" else FORMER
-    if control is FORMER and ("option bypass=1" not in CONTROL or "tran 0.1n {stop} 0 3n" not in CONTROL):
+    if control is FORMER and "option bypass=1" not in CONTROL:
         say("failed: the system bench's control block no longer holds the settings that are replaced")
         return 1
     stop = START + (cycles + 8) * PERIOD
@@ -111,7 +114,8 @@ def main():
     deck = work / "loop.sp"
     deck.write_text((DECK + control).format(**values, half_vdd=vdd / 2, side=side, hertz=hertz, bits=code_bits(CODE),
                                 release=RELEASE, release_end=RELEASE + 200e-12, clear=CLEAR,
-                                clear_end=CLEAR + 1e-9, stop=stop, saves=SAVES))
+                                clear_end=CLEAR + 1e-9, stop=stop, largest=LARGEST[arguments.settings],
+                                saves=SAVES))
     try:
         say(f"running {cycles} cycles at code {CODE}, {hertz / 1e3:.4f} kHz, to {stop * 1e6:.2f} us, "
             f"{arguments.settings} settings")
