@@ -106,4 +106,4 @@ You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d
 | planted fault keep_on_target (logic) | one run | 0.1 |
 | int1: opamp on Magic's extraction, DRC, LVS, extraction, planted layout fault | ss_cold | about 1 |
 
-Building, the tests and the model's compilation take the other 2 minutes. The run is under the 200 CPU-minutes that a machine with 2 cores allows. The CPU time of the same work moves from day to day on this machine: the benches that did not change took 4 to 20% more than in the CI run of commit 5d6aa09 earlier the same day. The system bench takes 28 to 35 CPU-minutes a corner, against the 30 aimed at (see the note on its run time), so ss_cold and tt are still listed in `signoff/pending`. A second run on commit bcad757, which changed only documents and the pending list, gave the same table and verdicts, exited 0 in 38 minutes and used 167 CPU-minutes (system 90.2, supply 25.5).
+Building, the tests and the model's compilation take the other 2 minutes. The run is under the 200 CPU-minutes that a machine with 2 cores allows. The CPU time of the same work moves from day to day on this machine: the benches that did not change took 4 to 20% more than in the CI run of commit 5d6aa09 earlier the same day. The system bench takes 28 to 35 CPU-minutes a corner, against the 30 aimed at (see the note on its run time), so ss_cold and tt are still listed in `signoff/pending`. A second run on commit bcad757, which changed only documents and the pending list, gave the same table and verdicts, exited 0 in 38 minutes and used 167 CPU-minutes (system 90.2, supply 25.5). A third run on commit 1012f39, which moved a CPU-time helper and left every deck as it was, gave the same table and verdicts, exited 0 in 35 minutes and used 165 CPU-minutes.
