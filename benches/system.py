@@ -30,21 +30,28 @@ INPUT = 0.125
 TAU1 = 77.9e-9
 TAU2 = 116.8e-9
 
+# Simulator options of every deck that simulates the loop or a latch
+# reltol 1e-4 keeps the quantizer's decisions right, where the default 1e-3 let it decide against
+# x2 and doubled x2's swing (see the note on the simulator settings of the loop). Absolute
+# tolerances of 10 uV and 100 pA lie far below the mV and uA signals and cut the run time.
+LOOP_OPTIONS = "klu abstol=1e-10 vntol=1e-5 chgtol=1e-13 reltol=1e-4 bypass=1"
+LOOP_STEP = "3n"
+
+# Decision check: x2 within 3 mV of zero is not judged, and bs must settle within 3 ns of the falling clock
+# x2 moves by up to 5.3 V/us at a rising edge, and the latch samples it 0.3 to 0.5 ns after the clock
+# pin crosses vdd/2, so its sign is certain only beyond about 3 mV. The DAC moves bs 0.4 to 0.9 ns
+# after the falling clock.
+DECISION_THRESHOLD = 3e-3
+UPDATE_WINDOW = 3e-9
+
 # Simulator settings of the calibrate-and-convert deck
-SETTINGS = """set num_threads=1
+SETTINGS = f"""set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * Keep the default trtol of 7, which ngspice lowers to 1 when the controller's XSPICE devices are
 * present; the other benches run at 7. The lower value cost 40% more time points.
 set xtrtol=7
-option klu
-* Loosen the absolute tolerances to 10 uV and 100 pA, far below the mV and uA signals, because they
-* cut the run time of the whole circuit by about 40%
-option abstol=1e-10 vntol=1e-5 chgtol=1e-13
-* Bypass settled devices and allow a 3 ns step, which cut the run by 40%. The search at tt kept
-* its code and moved one count by one, less than the former settings moved on their own when only
-* the clock was held during reset (see the note on the system bench's run time).
-option bypass=1
+option {LOOP_OPTIONS}
 """
 
 CONVERT = """system calibrate and convert
@@ -87,7 +94,7 @@ ccode4 code4 0 100f
 
 * Stop once the settling cycles and the conversion window after eoc are in
 stop when v(eoc) > {half_vdd}
-tran 0.1n {stop} 0 3n
+tran 0.1n {stop} 0 {largest}
 let eoc_time = time[length(time) - 1]
 if eoc_time < {stop_early}
   let window_end = eoc_time + {window}
@@ -235,7 +242,7 @@ def convert(work):
     window = (SETTLE_CYCLES + CYCLES + 3) * PERIOD
     deck.write_text(CONVERT.format(**values, settings=SETTINGS, half=INPUT / 2, half_vdd=vdd / 2, release=RESET_RELEASE,
                                    release_end=RESET_RELEASE + 200e-12, stop=STOP, stop_early=STOP - window,
-                                   window=window, saves=CONVERT_SAVES))
+                                   window=window, saves=CONVERT_SAVES, largest=LOOP_STEP))
     vvp = work / "cal_ctrl.vvp"
     if not vvp.exists():
         vvp.symlink_to(ROOT / "build" / "rtl" / "cal_ctrl.vvp")
