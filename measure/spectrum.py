@@ -75,3 +75,29 @@ def sndr_db(samples, sample_rate, band, signal_hz):
     if noise_power <= 0 or signal_power <= 0:
         raise MeasurementError("no signal or no noise in the band")
     return float(10 * np.log10(signal_power / noise_power))
+
+
+def band_power(samples, sample_rate, low, high, signal_hz=None):
+    """Mean-square power of a record between low and high, Hann window, less the sine's bins and DC.
+
+    A full-scale sine of a bipolar bitstream has a power of 0.5, so 10 log10(power / 0.5) is in dBFS.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if count < 64 or not np.all(np.isfinite(samples)):
+        raise MeasurementError(f"{count} samples, or some not finite, give no spectrum")
+    if not 0 <= low < high <= sample_rate / 2:
+        raise MeasurementError(f"the band {low} to {high} Hz does not fit below half the sample rate")
+
+    # Scale each bin so that the bins of a one-sided spectrum add up to the mean square
+    window = scipy_signal.get_window("hann", count, fftbins=True)
+    power = 2 * np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2 / (count * np.sum(window ** 2))
+    frequency = np.arange(power.size) * sample_rate / count
+    inside = (frequency >= low) & (frequency <= high)
+    inside[:DC_BINS] = False
+    if signal_hz is not None:
+        signal_bin = int(round(signal_hz * count / sample_rate))
+        inside[max(signal_bin - SIGNAL_BINS, 0):signal_bin + SIGNAL_BINS + 1] = False
+    if not np.any(inside):
+        raise MeasurementError(f"no bin of the record lies between {low} and {high} Hz")
+    return float(power[inside].sum())

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.spectrum import bipolar, coherent_frequency, read_bits, sndr_db
+from measure.spectrum import band_power, bipolar, coherent_frequency, read_bits, sndr_db
 
 CASES = Path(__file__).parent / "cases"
 RATE = 32e6
@@ -114,3 +114,29 @@ def test_sndr_fails_on_bad_records():
         sndr_db(tone(103, 0.5), RATE, BAND, hertz(900))
     with pytest.raises(MeasurementError):
         bipolar(np.array([0, 1, 2]))
+
+
+def test_band_power_of_white_noise():
+    generator = np.random.default_rng(7)
+    samples = generator.normal(0.0, 0.1, 65536)
+    # White noise spreads its 0.01 of variance evenly up to half of the 32 MHz rate
+    assert band_power(samples, 32e6, 0.5e6, 2e6) == pytest.approx(0.01 * 1.5 / 16, rel=0.05)
+    assert band_power(samples, 32e6, 0.5e6, 3.5e6) == pytest.approx(2 * band_power(samples, 32e6, 0.5e6, 2e6), rel=0.1)
+
+
+def test_band_power_of_a_sine_and_its_exclusion():
+    count = 8192
+    signal_hz = coherent_frequency(32e6, count, 90e3)
+    samples = 0.5 * np.sin(2 * np.pi * signal_hz * np.arange(count) / 32e6)
+    assert band_power(samples, 32e6, 0, 250e3) == pytest.approx(0.125, rel=0.01)
+    assert band_power(samples, 32e6, 0, 250e3, signal_hz=signal_hz) < 1e-6
+    assert band_power(samples, 32e6, 0.5e6, 2e6) < 1e-6
+
+
+def test_band_power_fails_on_bad_input():
+    with pytest.raises(MeasurementError):
+        band_power(np.ones(10), 32e6, 0.5e6, 2e6)
+    with pytest.raises(MeasurementError):
+        band_power(np.array([0.0, np.nan] * 100), 32e6, 0.5e6, 2e6)
+    with pytest.raises(MeasurementError):
+        band_power(np.zeros(1024), 32e6, 2e6, 0.5e6)
