@@ -32,9 +32,10 @@ TAU2 = 116.8e-9
 
 # Simulator options of every deck that simulates the loop or a latch
 # reltol 1e-4 keeps the quantizer's decisions right, where the default 1e-3 let it decide against
-# x2 and doubled x2's swing (see the note on the simulator settings of the loop). Absolute
-# tolerances of 10 uV and 100 pA lie far below the mV and uA signals and cut the run time.
-LOOP_OPTIONS = "klu abstol=1e-10 vntol=1e-5 chgtol=1e-13 reltol=1e-4 bypass=1"
+# x2. Device bypass stays off, because with it the loop at ff_hot settled ten times slower than the
+# reference after its reset opened, with every decision right (see the note on the simulator
+# settings of the loop). Absolute tolerances of 10 uV and 100 pA lie far below the mV and uA signals.
+LOOP_OPTIONS = "klu abstol=1e-10 vntol=1e-5 chgtol=1e-13 reltol=1e-4 bypass=0"
 LOOP_STEP = "3n"
 
 # Decision check: x2 within 3 mV of zero is not judged, and bs must settle within 3 ns of the falling clock
