@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import (MeasurementError, read_wrdata, crossings, slope, time_constant,  # noqa: E402
-                     sample_at_edges, density, density_error_pct, mean_in_window, trial_counts)
+                     sample_at_edges, density, density_error_pct, mean_in_window, trial_counts, check_decisions)
 
 PERIOD = 1 / 32e6
 CYCLES = 512
@@ -37,6 +37,10 @@ TAU2 = 116.8e-9
 # settings of the loop). Absolute tolerances of 10 uV and 100 pA lie far below the mV and uA signals.
 LOOP_OPTIONS = "klu abstol=1e-10 vntol=1e-5 chgtol=1e-13 reltol=1e-4 bypass=0"
 LOOP_STEP = "3n"
+
+# Hold the calibrate-and-convert deck to a 1 ns step, because with 3 ns the relax trips came late
+# and the search's oscillator ran 0.4 to 0.5% fast against the reference
+CONVERT_STEP = "1n"
 
 # Decision check: x2 within 3 mV of zero is not judged, and bs must settle within 3 ns of the falling clock
 # x2 moves by up to 5.3 V/us at a rising edge, and the latch samples it 0.3 to 0.5 ns after the clock
@@ -109,7 +113,7 @@ wrdata convert.txt {saves}
 """
 
 CONVERT_SAVES = ("v(clk) v(xdut.clkb) v(xdut.osc) v(bs) v(inp) v(inn) v(eoc) v(cal_fail) "
-                 "v(code0) v(code1) v(code2) v(code3) v(code4) i(vsupply)")
+                 "v(code0) v(code1) v(code2) v(code3) v(code4) i(vsupply) v(xdut.x2p) v(xdut.x2n) v(xdut.q)")
 
 MEASURE = """system {title}
 .include {header}
@@ -243,7 +247,7 @@ def convert(work):
     window = (SETTLE_CYCLES + CYCLES + 3) * PERIOD
     deck.write_text(CONVERT.format(**values, settings=SETTINGS, half=INPUT / 2, half_vdd=vdd / 2, release=RESET_RELEASE,
                                    release_end=RESET_RELEASE + 200e-12, stop=STOP, stop_early=STOP - window,
-                                   window=window, saves=CONVERT_SAVES, largest=LOOP_STEP))
+                                   window=window, saves=CONVERT_SAVES, largest=CONVERT_STEP))
     vvp = work / "cal_ctrl.vvp"
     if not vvp.exists():
         vvp.symlink_to(ROOT / "build" / "rtl" / "cal_ctrl.vvp")
@@ -288,7 +292,23 @@ def convert(work):
     say(f"density {ones:.4f} over {CYCLES} cycles from {edges[0] * 1e6:.2f} us, {pins * 1e3:.2f} mV at the pins")
     print(f"density_error_pct = {density_error_pct(ones, pins, SPAN):.4f}")
     print(f"power_mw = {supply_current * vdd * 1e3:.4f}")
+
+    # Every decision from eoc to the last sampled bit
+    report_decisions(time, data["v(clk)"], data["v(xdut.x2p)"] - data["v(xdut.x2n)"], data["v(xdut.q)"],
+                     data["v(bs)"], half, eoc_time, edges[-1] + PERIOD / 4)
     return code
+
+
+def report_decisions(time, clock, x2, q, bs, half, start, stop):
+    """Check the quantizer's decisions and the DAC's bs edges, and print their counts."""
+    result = check_decisions(time, clock, x2, q, bs, half, start, stop, DECISION_THRESHOLD, UPDATE_WINDOW)
+    say(f"{result['decisions']} decisions checked, {result['wrong']} against x2 (largest "
+        f"{result['worst_v'] * 1e3:.1f} mV), {result['unjudged']} within {DECISION_THRESHOLD * 1e3:.0f} mV, "
+        f"{result['edges_outside']} bs edges outside the update window, {result['missed']} bits not followed")
+    print(f"decisions_checked = {result['decisions']}")
+    print(f"wrong_decisions = {result['wrong']}")
+    print(f"wrong_decision_mv = {result['worst_v'] * 1e3:.3f}")
+    print(f"bs_faults = {result['edges_outside'] + result['missed']}")
 
 
 def measure(work, code):
