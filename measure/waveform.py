@@ -1,6 +1,7 @@
 """Waveform measurements"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 from scipy import stats
@@ -140,3 +141,22 @@ def density_error_pct(ones, differential, span):
     if span <= 0:
         raise MeasurementError("the input span must be positive")
     return (ones - (0.5 + differential / span)) * 100.0
+
+
+def read_samples(path, count=None):
+    """Numbers written one a line, as the model writes x2 at its decisions."""
+    try:
+        lines = Path(path).read_text(errors="replace").split()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasurementError(f"{path} holds no samples")
+    try:
+        samples = np.array([float(line) for line in lines])
+    except ValueError as error:
+        raise MeasurementError(f"{path} holds a value that is not a number") from error
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    if count is not None and samples.size != count:
+        raise MeasurementError(f"{path} holds {samples.size} samples, not {count}")
+    return samples
