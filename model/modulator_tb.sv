@@ -12,6 +12,7 @@ module modulator_tb;
     int    settle       = 64;
     int    held_code    = -1;       // bank code for the conversion, -1 keeps the calibrated one
     string bits_file    = "bits.txt";
+    string x2_file      = "";       // x2 at the decision of each bit written, when named
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -21,6 +22,7 @@ module modulator_tb;
     logic       eoc, cal_fail, osc_en, lf_reset;
     logic       q, bs;
     real        vin = 0.0;
+    real        x2_decided;
 
     initial begin
         void'($value$plusargs("period_ns=%f", period_ns));
@@ -31,6 +33,7 @@ module modulator_tb;
         void'($value$plusargs("settle=%d", settle));
         void'($value$plusargs("held_code=%d", held_code));
         void'($value$plusargs("bits_file=%s", bits_file));
+        void'($value$plusargs("x2_file=%s", x2_file));
     end
 
     // Clock, and reset released after four cycles
@@ -67,17 +70,19 @@ module modulator_tb;
     assign bank_code = (held_code >= 0 && eoc) ? 5'(held_code) : cal_code;
 
     rcdsm_loop loop (
-        .clk     (clk),
-        .lf_reset(lf_reset),
-        .code    (bank_code),
-        .vin     (vin),
-        .q       (q),
-        .bs      (bs)
+        .clk       (clk),
+        .lf_reset  (lf_reset),
+        .code      (bank_code),
+        .vin       (vin),
+        .q         (q),
+        .bs        (bs),
+        .x2_decided(x2_decided)
     );
 
     // Calibrate, settle, then write one bit a cycle
     initial begin : convert
         int file;
+        int x2_handle;
         int ones;
         wait (eoc === 1'b1);
         $display("model: calibration ended at %0.3f us with code %0d, cal_fail %0d",
@@ -92,13 +97,23 @@ module modulator_tb;
             $display("model: cannot open %s", bits_file);
             $fatal(1);
         end
+        x2_handle = 0;
+        if (x2_file != "") begin
+            x2_handle = $fopen(x2_file, "w");
+            if (x2_handle == 0) begin
+                $display("model: cannot open %s", x2_file);
+                $fatal(1);
+            end
+        end
         ones = 0;
         repeat (cycles) begin
             @(posedge clk);
             $fwrite(file, "%0d\n", bs);
+            if (x2_handle != 0) $fwrite(x2_handle, "%.6e\n", x2_decided);
             ones += int'(bs);
         end
         $fclose(file);
+        if (x2_handle != 0) $fclose(x2_handle);
         $display("model: %0d bits written, %0d ones", cycles, ones);
         $finish;
     end

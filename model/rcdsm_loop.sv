@@ -7,7 +7,8 @@ module rcdsm_loop (
     input  logic [4:0] code,
     input  real        vin,
     output logic       q,
-    output logic       bs
+    output logic       bs,
+    output real        x2_decided
 );
 
     // Corner parameters, overridden by plusargs from the block runs
@@ -109,6 +110,7 @@ module rcdsm_loop (
         end
         q = 1'b0;
         bs = 1'b0;
+        x2_decided = 0.0;
     end
 
     // Draw one standard normal sample from a seeded xorshift generator
@@ -217,12 +219,15 @@ module rcdsm_loop (
     // Decide at the rising clock, and switch the DAC half a period later plus its delay
     // The latch is transparent while the clock is low, so a decision later than the falling
     // edge passes straight through. A negative extra delay moves the edge ahead of the falling
-    // clock, but never ahead of the decision.
+    // clock, but never ahead of the decision. x2_decided follows bs, so both hold the same
+    // decision from the DAC edge to the next one.
     always @(posedge clk) begin : quantizer
         logic decision;
         real  switch_at;
+        real  x2_sampled;
         rise_time = $realtime;
         advance();
+        x2_sampled = x2;
         decision = (x2 + cmp_offset_mv * 1.0e-3 > 0.0);
         #(cmp_delay_ns);
         q = decision;
@@ -230,6 +235,7 @@ module rcdsm_loop (
         if (switch_at > cmp_delay_ns) #(switch_at - cmp_delay_ns);
         advance();
         bs = q;
+        x2_decided = x2_sampled;
         drive = q ? 1.0 : -1.0;
     end
 
