@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasurementError, read_wrdata, crossings, slope, time_constant, mean_in_window  # noqa: E402
+from measure.charge import charge_delay  # noqa: E402
 from measure.spectrum import read_bits  # noqa: E402
 import system  # noqa: E402
 from system import child_seconds, code_bits  # noqa: E402
@@ -41,7 +42,7 @@ CONTROL = """.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{comment}option klu {options}
+{comment}option {options}
 save {saves}
 tran {step} {stop} 0 {largest}
 wrdata {data} {saves}
@@ -158,8 +159,10 @@ cbs bs 0 100f
 
 QUANTIZER_SAVES = "v(clk) v(q) v(cinp) v(cinn) i(vo1p) i(vo1n) i(vo2p) i(vo2n)"
 ALTERNATING_CYCLES = 8
-RAMP_CYCLES = 32
-RAMP_MV = 1.0
+RAMP_CYCLES = 16
+RAMP_MV = 0.25
+# Charge window of a DAC edge, before and after the falling clock
+DAC_WINDOW = (3e-9, 12e-9)
 
 # Relax delay in the oscillator at code 14, on its own bias, started from its operating point
 OSCILLATOR = """model parameters, relax delay
@@ -288,7 +291,7 @@ def measure_integrators(work, values, bench):
     saves = " ".join(f"v(in_p_code{code}) v(in_n_code{code}) v(out_p_code{code}) v(out_n_code{code})"
                      for code in codes)
     deck = work / "parameters_integrators.sp"
-    control = CONTROL.format(comment="", options="", saves=saves, step="0.2n", stop=stop, largest="2n",
+    control = CONTROL.format(comment="", options="klu", saves=saves, step="0.2n", stop=stop, largest="2n",
                              data="integrators.txt")
     deck.write_text(INTEGRATORS.format(**values, blocks=blocks, control=control, clear=clear,
                                        clear_end=clear + 1e-9, step=step, step_end=step + 1e-9, swing=0.05, push=push,
@@ -320,7 +323,7 @@ def measure_integrators(work, values, bench):
 
 
 def quantizer_inputs(half_vdd):
-    """Piecewise-linear sources of the comparator input, p and n, and the start of the ramp."""
+    """Piecewise-linear sources of the comparator input, p and n, and the start of the ramps."""
     levels = [1e-3 if cycle % 2 == 0 else -1e-3 for cycle in range(ALTERNATING_CYCLES)]
     points = [(0.0, levels[0])]
 
@@ -328,20 +331,53 @@ def quantizer_inputs(half_vdd):
     for cycle in range(1, ALTERNATING_CYCLES):
         change = (cycle - 0.4) * PERIOD
         points += [(change, levels[cycle - 1]), (change + 0.2e-9, levels[cycle])]
+
+    # Ramp up and back down over the same span
     ramp_start = (ALTERNATING_CYCLES - 0.4) * PERIOD
     points += [(ramp_start, levels[-1]), (ramp_start + 0.2e-9, -RAMP_MV * 1e-3),
-               (ramp_start + RAMP_CYCLES * PERIOD, RAMP_MV * 1e-3)]
+               (ramp_start + RAMP_CYCLES * PERIOD, RAMP_MV * 1e-3),
+               (ramp_start + 2 * RAMP_CYCLES * PERIOD, -RAMP_MV * 1e-3)]
     source_p = " ".join(f"{t:.5e} {half_vdd + v / 2:.7f}" for t, v in points)
     source_n = " ".join(f"{t:.5e} {half_vdd - v / 2:.7f}" for t, v in points)
     return source_p, source_n, ramp_start
 
 
+def switching_level(time, data, q, rises, half, start, stop, upward):
+    """Input level at which the comparator switches on one ramp, from the decisions either side of it."""
+    decisions = []
+    for edge in rises[(rises > start) & (rises < stop)]:
+        level = np.interp(edge, time, data["v(cinp)"] - data["v(cinn)"])
+        decisions.append((level, np.interp(edge + PERIOD / 2, time, q) > half))
+    lows = [level for level, bit in decisions if not bit]
+    highs = [level for level, bit in decisions if bit]
+    direction = "up" if upward else "down"
+    if not lows or not highs or max(lows) - min(highs) > 0.3e-3:
+        raise MeasurementError(f"the comparator did not switch cleanly on the ramp {direction}")
+    return (max(lows) + min(highs)) / 2
+
+
+def dac_charge_delays(time, current, falls, q, half):
+    """Charge-equivalent delays of the rising and falling bits of one DAC current, after the falling clock."""
+    delays = {True: [], False: []}
+    for previous, edge in zip(falls[1:-1], falls[2:]):
+        bit = np.interp(edge - DAC_WINDOW[0], time, q) > half
+        if bit == (np.interp(previous - DAC_WINDOW[0], time, q) > half):
+            raise MeasurementError(f"the bit did not change at the falling edge at {edge * 1e9:.2f} ns")
+        initial = mean_in_window(time, current, previous + 0.5 * PERIOD, previous + 0.75 * PERIOD)
+        final = mean_in_window(time, current, edge + 0.5 * PERIOD, edge + 0.75 * PERIOD)
+        delays[bit].append(charge_delay(time, current, edge, edge - DAC_WINDOW[0], edge + DAC_WINDOW[1],
+                                        initial, final))
+    if not delays[True] or not delays[False]:
+        raise MeasurementError("the DAC saw no rising or no falling bit")
+    return float(np.mean(delays[True])), float(np.mean(delays[False]))
+
+
 def measure_quantizer(work, values, bench):
     source_p, source_n, ramp_start = quantizer_inputs(values["half_vdd"])
-    stop = ramp_start + (RAMP_CYCLES + 1) * PERIOD
+    stop = ramp_start + (2 * RAMP_CYCLES + 1) * PERIOD
     deck = work / "parameters_quantizer.sp"
     control = CONTROL.format(comment="* Gear integration keeps the currents into the held outputs from ringing at each edge\n",
-                             options="method=gear", saves=QUANTIZER_SAVES, step="0.02n", stop=stop, largest="0.2n",
+                             options="klu method=gear", saves=QUANTIZER_SAVES, step="0.02n", stop=stop, largest="0.2n",
                              data="quantizer.txt")
     deck.write_text(QUANTIZER.format(**values, input_p=source_p, input_n=source_n, control=control))
     say(bench, "running the comparator and DAC deck")
@@ -383,25 +419,26 @@ def measure_quantizer(work, values, bench):
         settled1.append(abs(mean_in_window(time, i1, edge + 0.5 * PERIOD, edge + 0.75 * PERIOD)) / 2)
         settled2.append(abs(mean_in_window(time, i2, edge + 0.5 * PERIOD, edge + 0.75 * PERIOD)) / 2)
 
-    # Offset from the ramp, midway between the highest level decided low and the lowest decided high
+    # Charge-equivalent delays of both DAC currents for rising and falling bits
+    rise1, fall1 = dac_charge_delays(time, i1, falls[:ALTERNATING_CYCLES], q, half)
+    rise2, fall2 = dac_charge_delays(time, i2, falls[:ALTERNATING_CYCLES], q, half)
+
+    # Switching levels on the ramps up and down, each midway between the highest level decided low
+    # and the lowest decided high
     # Near the threshold the decision remembers the last one by some tens of microvolts.
-    decisions = []
-    for edge in rises:
-        if ramp_start + PERIOD < edge < ramp_start + RAMP_CYCLES * PERIOD:
-            level = np.interp(edge, time, data["v(cinp)"] - data["v(cinn)"])
-            decisions.append((level, np.interp(edge + PERIOD / 2, time, q) > half))
-    lows = [level for level, bit in decisions if not bit]
-    highs = [level for level, bit in decisions if bit]
-    if not lows or not highs or max(lows) - min(highs) > 0.3e-3:
-        raise MeasurementError("the comparator did not switch cleanly on the ramp")
-    flip = (max(lows) + min(highs)) / 2
-    return {"cmp_delay_ns": cmp_delay * 1e9, "dac_delay_ns": dac_delay * 1e9, "cmp_offset_mv": -flip * 1e3,
-            "i1_ua": float(np.mean(settled1)) * 1e6, "i2_ua": float(np.mean(settled2)) * 1e6}
+    turn = ramp_start + RAMP_CYCLES * PERIOD
+    upward = switching_level(time, data, q, rises, half, ramp_start + PERIOD, turn, True)
+    downward = switching_level(time, data, q, rises, half, turn + PERIOD, turn + RAMP_CYCLES * PERIOD, False)
+    return {"cmp_delay_ns": cmp_delay * 1e9, "dac_delay_ns": dac_delay * 1e9,
+            "cmp_offset_mv": -(upward + downward) / 2 * 1e3, "cmp_hysteresis_mv": (upward - downward) * 1e3,
+            "i1_ua": float(np.mean(settled1)) * 1e6, "i2_ua": float(np.mean(settled2)) * 1e6,
+            "dac_delay_rise_ns": rise1 * 1e9, "dac_delay_fall_ns": fall1 * 1e9,
+            "dac2_delay_rise_ns": rise2 * 1e9, "dac2_delay_fall_ns": fall2 * 1e9}
 
 
 def measure_oscillator(work, values, bench):
     control = CONTROL.format(comment="* Hold reltol at 1e-4 with a 1 ns step, as the system bench times the relax trips\n",
-                             options="reltol=1e-4 bypass=1", saves="v(osc)", step="0.1n", stop=OSC_STOP,
+                             options="klu reltol=1e-4 bypass=1", saves="v(osc)", step="0.1n", stop=OSC_STOP,
                              largest="1n", data="oscillator.txt")
     deck = work / "parameters_oscillator.sp"
     deck.write_text(OSCILLATOR.format(**values, enable=OSC_ENABLE, enable_end=OSC_ENABLE + 1e-9, control=control))

@@ -33,6 +33,9 @@ def convert(work):
     print(f"relax_delay_ns = {parameters['relax_delay_ns']:.4f}")
     print(f"noise_uv = {parameters['noise_uv']:.4f}")
     print(f"dac_noise_uv = {parameters['dac_noise_uv']:.4f}")
+    for name in ("cmp_offset_mv", "cmp_hysteresis_mv", "dac_delay_ns", "dac_delay_rise_ns", "dac_delay_fall_ns",
+                 "dac2_delay_rise_ns", "dac2_delay_fall_ns"):
+        print(f"{name} = {parameters[name]:.4f}")
 
     # Convert a coherent sine at each setting
     sample_rate = 1 / PERIOD
