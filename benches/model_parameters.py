@@ -323,7 +323,7 @@ def measure_integrators(work, values, bench):
 
 
 def quantizer_inputs(half_vdd):
-    """Piecewise-linear sources of the comparator input, p and n, and the start of the ramps."""
+    """Piecewise-linear sources of the comparator input, p and n, the start of the ramps and their turn."""
     levels = [1e-3 if cycle % 2 == 0 else -1e-3 for cycle in range(ALTERNATING_CYCLES)]
     points = [(0.0, levels[0])]
 
@@ -332,14 +332,18 @@ def quantizer_inputs(half_vdd):
         change = (cycle - 0.4) * PERIOD
         points += [(change, levels[cycle - 1]), (change + 0.2e-9, levels[cycle])]
 
-    # Ramp up and back down over the same span
+    # Ramp up and mirror the ramp back down about a turn midway between two decisions
+    # The decisions on the way down then see the levels of those on the way up, so a comparator
+    # without hysteresis reads none.
     ramp_start = (ALTERNATING_CYCLES - 0.4) * PERIOD
-    points += [(ramp_start, levels[-1]), (ramp_start + 0.2e-9, -RAMP_MV * 1e-3),
-               (ramp_start + RAMP_CYCLES * PERIOD, RAMP_MV * 1e-3),
-               (ramp_start + 2 * RAMP_CYCLES * PERIOD, -RAMP_MV * 1e-3)]
+    rising = ramp_start + 0.2e-9
+    turn = (ALTERNATING_CYCLES + RAMP_CYCLES - 0.5) * PERIOD
+    peak = -RAMP_MV * 1e-3 + 2 * RAMP_MV * 1e-3 * (turn - rising) / (RAMP_CYCLES * PERIOD)
+    points += [(ramp_start, levels[-1]), (rising, -RAMP_MV * 1e-3), (turn, peak),
+               (2 * turn - rising, -RAMP_MV * 1e-3)]
     source_p = " ".join(f"{t:.5e} {half_vdd + v / 2:.7f}" for t, v in points)
     source_n = " ".join(f"{t:.5e} {half_vdd - v / 2:.7f}" for t, v in points)
-    return source_p, source_n, ramp_start
+    return source_p, source_n, ramp_start, turn
 
 
 def switching_level(time, data, q, rises, half, start, stop, upward):
@@ -373,8 +377,8 @@ def dac_charge_delays(time, current, falls, q, half):
 
 
 def measure_quantizer(work, values, bench):
-    source_p, source_n, ramp_start = quantizer_inputs(values["half_vdd"])
-    stop = ramp_start + (2 * RAMP_CYCLES + 1) * PERIOD
+    source_p, source_n, ramp_start, turn = quantizer_inputs(values["half_vdd"])
+    stop = 2 * turn - ramp_start + PERIOD
     deck = work / "parameters_quantizer.sp"
     control = CONTROL.format(comment="* Gear integration keeps the currents into the held outputs from ringing at each edge\n",
                              options="klu method=gear", saves=QUANTIZER_SAVES, step="0.02n", stop=stop, largest="0.2n",
@@ -426,9 +430,8 @@ def measure_quantizer(work, values, bench):
     # Switching levels on the ramps up and down, each midway between the highest level decided low
     # and the lowest decided high
     # Near the threshold the decision remembers the last one by some tens of microvolts.
-    turn = ramp_start + RAMP_CYCLES * PERIOD
     upward = switching_level(time, data, q, rises, half, ramp_start + PERIOD, turn, True)
-    downward = switching_level(time, data, q, rises, half, turn + PERIOD, turn + RAMP_CYCLES * PERIOD, False)
+    downward = switching_level(time, data, q, rises, half, turn, 2 * turn - ramp_start - PERIOD, False)
     return {"cmp_delay_ns": cmp_delay * 1e9, "dac_delay_ns": dac_delay * 1e9,
             "cmp_offset_mv": -(upward + downward) / 2 * 1e3, "cmp_hysteresis_mv": (upward - downward) * 1e3,
             "i1_ua": float(np.mean(settled1)) * 1e6, "i2_ua": float(np.mean(settled2)) * 1e6,
