@@ -484,8 +484,9 @@ def measure_parameters(work, bench):
 
 def model_arguments(parameters):
     """Plusargs of the model from the measured parameters."""
-    names = ["r_unit_kohm", "c_unit_ff", "i1_ua", "i2_ua", "gain_db", "ugb_mhz", "swing_v", "dac_delay_ns",
-             "cmp_offset_mv", "cmp_delay_ns", "noise_nv", "dac_white_nv", "tau_unit_ns", "relax_delay_ns"]
+    names = ["r_unit_kohm", "c_unit_ff", "i1_ua", "i2_ua", "gain_db", "ugb_mhz", "swing_v", "dac_delay_rise_ns",
+             "dac_delay_fall_ns", "dac2_delay_rise_ns", "dac2_delay_fall_ns", "cmp_offset_mv", "cmp_delay_ns",
+             "noise_nv", "dac_white_nv", "tau_unit_ns", "relax_delay_ns"]
     names += [f"dac_flicker{index}_nv" for index in range(len(FLICKER_CORNERS))]
     arguments = [f"+{name}={parameters[name]:.6g}" for name in names]
     arguments.append(f"+tap_ratio={TAP_RATIO}")

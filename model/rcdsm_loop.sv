@@ -21,7 +21,10 @@ module rcdsm_loop (
     real gain_db       = 66.0;    // opamp DC gain
     real ugb_mhz       = 100.0;   // opamp gain-bandwidth
     real swing_v       = 1.3;     // differential output limit, each polarity
-    real dac_delay_ns  = 0.60;    // falling clock to the DAC current's zero crossing
+    real dac_delay_rise_ns  = 0.60;  // falling clock to DAC1's equivalent step, bit rising
+    real dac_delay_fall_ns  = 0.60;  // the same, bit falling
+    real dac2_delay_rise_ns = 0.60;  // the same for DAC2
+    real dac2_delay_fall_ns = 0.60;
     real extra_delay_ns = 0.0;    // loop delay added for the delay sweep
     real cmp_offset_mv = 0.0;     // comparator offset, input-referred
     real cmp_delay_ns  = 0.62;    // rising clock to a valid decision
@@ -44,7 +47,8 @@ module rcdsm_loop (
     // State: bank voltages, R_z voltage and differential outputs
     real vc1, x1, vz, vc2, x2;
     real state_time;
-    real drive;       // DAC sign, +1 while the latched bit is 1
+    real drive1;      // DAC1 sign, +1 while the latched bit is 1
+    real drive2;      // DAC2 sign
     real vin_held;
     real noise;
     longint unsigned random_state;
@@ -67,7 +71,10 @@ module rcdsm_loop (
         void'($value$plusargs("gain_db=%f", gain_db));
         void'($value$plusargs("ugb_mhz=%f", ugb_mhz));
         void'($value$plusargs("swing_v=%f", swing_v));
-        void'($value$plusargs("dac_delay_ns=%f", dac_delay_ns));
+        void'($value$plusargs("dac_delay_rise_ns=%f", dac_delay_rise_ns));
+        void'($value$plusargs("dac_delay_fall_ns=%f", dac_delay_fall_ns));
+        void'($value$plusargs("dac2_delay_rise_ns=%f", dac2_delay_rise_ns));
+        void'($value$plusargs("dac2_delay_fall_ns=%f", dac2_delay_fall_ns));
         void'($value$plusargs("extra_delay_ns=%f", extra_delay_ns));
         void'($value$plusargs("cmp_offset_mv=%f", cmp_offset_mv));
         void'($value$plusargs("cmp_delay_ns=%f", cmp_delay_ns));
@@ -93,7 +100,8 @@ module rcdsm_loop (
 
         vc1 = 0.0; x1 = 0.0; vz = 0.0; vc2 = 0.0; x2 = 0.0;
         state_time = 0.0;
-        drive = -1.0;
+        drive1 = -1.0;
+        drive2 = -1.0;
         vin_held = 0.0;
         noise = 0.0;
         dac_noise = 0.0;
@@ -144,12 +152,12 @@ module rcdsm_loop (
     );
         real vg1, vg2, i_int1, i_int2;
         vg1    = s_vc1 + s_x1;
-        i_int1 = (vin_held + noise + drive * dac_noise - vg1) / r_in - 2.0 * drive * i1;
+        i_int1 = (vin_held + noise + drive1 * dac_noise - vg1) / r_in - 2.0 * drive1 * i1;
         d_vc1  = i_int1 / c1;
         d_x1   = -w_u * (s_x1 / a0 + vg1);
 
         vg2    = s_vz + s_vc2 + s_x2;
-        i_int2 = (s_x1 - vg2) / r2 + 2.0 * drive * i2;
+        i_int2 = (s_x1 - vg2) / r2 + 2.0 * drive2 * i2;
         d_vz   = (i_int2 - s_vz / r_z) / c_z;
         d_vc2  = i_int2 / c2;
         d_x2   = -w_u * (s_x2 / a0 + vg2);
@@ -216,14 +224,16 @@ module rcdsm_loop (
 
     always @(negedge clk) half_period = $realtime - rise_time;
 
-    // Decide at the rising clock, and switch the DAC half a period later plus its delay
+    // Decide at the rising clock, and switch each DAC half a period later plus its own delay
     // The latch is transparent while the clock is low, so a decision later than the falling
-    // edge passes straight through. A negative extra delay moves the edge ahead of the falling
-    // clock, but never ahead of the decision. x2_decided follows bs, so both hold the same
-    // decision from the DAC edge to the next one.
+    // edge passes straight through. A negative extra delay moves the edges ahead of the falling
+    // clock, but never ahead of the decision. Each delay is the charge-equivalent one for the
+    // direction of the bit, because unequal rising and falling delays add an error at the input
+    // that the loop does not shape. x2_decided follows bs, so both hold the same decision from
+    // DAC1's edge to the next one.
     always @(posedge clk) begin : quantizer
         logic decision;
-        real  switch_at;
+        real  start, switch1, switch2, first, last, level;
         real  x2_sampled;
         rise_time = $realtime;
         advance();
@@ -231,12 +241,32 @@ module rcdsm_loop (
         decision = (x2 + cmp_offset_mv * 1.0e-3 > 0.0);
         #(cmp_delay_ns);
         q = decision;
-        switch_at = ((cmp_delay_ns > half_period) ? cmp_delay_ns : half_period) + dac_delay_ns + extra_delay_ns;
-        if (switch_at > cmp_delay_ns) #(switch_at - cmp_delay_ns);
+        level = q ? 1.0 : -1.0;
+        start = ((cmp_delay_ns > half_period) ? cmp_delay_ns : half_period) + extra_delay_ns;
+        switch1 = start + (q ? dac_delay_rise_ns : dac_delay_fall_ns);
+        switch2 = start + (q ? dac2_delay_rise_ns : dac2_delay_fall_ns);
+        if (switch1 < cmp_delay_ns) switch1 = cmp_delay_ns;
+        if (switch2 < cmp_delay_ns) switch2 = cmp_delay_ns;
+        first = (switch1 < switch2) ? switch1 : switch2;
+        last = (switch1 < switch2) ? switch2 : switch1;
+
+        // Switch the earlier DAC, then the later one
+        if (first > cmp_delay_ns) #(first - cmp_delay_ns);
         advance();
-        bs = q;
-        x2_decided = x2_sampled;
-        drive = q ? 1.0 : -1.0;
+        if (switch1 == first) begin
+            drive1 = level;
+            bs = q;
+            x2_decided = x2_sampled;
+        end
+        if (switch2 == first) drive2 = level;
+        if (last > first) begin
+            #(last - first);
+            advance();
+            drive1 = level;
+            drive2 = level;
+            bs = q;
+            x2_decided = x2_sampled;
+        end
     end
 
 endmodule
