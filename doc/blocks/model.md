@@ -114,17 +114,17 @@ The model in these runs still switched both DACs at one delay, as on commit 9a41
 
 tests/faults/dac_i2_half.patch draws int2's DAC source, sink and cascodes with half their fingers, so I2 falls to 2.28 uA at tt. Applied to a copy of commit 3713c51 and run with `signoff sim signoff/modulator.toml sndr --corner tt` after `make netlist`, it gave sndr_db = 53.02 dB against the row's 62 dB.
 
-tests/faults/model_rz_dropped.patch leaves the voltage across R_z out of int2's virtual ground in the loop equations, so the model loses the R_z path and the zero that holds the loop stable with its half-period DAC delay. It is built with `make model` and must fail model_shaping. Both faults were applied with `git apply` to copies of commit 9a41da6 and run with `signoff sim signoff/modulator.toml agreement --corner tt` on 2026-12-21.
+tests/faults/model_rz_dropped.patch leaves the voltage across R_z out of int2's virtual ground in the loop equations, so the model loses the R_z path and the zero that holds the loop stable with its half-period DAC delay. It is built with `make model` and must fail model_shaping. Both faults were applied with `git apply` to copies of commit de6f9f8 and run with `signoff sim signoff/modulator.toml agreement --corner tt` on 2026-12-21. The run without a fault is the one of commit a3c5624, whose benches and model de6f9f8 keeps.
 
 | Figure | No fault | model_rz_dropped | dac_i2_half |
 |---|---|---|---|
 | x2_peak_transistors_mv | 142.43 | 142.43 | 451.63 |
-| x2_peak_model_mv (range over the nine inputs) | 151.01 (145.14 to 161.48) | 1145.06 (611.28 to 1518.26) | 570.10 (357.24 to 730.71) |
-| x2_peak_diff_pct | 5.69 | 87.56 | 20.78 |
+| x2_peak_model_mv (range over the nine inputs) | 149.84 (146.92 to 155.28) | 1009.09 (679.20 to 1513.02) | 537.35 (325.88 to 688.89) |
+| x2_peak_diff_pct | 4.95 | 85.89 | 15.95 |
 | density_diff_pct | 0 | 0.195 | 0.195 |
 | wrong_decisions, bs_faults | 0, 0 | 0, 0 | 0, 0 |
 
-model_rz_dropped fails model_shaping by far, while the density stays within the locked row. The slip costs the model 20 dB (46.19 dB in scratch runs as in the table above). dac_i2_half also fails model_shaping, but not reliably. It halves I2 in the transistors and, through the block decks, in the model, so both sides swing three to four times wider than the design and the model tracks the transistors. Near instability the limit cycles spread much further, and the model's nine runs alone span 357 to 731 mV, so another record could fall within 10%. The sndr row is the one that catches that fault.
+model_rz_dropped fails model_shaping by far, while the density stays within the locked row. The slip cost the model of commit 9a41da6 about 20 dB (46.19 dB in scratch runs as in the table of the previous section). dac_i2_half also fails model_shaping, but not reliably. It halves I2 in the transistors and, through the block decks, in the model, so both sides swing three to four times wider than the design and the model tracks the transistors. Near instability the limit cycles spread much further, and the model's nine runs alone span 326 to 689 mV, so another record could fall within 10%. On commit 9a41da6, with one DAC delay, the same fault gave 20.78%. The sndr row is the one that catches that fault.
 
 ## Results
 
@@ -190,7 +190,7 @@ Both benches print their own total at the end. In the runs of commit a3c5624, wi
 |---|---|---|
 | sndr, tt / ss_cold / ff_hot | 1.22 / 1.08 / 1.15 | 43 to 49 s in the four block decks |
 | agreement, tt | 4.52 | 221 s in the transistor loop, 49 s in the block decks |
-| agreement with model_rz_dropped, tt (commit 9a41da6, other runs side by side) | 10.69 | 544 s in the transistor loop |
-| agreement with dac_i2_half, tt (commit 9a41da6, other runs side by side) | 9.61 | 485 s in the transistor loop |
+| agreement with model_rz_dropped, tt (commit de6f9f8) | 5.16 | 257 s in the transistor loop |
+| agreement with dac_i2_half, tt (commit de6f9f8) | 4.58 | 215 s in the transistor loop |
 
-In the runs of commit 3713c51, at the former options, the transistor loop took 2.6 of the agreement run's 3.52 CPU-minutes. At the loop decks' options it took 3.7 to 9.2 minutes depending on the load, and the planted fault model_rz_dropped runs the whole bench once more. The ramp down of the comparator deck costs no measurable time, because the ramps became shorter: four runs of the former and the new deck one after the other took 17.4 and 15.8 s against 12.8 and 15.4 s.
+In the runs of commit 3713c51, at the former options, the transistor loop took 2.6 of the agreement run's 3.52 CPU-minutes. At the loop decks' options it took 3.6 to 4.3 minutes in these runs, and 9.2 minutes in a run of commit 9a41da6 with more simulations side by side. The planted fault model_rz_dropped runs the whole bench once more. The ramp down of the comparator deck costs no measurable time, because the ramps became shorter: four runs of the former and the new deck one after the other took 17.4 and 15.8 s against 12.8 and 15.4 s.
