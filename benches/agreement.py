@@ -10,10 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import check_decisions, read_samples, read_wrdata, sample_at_edges, density  # noqa: E402
+from measure import read_samples, read_wrdata, sample_at_edges, density  # noqa: E402
 from model_parameters import (CONTROL, PERIOD, bench_main, code_bits, measure_parameters, run_model, run_ngspice,  # noqa: E402
                               say, settings)
-from system import DECISION_THRESHOLD, LOOP_OPTIONS, LOOP_STEP, UPDATE_WINDOW  # noqa: E402
+from system import LOOP_OPTIONS, LOOP_STEP, report_decisions  # noqa: E402
 
 BENCH = "agreement"
 CODE = 12
@@ -77,15 +77,7 @@ def transistors(work, values):
     bits, edges = sample_at_edges(time, data["v(clk)"], data["v(bs)"], half, start, CYCLES)
 
     # Check every decision from the reset's release to the last bit of the record
-    check = check_decisions(time, data["v(clk)"], x2, data["v(q)"], data["v(bs)"], half, RELEASE,
-                            edges[-1] + PERIOD / 2, DECISION_THRESHOLD, UPDATE_WINDOW)
-    faults = check["edges_outside"] + check["missed"]
-    say(BENCH, f"{check['decisions']} decisions from the release on, {check['wrong']} against x2 beyond "
-               f"{DECISION_THRESHOLD * 1e3:g} mV, {check['unjudged']} within it, {faults} bs edges out of place")
-    print(f"decisions_checked = {check['decisions']}")
-    print(f"wrong_decisions = {check['wrong']}")
-    print(f"wrong_x2_max_mv = {check['worst_v'] * 1e3:.3f}")
-    print(f"bs_faults = {faults}")
+    report_decisions(BENCH, time, data["v(clk)"], x2, data["v(q)"], data["v(bs)"], half, RELEASE, edges[-1] + PERIOD / 2)
 
     # Each bit sampled at a rising edge carries the decision of the edge before it
     return bits, np.interp(edges - PERIOD, time, x2)

@@ -294,17 +294,18 @@ def convert(work):
     print(f"power_mw = {supply_current * vdd * 1e3:.4f}")
 
     # Every decision from eoc to the last sampled bit
-    report_decisions(time, data["v(clk)"], data["v(xdut.x2p)"] - data["v(xdut.x2n)"], data["v(xdut.q)"],
+    report_decisions("system", time, data["v(clk)"], data["v(xdut.x2p)"] - data["v(xdut.x2n)"], data["v(xdut.q)"],
                      data["v(bs)"], half, eoc_time, edges[-1] + PERIOD / 4)
     return code
 
 
-def report_decisions(time, clock, x2, q, bs, half, start, stop):
+def report_decisions(bench, time, clock, x2, q, bs, half, start, stop):
     """Check the quantizer's decisions and the DAC's bs edges, and print their counts."""
     result = check_decisions(time, clock, x2, q, bs, half, start, stop, DECISION_THRESHOLD, UPDATE_WINDOW)
-    say(f"{result['decisions']} decisions checked, {result['wrong']} against x2 (largest "
+    print(f"{bench}: {result['decisions']} decisions checked, {result['wrong']} against x2 (largest "
         f"{result['worst_v'] * 1e3:.1f} mV), {result['unjudged']} within {DECISION_THRESHOLD * 1e3:.0f} mV, "
-        f"{result['edges_outside']} bs edges outside the update window, {result['missed']} bits not followed")
+        f"{result['edges_outside']} bs edges outside the update window, {result['missed']} bits not followed",
+          flush=True)
     print(f"decisions_checked = {result['decisions']}")
     print(f"wrong_decisions = {result['wrong']}")
     print(f"wrong_decision_mv = {result['worst_v'] * 1e3:.3f}")

@@ -68,7 +68,7 @@ The agreement bench (benches/agreement.py) runs the loop on transistors at code 
 |---|---|---|
 | decisions_checked | rising clock edges from the integrators' release to the last bit of the record | |
 | wrong_decisions | decisions against the sign of x2 at the rising clock, where \|x2\| exceeds DECISION_THRESHOLD (3 mV) | agreement_decisions, at most 0 |
-| wrong_x2_max_mv | largest \|x2\| of a wrong decision, 0 when there is none | |
+| wrong_decision_mv | largest \|x2\| of a wrong decision, 0 when there is none | |
 | bs_faults | bs edges later than UPDATE_WINDOW (3 ns) after a falling clock, and update windows that end with bs away from its decision | agreement_bs_edges, at most 0 |
 | density_transistors, density_model, model_cal_code | densities of the two records, and the code that the model's own calibration finds | |
 | density_diff_pct | difference of the two densities in % of full scale | model_agreement, at most 1 %FS |
