@@ -114,3 +114,35 @@ The first transistor-level cut was then read as a design review reads it: its ne
      - medium
      - The reset gate reaches the output through ten R_u, so the virtual ground stays with the sensor and the reset cannot latch.
      - ``reset_dip`` (dip bench) at ss_cold, where the reset latched
+
+The design after the corners, layout and model work was read again in the same way: its netlists, benches, sign-off configurations, pending list, design notes and the logs of one complete CI run on a clean clone. The transistor loop was run at each corner's calibrated code over 4096 and 1024 cycles, and the comparator and the DAC alone. Cases E1 to E4 come from that reading. Case E5 of the same reading, on the documents that a user relies on, is not yet answered and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At ngspice's default reltol, which every loop bench used, the quantizer in the whole loop decided against the sign of x2 in 226 of 4096 decisions at tt (up to 104 mV) and 608 at ss_cold, although the same x2 replayed into the comparator alone decided right. The wrong decisions act as an unshaped DAC error, so no transistor SNDR was known, and no bench would have noticed.
+     - high
+     - Every loop deck runs at reltol 1e-4 without device bypass, shown against reference runs at reltol 1e-5 with a 0.25 ns step (note on the simulator settings of the loop), and so do the latch benches (note on the settings of the latch benches). The system and agreement benches check every quantizer decision against the sign of x2 beyond 3 mV and every bs edge against the DAC's update window, and print the counts.
+     - ``system_decisions`` and ``system_bs_edges`` at every corner, ``agreement_decisions`` and ``agreement_bs_edges`` at tt; the transistor spectrum at every corner (``make spectrum``)
+   * - E2
+     - The agreement row compares only the bitstream density at a quarter of full scale, which sees gain and offset. On the model, half of I2 moved it by 0.39 %FS while the SNDR fell by 15 dB, and 6 ns of extra loop delay moved it by nothing.
+     - high
+     - A row of the project's own compares the 99th percentile of |x2| at the 512 decisions of the agreement run, transistors against the model without noise. Loops 3 dB worse on the model move it past its 10% limit (description of the model).
+     - ``model_shaping`` at tt, and its planted fault ``model_rz_dropped``, which drops R_z from the model's loop equations
+   * - E3
+     - The calibrate-and-convert deck ran with device bypass and a 3 ns step, chosen for run time and never shown against a reference. Its oscillator ran 0.58% fast, and the tt code moved on a change of trtol alone.
+     - medium
+     - The deck runs at the loop decks' options with a 1 ns step, which kept the first two trials' counts within one and their frequencies within 0.05% of the reference at tt. With device bypass the loop settled ten times slower at ff_hot, and with a 3 ns step the oscillator ran 0.4 to 0.5% fast.
+     - the comparison in the note on the simulator settings of the loop; ``cal_freq``, ``rc_error`` and the decision rows at every corner
+   * - E4
+     - The DAC's edges were not measured for asymmetry, and the model's comparator offset came from an upward ramp alone, which cannot show hysteresis.
+     - low
+     - The model's parameter decks ramp the comparator up and down and report the hysteresis beside the offset, and take the charge-equivalent delay of rising and falling bits of I1 and I2. The model now switches each DAC at its own rising and falling delay, which costs 0.3 to 0.6 dB of model SNDR.
+     - ``cmp_hysteresis_mv`` and the four DAC delays, printed by the sndr bench at every corner

@@ -97,3 +97,11 @@ The oscillator in the new deck also runs closer to the isolated oscillator deck.
 In the CI run of 2026-12-21 on commit 8d002c8 (clean clone, empty HOME, alone on the machine) the system bench took 30.4, 34.9 and 28.3 CPU-minutes at tt, ss_cold and ff_hot, against 43.0, 45.9 and 44.8 in the CI run of commit 5d6aa09 earlier the same day, and the whole run took 175 CPU-minutes against 210. Every row kept its status. The searches ended on codes 12, 3 and 26, with frequency errors of +0.95, +0.23 and +0.01% and density errors of -0.086, +0.083 and -0.049 %FS. The tt search moved from code 13 to 12 because code 13 now counts 130 instead of 128. The aim of 30 CPU-minutes a corner is still missed at tt and ss_cold and stays in pending. What is left is the switching of the comparator and the DAC on every clock edge.
 
 The per-bench table in the README for the run of 5d6aa09 counted one process of the supply bench twice, because the sampler keyed each process by its name and an exiting process showed an empty one. The supply bench took 23.6 CPU-minutes in that run, not 31.5. The total of 210 CPU-minutes, from /usr/bin/time, was not affected.
+
+## Third round: accurate settings
+
+The calibrate-and-convert deck now runs at reltol 1e-4 without device bypass and with a 1 ns largest step, which the note on the simulator settings of the loop shows against a reference. At tt on a loaded machine the whole deck took 2050 s against 1965 s with bypass and a 3 ns step, and 2729 s without bypass at 3 ns, where more steps were rejected.
+
+The time still goes where the second round found it. Counted as accepted time points per microsecond of the accurate deck at tt, the supply ramp takes 1950, the reset hold 2600, the wait and the search 2750 to 2900, and the conversion 2600. The quantizer and the DAC switch on every clock edge in every phase. During the search the integrators are held in reset, so there the switching only keeps them in their normal state.
+
+A copy of the deck whose StrongARM clock was held low by a bench source until 37.7 us (4 us before eoc) shows what stopping the quantizer during the search would give. It took 1682 s against 2050 s (18% less), and the supply current during the search fell from 1.715 to 1.456 mA. With the quantizer stopped the DAC holds its last bit, and the static I1 through int1's reset leak (ten R_u, a DC gain of five) drove int1 to its rail at -1.77 V for the whole search. It came back within the 4 us before eoc only because the quantizer restarted there. The product would need the controller to restart the quantizer a trial or more before the reset opens, on every path that ends the search, the timeout included, to keep the integrators off their rails when the reset opens. That change was not made, because the run now fits the CPU budget without it (README, continuous integration). It stays a candidate for the calibration's power.

@@ -1,0 +1,52 @@
+# Simulator settings of the loop
+
+Every deck that simulates the loop (the system bench's calibrate-and-convert deck, the agreement bench and the transistor spectrum) runs with KLU, reltol 1e-4, device bypass off, abstol 100 pA, vntol 10 uV and chgtol 1e-13 C, as `LOOP_OPTIONS` in benches/system.py holds them. The loop alone runs with a 3 ns largest step (`LOOP_STEP`), and the calibrate-and-convert deck with 1 ns (`CONVERT_STEP`). Each deck checks its own decisions with measure/decisions.py.
+
+## Cause
+
+The former settings (reltol 1e-3, device bypass, 3 ns largest step) simulated the loop wrongly in two ways, and only one of them shows as a wrong decision.
+
+- At ss_cold the quantizer decided against the sign of x2 in 67 of 481 decisions, with |x2| up to 63 mV. The same waveform decides right when replayed into the comparator alone, so the simulator, not the latch, is at fault.
+- At tt (former settings) and at ff_hot (reltol 1e-4 with device bypass, at either step) every decision was right, yet after the integrators' reset opened the loop took over 10 us to settle, and x2 at the decisions had an rms of 140 to 161 mV against 73 to 77 mV in the reference. Without bypass the same decks settled within 2 us, as the reference does.
+
+A decision check alone therefore does not show that a setting is accurate. The comparison with a reference run does.
+
+## Loop alone
+
+The deck holds the bias, the extracted int1, int2, the comparator and the DAC at each corner's calibrated code (12 at tt, 3 at ss_cold, 26 at ff_hot), with a -6 dBFS sine at 89.84 kHz through 500 Ohm a side and the clock through 50 Ohm with 200 ps edges. The integrators are released after 16.5 cycles and the deck runs 514 cycles. Wrong decisions are counted from cycle 32 on, beyond 3 mV. The reference is reltol 1e-5, no bypass and a 0.25 ns largest step. These were scratch runs of 2026-12-21 on the netlists of commit c569a30, made by hand with six to ten simulations side by side, so CPU times are user seconds on a loaded machine.
+
+| Corner | Settings | CPU (s) | Wrong decisions | x2 rms at the decisions (mV) | x2 rms in the first 2 us after release (mV) |
+|---|---|---|---|---|---|
+| tt | reltol 1e-3, bypass, 3 ns (former) | 172 | 0 | 139.8 | 361 |
+| tt | reltol 1e-4, bypass, 3 ns | 220 | 0 | 70.8 | 730 |
+| tt | reltol 1e-4, bypass, 1 ns | 252 | 0 | 69.0 | 730 |
+| tt | reltol 1e-4, no bypass, 3 ns (chosen) | 274 | 0 | 74.1 | 730 |
+| tt | reltol 1e-4, no bypass, 1 ns | 326 | 0 | 71.1 | 731 |
+| tt | reference | 711 | 0 | 76.9 | 731 |
+| ss_cold | reltol 1e-3, bypass, 3 ns (former) | 182 | 67, up to 62.8 mV | 115.0 | 713 |
+| ss_cold | reltol 1e-4, bypass, 3 ns | 258 | 0 | 77.3 | 717 |
+| ss_cold | reltol 1e-4, no bypass, 3 ns (chosen) | 342 | 0 | 75.6 | 717 |
+| ss_cold | reference | 935 | 0 | 76.4 | 717 |
+| ff_hot | reltol 1e-4, bypass, 3 ns | 286 | 0 | 161.0 | 378 |
+| ff_hot | reltol 1e-4, bypass, 1 ns | 335 | 0 | 159.3 | 384 |
+| ff_hot | reltol 1e-4, no bypass, 3 ns (chosen) | 341 | 0 | 72.2 | 795 |
+| ff_hot | reltol 1e-4, no bypass, 1 ns | 360 | 0 | 73.2 | 795 |
+| ff_hot | reference | 941 | 0 | 73.2 | 795 |
+
+The loop is chaotic, so every setting gives a different bitstream, and the rms of x2 moves by several mV between settings that are all right. No bs edge fell outside its update window in any of these runs.
+
+The same loop at tt with the system bench's DC input of a quarter of full scale and 512 cycles after 32 settling cycles gave a density of 0.62109 both at the chosen settings (416 s) and in the reference (1192 s), with no wrong decision.
+
+## Calibrate-and-convert deck
+
+The reference runs the system bench's deck with reltol 1e-5, no bypass and a 0.25 ns largest step until 26 us, which holds the first two trials of the search. Each setting is judged on the count and the frequency of those two trials.
+
+| Corner | Settings | Trial 1 count, frequency | Trial 2 count, frequency | Whole deck |
+|---|---|---|---|---|
+| tt | reference | 138, 1.8451 MHz | 116, 2.2008 MHz | 3058 s to 26 us |
+| tt | reltol 1e-4, bypass, 3 ns | 139, +0.26% | 116, +0.25% | 1965 s, code 12, density error +0.110 %FS |
+| tt | reltol 1e-4, no bypass, 3 ns | 139, +0.38% | 115, +0.50% | 2729 s, code 12, density error +0.110 %FS |
+| tt | reltol 1e-4, no bypass, 1 ns (chosen) | 138, +0.03% | 117, +0.04% | 2050 s, code 12, density error -0.086 %FS |
+| ff_hot | reference | 107, 2.3922 MHz | 124, 2.0637 MHz | 2163 s to 26 us |
+
+With a 3 ns step the relax trips come late, so the oscillator runs 0.4 to 0.5% fast. The 1 ns step brings it within 0.05% of the reference, and it also took less CPU time than 3 ns, because fewer steps were rejected. Every decision of the conversion was right at every setting in this table.
