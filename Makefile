@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(COMPOSITES:%=build/netlist/%.spi
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/modulator.toml
 
-.PHONY: all netlist rtl model model-step layout extract typ test crossed plots oscsweep spectrum spectrum-former modelplots clean
+.PHONY: all netlist rtl model model-step layout extract typ test crossed plots oscsweep spectrum $(SPECTRUM_CORNERS:%=spectrum-%) modelplots clean
 all: netlist rtl model layout extract
 
 netlist: $(NETLISTS)
@@ -108,20 +108,19 @@ oscsweep: all
 	python3 plots/oscsweep.py
 	python3 plots/oscillator.py
 
-# Simulate one spectrum bench at tt, then record it in doc/ even when the simulation fails
-define spectrum_run
-	@rm -rf build/plots/$(1)
-	@mkdir -p build/plots
-	@git describe --always --dirty >build/plots/$(1).commit
-	-/usr/bin/time -v signoff sim plots/plots.toml $(1) --corner tt --out build/plots/$(1) >build/plots/$(1).log 2>&1
-	python3 plots/spectrum.py build/plots/$(1).log
-endef
+# Simulate the spectrum bench at each corner, the three side by side, and record each corner in doc/
+# even when its run fails
+SPECTRUM_CORNERS := tt ss_cold ff_hot
 
 spectrum: all
-	$(call spectrum_run,spectrum)
+	$(MAKE) -j 3 $(SPECTRUM_CORNERS:%=spectrum-%)
 
-spectrum-former: all
-	$(call spectrum_run,spectrum_former)
+$(SPECTRUM_CORNERS:%=spectrum-%): spectrum-%: all
+	@rm -rf build/plots/spectrum_$*
+	@mkdir -p build/plots
+	@git describe --always --dirty >build/plots/spectrum_$*.commit
+	-/usr/bin/time -v signoff sim plots/plots.toml spectrum --corner $* --out build/plots/spectrum_$* >build/plots/spectrum_$*.log 2>&1
+	python3 plots/spectrum.py build/plots/spectrum_$*.log
 
 modelplots: all
 	@rm -rf build/plots/model

@@ -101,3 +101,12 @@ def band_power(samples, sample_rate, low, high, signal_hz=None):
     if not np.any(inside):
         raise MeasurementError(f"no bin of the record lies between {low} and {high} Hz")
     return float(power[inside].sum())
+
+
+def added_noise_sndr(sndr, noise_power, added_power):
+    """SNDR once a further noise power is added to the record's in-band noise power, both in the same units."""
+    if not (np.isfinite(sndr) and noise_power > 0):
+        raise MeasurementError("the record needs a finite SNDR and some noise in the band")
+    if not added_power > 0:
+        raise MeasurementError(f"an added noise power of {added_power:.3g} cannot be added to the band")
+    return float(sndr - 10 * np.log10((noise_power + added_power) / noise_power))

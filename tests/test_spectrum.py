@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.spectrum import band_power, bipolar, coherent_frequency, read_bits, sndr_db
+from measure.spectrum import added_noise_sndr, band_power, bipolar, coherent_frequency, read_bits, sndr_db
 
 CASES = Path(__file__).parent / "cases"
 RATE = 32e6
@@ -140,3 +140,31 @@ def test_band_power_fails_on_bad_input():
         band_power(np.array([0.0, np.nan] * 100), 32e6, 0.5e6, 2e6)
     with pytest.raises(MeasurementError):
         band_power(np.zeros(1024), 32e6, 2e6, 0.5e6)
+
+
+def test_added_noise_sndr_adds_powers():
+    # Equal added power halves the SNDR's power ratio
+    assert added_noise_sndr(70.0, 1e-7, 1e-7) == pytest.approx(70.0 - 10 * np.log10(2), abs=1e-9)
+    assert added_noise_sndr(70.0, 1e-7, 9e-7) == pytest.approx(60.0, abs=1e-9)
+
+
+def test_added_noise_sndr_of_white_noise_records():
+    generator = np.random.default_rng(11)
+    signal_hz = hertz(103)
+    clean = tone(103, 0.5) + generator.normal(0.0, 1e-3, COUNT)
+    extra = generator.normal(0.0, 2e-3, COUNT)
+    noise = band_power(clean, RATE, 0, BAND, signal_hz)
+    added = band_power(clean + extra, RATE, 0, BAND, signal_hz) - noise
+    estimate = added_noise_sndr(sndr_db(clean, RATE, BAND, signal_hz), noise, added)
+    measured = sndr_db(clean + extra, RATE, BAND, signal_hz)
+    print(f"estimate {estimate:.3f} dB, record with both noises {measured:.3f} dB")
+    assert estimate == pytest.approx(measured, abs=0.01)
+
+
+def test_added_noise_sndr_fails_on_no_added_power():
+    with pytest.raises(MeasurementError):
+        added_noise_sndr(70.0, 1e-7, -1e-9)
+    with pytest.raises(MeasurementError):
+        added_noise_sndr(70.0, 0.0, 1e-9)
+    with pytest.raises(MeasurementError):
+        added_noise_sndr(float("nan"), 1e-7, 1e-9)
