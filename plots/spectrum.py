@@ -140,6 +140,7 @@ def result_tables(values, run):
         f"{values['model_sndr_max_db']:.1f} dB |",
         f"| Noise in 250 kHz | {values['inband_dbfs']:.1f} dBFS | {values['model_inband_dbfs']:.1f} dBFS |",
         f"| Noise from 0.5 to 2 MHz | {values['high_dbfs']:.1f} dBFS | {values['model_high_dbfs']:.1f} dBFS |",
+        f"| Noise from 0.5 to 2 MHz, mean over {records} records | | {values['model_high_mean_dbfs']:.1f} dBFS |",
         f"| x1 at the decisions, rms and peak | {mv(values, 'x1_rms_mv')} mV, {mv(values, 'x1_peak_mv')} mV | {missing} |",
         f"| x2 at the decisions, rms and peak | {mv(values, 'x2_rms_mv')} mV, {mv(values, 'x2_peak_mv')} mV | {missing} |",
         f"| SNDR with the model's noise | {values['sndr_noise_estimate_db']:.1f} dB, estimate | "
@@ -147,9 +148,14 @@ def result_tables(values, run):
         "",
         "ngspice's transient analysis makes no noise, so the noise is added as a power. The model's noise "
         "sources (the loop filter's thermal noise at the input and the DAC's white and flicker noise, from the "
-        "block decks' .noise runs) raise its mean noise power in 250 kHz over its records by "
-        f"{values['added_noise_dbfs']:.1f} dBFS. That power is added to the transistor record's noise in 250 kHz, "
-        "and the estimate is the SNDR that results.",
+        "block decks' .noise runs) add a power of "
+        f"{values['added_noise_dbfs']:.1f} dBFS to its mean noise in 250 kHz over its records. That power is added "
+        "to the transistor record's noise in 250 kHz, and the estimate is the SNDR that results.",
+        "",
+        f"Note that the three bins next to DC that the measurement leaves out span {3 * SAMPLE_RATE / values['cycles'] / 1e3:.1f} kHz "
+        f"in a record of {int(values['cycles'])} cycles, so most of the DAC's flicker noise falls outside the "
+        f"estimate. Taken as one record of {records * int(values['cycles'])} cycles, the model gives "
+        f"{run['long'][0]:.1f} dB without noise and {run['long'][1]:.1f} dB with it.",
         "",
         "## Decision check",
         "",
@@ -234,6 +240,8 @@ def record(log):
         bits = read_bits(run["folder"] / "bitstream.txt", int(values["cycles"]))
         model_bits = read_bits(run["folder"] / "model_noiseless_bitstream.txt", int(values["cycles"]))
         hertz = values["input_hz"]
+        run["long"] = [sndr_db(bipolar(read_bits(run["folder"] / f"bits_{label}.txt", run["records"] * bits.size)),
+                               SAMPLE_RATE, BAND, hertz) for label in ("noiseless", "noisy")]
         tables = result_tables(values, run)
     except (MeasurementError, KeyError, OSError) as error:
         say(f"failed: {error}")

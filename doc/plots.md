@@ -1,13 +1,12 @@
 # Datasheet plots
 
-Every plot of the datasheet is a small PNG in doc/, drawn by a script in plots/. The calibration, oscillator and SNDR-against-level plots are drawn from tables recorded beside them in doc/. The three spectra are drawn from bitstreams that stay in build/plots and are not committed, so each is remade by its own make target. `make plots` redraws every picture whose data is at hand in a few seconds and simulates nothing. The simulations behind the data run outside CI through `signoff sim` with plots/plots.toml, which holds the three corners of the specification, the drawn int1 and the benches below. You need matplotlib besides the packages of the build (`python3 -m pip install -r plots/requirements.txt`).
+Every plot of the datasheet is a small PNG in doc/, drawn by a script in plots/. The calibration, oscillator and SNDR-against-level plots are drawn from tables recorded beside them in doc/. The spectra are drawn from bitstreams that stay in build/plots and are not committed, so each is remade by its own make target. `make plots` redraws every picture whose data is at hand in a few seconds and simulates nothing. The simulations behind the data run outside CI through `signoff sim` with plots/plots.toml, which holds the three corners of the specification, the drawn int1 and the benches below. You need matplotlib besides the packages of the build (`python3 -m pip install -r plots/requirements.txt`).
 
 | Picture | Shows | Script | Recorded data | Remade by | Netlists |
 |---|---|---|---|---|---|
 | calibration.png | code and count of every trial of the search | plots/calibration.py | calibration_trials.csv | a signoff run, see below | int1 extracted, other blocks schematic |
 | oscillator_sweep.png | oscillator frequency against code | plots/oscillator.py | oscillator_sweep.csv, oscillator_sweep.md | `make oscsweep` | int1 extracted, relax and bias schematic |
-| spectrum_tt.png | spectrum of the loop at tt | plots/spectrum.py | spectrum_tt.md | `make spectrum` | int1 extracted, other blocks schematic |
-| spectrum_former_tt.png | the same at tighter simulator settings | plots/spectrum.py | spectrum_former_tt.md | `make spectrum-former` | int1 extracted, other blocks schematic |
+| spectrum_tt.png, spectrum_ss_cold.png, spectrum_ff_hot.png | spectrum of the loop at each corner, on transistors and in the noiseless model | plots/spectrum.py | spectrum_tt.md, spectrum_ss_cold.md, spectrum_ff_hot.md | `make spectrum` | int1 extracted, other blocks schematic; model |
 | model_spectrum.png | spectrum of the model at -6 dBFS | plots/model.py | none | `make modelplots` | model |
 | model_sndr.png | SNDR of the model against input level | plots/model.py | model_sndr.csv | `make modelplots` | model |
 | int1_layout.png | the drawn int1 | layout/int1_png.py | build/layout/int1.gds | see the layout of int1 | layout |
@@ -30,14 +29,23 @@ At the same code and corner, the oscillator alone on its bias cell runs 0.25 to 
 
 ## Transistor spectrum
 
-`make spectrum` runs the loop of bias, int1, int2, comparator and dac at code 13, within one code of the search's result at tt, without the oscillator and the controller, from reset. The sensor drives a coherent -6 dBFS sine through 500 Ohm a side, scaled up by 1 + R_s/R_in so that the pins see -6 dBFS, and the clock comes through 50 Ohm with 200 ps edges. The bench takes 8192 bits at the rising clock edges from 6 us on, and plots/spectrum.py takes the SNDR in 250 kHz under a Hann window with the project's spectral measurement (measure/spectrum.py). The record in spectrum_tt.md holds the result or the failure. `make spectrum-former` runs 4096 cycles of the same loop without device bypass and with a 1 ns maximum step.
+`make spectrum` runs plots/spectrum_bench.py at tt, ss_cold and ff_hot side by side, one simulation at each corner at a time, and then records each corner with plots/spectrum.py from the log of its run, a failure included. `make spectrum-tt` (or ss_cold, ff_hot) runs one corner alone.
 
-| Run | Settings | Cycles | Input | SNDR | CPU minutes |
-|---|---|---|---|---|---|
-| `signoff sim plots/plots.toml spectrum --corner tt`, commit 115d87c, 2026-12-20 | system bench (bypass, 3 ns step) | 8192 | 89.84 kHz | 51.7 dB | 38.9 |
-| `signoff sim plots/plots.toml spectrum_former --corner tt`, commit 40e309a, 2026-12-20 | former (no bypass, 1 ns step) | 4096 | 101.56 kHz | 57.8 dB | 32.6 |
+The loop of bias, int1, int2, comparator and dac runs on transistors at the corner's calibrated code, without the oscillator and the controller. The codes (12 at tt, 3 at ss_cold and 26 at ff_hot) are held in a table in the bench and come from the system bench's calibration search in the CI run of commit 8d002c8, which ran with device bypass, reltol 1e-3 and a 3 ns step. The system bench at its present settings can move a code by one. The sensor drives a coherent sine of 89.84 kHz through 500 Ohm a side, sized for -6 dBFS at the pins with the nominal 20 kOhm input resistors, and the clock comes through 50 Ohm with 200 ps edges. The integrators are released at 2 us and the bench takes 8192 bits at the rising clock edges from 128 cycles later. The deck runs at the loop decks' simulator options and largest step, which it takes from the system bench, on one thread.
 
-Both runs were started by hand with the command line that the make target now runs, under /usr/bin/time, and recorded with `python3 plots/spectrum.py LOG` as the target does. Neither figure is the circuit's SNDR yet. In the first run the DAC latch flipped once during its hold phase, a fault of the simulator that sets a flat floor across the band. The second run had no flip, but no full record at a smaller step confirms it (see the note on the DAC latch flipped by the simulator). Use the transistor spectra in the datasheet only with that caveat. A rerun of the first deck with the quantizer and latch nodes saved (commit 40e309a, 40.0 CPU-minutes) gave the same bitstream bit for bit.
+The same bench first measures the model's parameters at the corner with the block decks of the sndr bench. The model then calibrates, holds the same code and converts the same source amplitude and frequency through the same source resistance, 32 records of 8192 cycles in one run, once with every noise source at zero and once with them all. Each record holds:
+
+| Figure | Source |
+|---|---|
+| SNDR in 250 kHz, noiseless | transistors and the model's first record, with the model's mean, sigma and range over its 32 records |
+| noise in 250 kHz and from 0.5 to 2 MHz, in dBFS | transistors and the model's first record |
+| x1 and x2 at the decisions, rms and peak | transistors only, because the model writes no states |
+| decision check over every decision after the release | transistors, with the decision threshold and update window of the system bench |
+| SNDR with the model's noise, an estimate | the transistor record's noise in 250 kHz plus the noise power that the model's noise sources add to its mean over its records |
+
+ngspice's transient analysis is noiseless, so the noise is added as a power in the band. The model's noise is the loop filter's thermal noise and the DAC's noise, both from .noise in the block decks (see the noise estimate of the model).
+
+Judge a corner on its 8192-cycle record against the model's spread. One record of this loop scatters by about 1.6 dB one sigma at 4096 cycles, even in the ideal loop, so a single model record alone is not the reference. A corner is short of the model when its transistor SNDR falls more than 2 dB below the model's mean, or when its noise-added estimate falls below 62 dB.
 
 ## Model
 
