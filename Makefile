@@ -111,6 +111,7 @@ oscsweep: all
 # Simulate the spectrum bench at each corner, the three side by side, and record each corner in doc/
 # even when its run fails
 SPECTRUM_CORNERS := tt ss_cold ff_hot
+SPECTRUM_CYCLES ?= 8192
 
 spectrum: all
 	$(MAKE) -j 3 $(SPECTRUM_CORNERS:%=spectrum-%)
@@ -119,7 +120,8 @@ $(SPECTRUM_CORNERS:%=spectrum-%): spectrum-%: all
 	@rm -rf build/plots/spectrum_$*
 	@mkdir -p build/plots
 	@git describe --always --dirty >build/plots/spectrum_$*.commit
-	-/usr/bin/time -v signoff sim plots/plots.toml spectrum --corner $* --out build/plots/spectrum_$* >build/plots/spectrum_$*.log 2>&1
+	@echo "SPECTRUM_CYCLES=$(SPECTRUM_CYCLES) signoff sim plots/plots.toml spectrum --corner $*" >build/plots/spectrum_$*.command
+	-SPECTRUM_CYCLES=$(SPECTRUM_CYCLES) /usr/bin/time -v signoff sim plots/plots.toml spectrum --corner $* --out build/plots/spectrum_$* >build/plots/spectrum_$*.log 2>&1
 	python3 plots/spectrum.py build/plots/spectrum_$*.log
 
 modelplots: all

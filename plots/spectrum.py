@@ -46,6 +46,8 @@ def read_log(log):
     text = log.read_text(errors="replace")
     commit_file = log.with_suffix(".commit")
     commit = commit_file.read_text().strip() if commit_file.is_file() else "unknown"
+    command_file = log.with_suffix(".command")
+    command = command_file.read_text().strip() if command_file.is_file() else None
     day = datetime.datetime.fromtimestamp(log.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     status = re.search(r"Exit status: (\d+)", text)
     user = re.search(r"User time \(seconds\): ([\d.]+)", text)
@@ -56,7 +58,7 @@ def read_log(log):
     source = re.search(r"^spectrum: code \d+ from (.+)$", bench_text, re.M)
     options = re.search(r"^spectrum: simulator options (.+)$", bench_text, re.M)
     failure = re.findall(r"^spectrum: failed: (.+)$", bench_text, re.M)
-    return {"corner": corner, "commit": commit, "day": day, "exit": int(status.group(1)) if status else None,
+    return {"corner": corner, "commit": commit, "command": command, "day": day, "exit": int(status.group(1)) if status else None,
             "minutes": minutes, "values": figures(bench_text), "folder": folder,
             "source": source.group(1) if source else None, "options": options.group(1) if options else None,
             "failure": failure[-1] if failure else None}
@@ -211,7 +213,7 @@ def write_record(run, code, tables):
         "",
         "| Item | Value |",
         "|---|---|",
-        f"| Command | make spectrum (signoff sim plots/plots.toml spectrum --corner {corner}) |",
+        f"| Command | make spectrum ({run['command'] or 'a command line that was not recorded'}) |",
         f"| Corner | {corner} |",
         f"| Date | {run['day']} |",
         f"| Commit | {run['commit']} |",

@@ -193,7 +193,7 @@ def run_transistors(work, cycles, hertz, side, code):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cycles", type=int, default=8192)
+    parser.add_argument("--cycles", type=int, default=int(os.environ.get("SPECTRUM_CYCLES", 8192)))
     cycles = parser.parse_args().cycles
     work = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     work.mkdir(parents=True, exist_ok=True)
