@@ -134,6 +134,11 @@ def result_tables(values, run):
         "",
         "| Figure | Transistors | Model |",
         "|---|---|---|",
+        f"| Code of the conversion | {int(values['code'])} | {int(values['code'])}, where its own calibration "
+        f"found {int(values['model_cal_code'])} |",
+        f"| Source, differential peak | {values['source_mv']:.2f} mV | {values['source_mv']:.2f} mV |",
+        f"| Input frequency | {values['input_hz'] / 1e3:.4f} kHz | {values['input_hz'] / 1e3:.4f} kHz |",
+        f"| Cycles of the record | {int(values['cycles'])} | {int(values['cycles'])} |",
         f"| Input at the pins | {values['input_dbfs']:.2f} dBFS | {values['model_input_dbfs']:.2f} dBFS |",
         f"| SNDR in 250 kHz, noiseless | {values['sndr_db']:.1f} dB | {values['model_sndr_db']:.1f} dB |",
         f"| SNDR over {records} records, mean and sigma | | {values['model_sndr_mean_db']:.1f} dB, "

@@ -29,11 +29,11 @@ At the same code and corner, the oscillator alone on its bias cell runs 0.25 to 
 
 ## Transistor spectrum
 
-`make spectrum` runs plots/spectrum_bench.py at tt, ss_cold and ff_hot side by side, one simulation at each corner at a time, and then records each corner with plots/spectrum.py from the log of its run, a failure included. `make spectrum-tt` (or ss_cold, ff_hot) runs one corner alone.
+`make spectrum` runs plots/spectrum_bench.py at tt, ss_cold and ff_hot side by side, one simulation at each corner at a time, and then records each corner with plots/spectrum.py from the log of its run, a failure included. `make spectrum-tt` (or ss_cold, ff_hot) runs one corner alone, and `SPECTRUM_CYCLES=4096` on the make command line sets a shorter record.
 
-The loop of bias, int1, int2, comparator and dac runs on transistors at the corner's calibrated code, without the oscillator and the controller. The codes (12 at tt, 3 at ss_cold and 26 at ff_hot) are held in a table in the bench and come from the system bench's calibration search in the CI run of commit 8d002c8, which ran with device bypass, reltol 1e-3 and a 3 ns step. The system bench at its present settings can move a code by one. The sensor drives a coherent sine of 89.84 kHz through 500 Ohm a side, sized for -6 dBFS at the pins with the nominal 20 kOhm input resistors, and the clock comes through 50 Ohm with 200 ps edges. The integrators are released at 2 us and the bench takes 8192 bits at the rising clock edges from 128 cycles later. The deck runs at the loop decks' simulator options and largest step, which it takes from the system bench, on one thread.
+The loop of bias, int1, int2, comparator and dac runs on transistors at the corner's calibrated code, without the oscillator and the controller. The codes (12 at tt, 3 at ss_cold and 26 at ff_hot) are held in a table in the bench and come from the system bench's calibration search in the CI run of commit 8d002c8, which ran with device bypass, reltol 1e-3 and a 3 ns step. The system bench at its present settings can move a code by one. The sensor drives a coherent sine near 90 kHz (89.84 kHz over 8192 cycles, 101.56 kHz over 4096) through 500 Ohm a side, sized for -6 dBFS at the pins with the nominal 20 kOhm input resistors, and the clock comes through 50 Ohm with 200 ps edges. The integrators are released at 2 us and the bench takes 8192 bits (by default) at the rising clock edges from 128 cycles later. The deck runs at the loop decks' simulator options and largest step, which it takes from the system bench, on one thread.
 
-The same bench first measures the model's parameters at the corner with the block decks of the sndr bench. The model then calibrates, holds the same code and converts the same source amplitude and frequency through the same source resistance, 32 records of 8192 cycles in one run, once with every noise source at zero and once with them all. Each record holds:
+The same bench first measures the model's parameters at the corner with the block decks of the sndr bench. The model then calibrates, holds the same code and converts the same source amplitude and frequency through the same source resistance, 32 records of the transistor record's length in one run, once with every noise source at zero and once with them all. Each record holds:
 
 | Figure | Source |
 |---|---|
@@ -45,7 +45,25 @@ The same bench first measures the model's parameters at the corner with the bloc
 
 ngspice's transient analysis is noiseless, so the noise is added as a power in the band. The model's noise is the loop filter's thermal noise and the DAC's noise, both from .noise in the block decks (see the noise estimate of the model).
 
-Judge a corner on its 8192-cycle record against the model's spread. One record of this loop scatters by about 1.6 dB one sigma at 4096 cycles, even in the ideal loop, so a single model record alone is not the reference. A corner is short of the model when its transistor SNDR falls more than 2 dB below the model's mean, or when its noise-added estimate falls below 62 dB.
+Judge a corner on its record against the model's spread over records of the same length. One record of this loop scatters by about 1.6 dB one sigma at 4096 cycles, even in the ideal loop, so a single model record alone is not the reference. A corner is short of the model when its transistor SNDR falls more than 2 dB below the model's mean, or when its noise-added estimate falls below 62 dB.
+
+The recorded runs are `make spectrum SPECTRUM_CYCLES=4096` at commit d3c517b on 2026-12-21, the three corners side by side, each 4096 cycles at 101.56 kHz. Transistor figures are int1 extracted with the other blocks schematic, and model figures come from the model with each corner's measured parameters.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Code | 12 | 3 | 26 |
+| SNDR on transistors, noiseless | 70.4 dB | 66.5 dB | 68.2 dB |
+| SNDR of the model, noiseless, first record | 68.0 dB | 68.0 dB | 72.3 dB |
+| SNDR of the model, noiseless, mean and sigma of 32 records | 68.4 dB, 2.0 dB | 67.4 dB, 1.1 dB | 69.9 dB, 1.6 dB |
+| Noise in 250 kHz, transistors and the model's first record | -76.4, -74.1 dBFS | -72.5, -74.0 dBFS | -74.2, -78.3 dBFS |
+| Noise from 0.5 to 2 MHz, transistors and the model's first record | -29.2, -28.5 dBFS | -29.9, -26.0 dBFS | -31.4, -30.5 dBFS |
+| x1 at the decisions, rms and peak, transistors | 139.1, 442.2 mV | 144.5, 466.9 mV | 135.3, 431.3 mV |
+| x2 at the decisions, rms and peak, transistors | 72.9, 229.8 mV | 76.2, 261.0 mV | 72.6, 221.7 mV |
+| Decisions checked, wrong, bs faults | 4231, 0, 0 | 4231, 0, 0 | 4231, 0, 0 |
+| SNDR on transistors with the model's noise, estimate | 68.9 dB | 65.5 dB | 66.1 dB |
+| CPU minutes, whole bench and transistor loop | 39.7, 38.3 | 40.8, 39.4 | 39.7, 38.3 |
+
+Every corner lies within 2 dB of the model's mean (tt 2.0 dB above it, ss_cold 0.9 dB and ff_hot 1.7 dB below it) and every estimate is above 62 dB. No decision went against x2 beyond the threshold and no bs edge fell outside its update window in any of the three runs. The spectra have not yet been run over 8192 cycles, which take about 80 CPU-minutes a corner.
 
 ## Model
 
