@@ -19,6 +19,7 @@ NETLISTS = {
     "sndr": "model, parameters from block runs (int1 extracted, other blocks schematic)",
     "sndr_stretch": "model, parameters from block runs (int1 extracted, other blocks schematic)",
     "model_agreement": "model against transistors (int1 extracted, other blocks schematic)",
+    "model_shaping": "model without noise against transistors (int1 extracted, other blocks schematic)",
     "logic_bench": "RTL and oscillator model in Icarus",
     "logic_reset": "RTL in Icarus",
     "flow_slack": "routed controller, sky130_fd_sc_hd",
