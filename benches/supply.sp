@@ -1,63 +1,77 @@
 * oscillator supply sensitivity
 .include ../cir/oscillator.spice
 
-* supplies at the low, nominal and high end
-vs1 vdd1 0 {vdd_min}
-vs2 vdd2 0 {vdd}
-vs3 vdd3 0 {vdd_max}
-
-* shared reference
+* supply of the run, set to vdd_min, vdd and vdd_max in turn
+.param supply = {vdd_min}
+.csparam supply_low = {vdd_min}
+.csparam supply_nominal = {vdd}
+.csparam supply_high = {vdd_max}
+vsupply vdd 0 {supply}
 vref vref 0 0.5
 
-* reset release at 0.2 us
-vr1 rst1 0 pwl 0 0 0.2u 0 0.2002u {vdd_min}
-vr2 rst2 0 pwl 0 0 0.2u 0 0.2002u {vdd}
-vr3 rst3 0 pwl 0 0 0.2u 0 0.2002u {vdd_max}
+* reset release at 0.2 us and oscillator enable at 1 us
+* Hold the oscillator off through the operating point, because with it running the solver finds
+* no operating point at 1.8 V and falls back to a transient one. Enable it only once the bias
+* and the integrator copy have settled, because enabled with the reset release the comparator
+* chattered for 0.8 us at ss_cold, which took four fifths of the run's time points.
+vreset rst 0 pwl 0 0 0.2u 0 0.2002u {supply}
+venable en 0 pwl 0 0 1u 0 1.0002u {supply}
 
-* bias cells, each on its own supply
-xb1 vdd1 0 vref rst1 vdd1 vcm1 iota1a iota1b iosc1 irel1 vbp1 vbpc1 vbn1 vbnc1 bias
-xb2 vdd2 0 vref rst2 vdd2 vcm2 iota2a iota2b iosc2 irel2 vbp2 vbpc2 vbn2 vbnc2 bias
-xb3 vdd3 0 vref rst3 vdd3 vcm3 iota3a iota3b iosc3 irel3 vbp3 vbpc3 vbn3 vbnc3 bias
+* bias cell of the oscillator's own, its oscillator currents routed to the pins from the start
+xbias vdd 0 vref rst vdd vcm iota_a iota_b iosc irelax vbp vbpc vbn vbnc bias
 
 * unused opamp currents into diode loads
-xd1a iota1a iota1a 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
-xd1b iota1b iota1b 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
-xd2a iota2a iota2a 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
-xd2b iota2b iota2b 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
-xd3a iota3a iota3a 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
-xd3b iota3b iota3b 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+xdiode_a iota_a iota_a 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+xdiode_b iota_b iota_b 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=1.45 as=1.74 pd=12.9 ps=15.48 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
 
-* oscillators enabled at the nominal code 14
-xo1 vdd1 0 vdd1 iosc1 irel1 vcm1 0 vdd1 vdd1 vdd1 0 osc1 oscillator
-xo2 vdd2 0 vdd2 iosc2 irel2 vcm2 0 vdd2 vdd2 vdd2 0 osc2 oscillator
-xo3 vdd3 0 vdd3 iosc3 irel3 vcm3 0 vdd3 vdd3 vdd3 0 osc3 oscillator
+* oscillator enabled at the nominal code 14
+xosc vdd 0 en iosc irelax vcm 0 vdd vdd vdd 0 osc oscillator
 
 * synchronizer input load
-cl1 osc1 0 10f
-cl2 osc2 0 10f
-cl3 osc3 0 10f
+cload osc 0 10f
 
 .control
-save v(osc1) v(osc2) v(osc3)
-echo "supply: transient of three oscillators"
-* Hold reltol at 1e-4 with a 1 ns step, because the relax trip needs it: one oscillator at tt
-* came within 0.06% of a 0.25 ns run this way, against 0.10% with a 0.5 ns step alone and 0.33%
-* with a 1 ns step alone
-option reltol=1e-4 bypass=1
-tran 0.5n 10u 0 1n
+set frequencies = ( )
+set names = ( low nominal high )
+set levels = ( $&supply_low $&supply_nominal $&supply_high )
+set previous = 0
 
-* time eight periods from the seventh rising edge
-* At ss_cold that edge comes at 4 us, twice the time that vcm and the frequency
-* need to settle, and the fifteenth edge at 9.2 us.
-meas tran a1 when v(osc1)=0.8 rise=7
-meas tran b1 when v(osc1)=0.8 rise=15
-meas tran a2 when v(osc2)=0.8 rise=7
-meas tran b2 when v(osc2)=0.8 rise=15
-meas tran a3 when v(osc3)=0.8 rise=7
-meas tran b3 when v(osc3)=0.8 rise=15
-let f1 = 8/(b1-a1)
-let f2 = 8/(b2-a2)
-let f3 = 8/(b3-a3)
+* Run one oscillator at a time, because three free-running oscillators in one matrix make every
+* time point pay for all three. Where two supplies are equal (vdd is vdd_min at ss_cold and vdd_max
+* at ff_hot) the second run would repeat the first exactly, so its frequency is taken over.
+foreach index 1 2 3
+  set name = $names[$index]
+  set level = $levels[$index]
+  if $level = $previous
+    set frequencies = ( $frequencies $frequency )
+  else
+    alterparam supply = $level
+    reset
+
+    * Give the saves and options after each reset, which drops those given before it
+    * At reltol 1e-4 and a 1 ns step without device bypass every frequency came within 0.01% of a
+    * reference run at reltol 1e-5 and a 0.25 ns step. Device bypass put shift_pct 0.023 points
+    * high at ss_cold.
+    save v(osc)
+    option reltol=1e-4 bypass=0
+    echo "supply: transient of the oscillator at $level V"
+    tran 0.5n 10u 0 1n
+
+    * time eight periods from the first rising edge after 3.5 us
+    * The eight-period frequency is steady within a few ppm from the second edge, 1.8 us into the
+    * run, and the ninth edge after 3.5 us comes at 9.0 us at ss_cold.
+    meas tran first_$name when v(osc)=0.8 rise=1 td=3.5u
+    meas tran last_$name when v(osc)=0.8 rise=9 td=3.5u
+    let eight_periods = 8/(last_$name - first_$name )
+    set frequency = "$&eight_periods"
+    set frequencies = ( $frequencies $frequency )
+  end
+  set previous = $level
+end
+
+let f1 = $frequencies[1]
+let f2 = $frequencies[2]
+let f3 = $frequencies[3]
 let fmax = f1
 let fmin = f1
 if f2 > fmax
