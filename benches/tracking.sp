@@ -78,7 +78,12 @@ gservo_copy_n 0 copy_vgn servo_copy 0 1u
 .control
 save v(vdd) v(step_p) v(step_n) v(loop_outp) v(loop_outn) v(copy_outp) v(copy_outn) v(ramp_p) v(ramp_n) v(xrelax.st) v(xcopy.x1.cms)
 echo "tracking: transient"
-tran 1n 14.05u 0 20n
+
+* Limit the step to 1 ns, because at the upper trip the state node first leaves its rail with a
+* spike of about a nanosecond. A 20 ns step missed the spike and read that trip up to 26 ns off,
+* which moved window_error_pct by up to 0.07 points against a reference run at reltol 1e-5 with a
+* 0.25 ns step. At 1 ns it stayed within 0.022 points.
+tran 1n 14.05u 0 1n
 let vlow = 0.1*v(vdd)[0]
 let vhigh = 0.9*v(vdd)[0]
 
