@@ -4,7 +4,7 @@ Three benches other than the loop decks simulate a circuit that regenerates: the
 
 The reference is reltol 1e-5 without device bypass and with a largest step of 0.25 ns, at the deck's own absolute tolerances or tighter. A setting passes when the oscillator frequencies are within 0.25% of the reference, the window and replica figures of the tracking bench within a tenth of their limits (0.0267 and 0.075 points), the dip's recovery time within a small fraction of its 4 us, and no latch decides against its input.
 
-All runs were made on 2026-12-21 from commit 66987c9 and its successors on this branch, with int1 extracted in the oscillator and the loop and every other block as a schematic. CPU times are user seconds of one ngspice process with one thread, on the shared 8-core machine with a load average between 5 and 11 (other simulations ran beside them). They move by about 20% with the load, so compare them only within a table.
+All runs were made on 2026-12-21 from commit 66987c9 and its successors on this branch, with int1 extracted in the oscillator and the loop and every other block as a schematic. CPU times are user seconds of one ngspice process with one thread, on the shared 8-core machine with a load average between 4 and 12 (other simulations ran beside them). They move by about 20% with the load, so compare them only within a table.
 
 ## Supply bench
 
@@ -22,7 +22,7 @@ Note that `reset` in ngspice drops the options and the saves that an earlier `op
 
 ### Comparison
 
-The references ran the whole deck, not a shortened copy, because one oscillator alone at the reference settings took only 1.5 to 2 minutes a supply. The load average stayed between 4 and 9 during these runs.
+The references ran the whole deck, not a shortened copy, because one oscillator alone at the reference settings took only about 2 minutes a supply. The load average stayed between 4 and 9 during these runs.
 
 | Corner | Settings | f_low_mhz | f_nom_mhz | f_high_mhz | shift_pct | CPU |
 |---|---|---|---|---|---|---|
@@ -40,18 +40,18 @@ The bench runs at reltol 1e-4 with a 1 ns step and without device bypass. Every 
 
 ### Before and after
 
-The figures before come from `signoff sim signoff/modulator.toml supply --corner CORNER` on commit 66987c9 (three oscillators in one matrix, at reltol 1e-4 with bypass and a 1 ns step), at a load of 7 to 10, and those after from the same command on this branch.
+The figures before come from `signoff sim signoff/modulator.toml supply --corner CORNER` on commit 66987c9 (three oscillators in one matrix, at reltol 1e-4 with bypass and a 1 ns step), and those after from the same command on this branch. The former deck was run twice, first at a load of 7 to 10 and then at a load of 5, beside the runs of the new deck.
 
-| Corner | Deck | f_low_mhz | f_nom_mhz | f_high_mhz | shift_pct | CPU |
-|---|---|---|---|---|---|---|
-| tt | three oscillators | 1.9220 | 1.9278 | 1.9309 | 0.4608 | 635 s |
-| tt | one at a time | 1.9211 | 1.9267 | 1.9296 | 0.4412 | 130 s |
-| ss_cold | three oscillators | 1.5321 | 1.5321 | 1.5447 | 0.8196 | 433 s |
-| ss_cold | one at a time | 1.5318 | 1.5318 | 1.5442 | 0.8082 | 84 s |
-| ff_hot | three oscillators | 2.4934 | 2.4967 | 2.4967 | 0.1302 | 429 s |
-| ff_hot | one at a time | 2.4907 | 2.4932 | 2.4932 | 0.1035 | 88 s |
+| Corner | Deck | f_low_mhz | f_nom_mhz | f_high_mhz | shift_pct | CPU, load 7 to 10 | CPU, load 5 |
+|---|---|---|---|---|---|---|---|
+| tt | three oscillators | 1.9220 | 1.9278 | 1.9309 | 0.4608 | 635 s | 465 s |
+| tt | one at a time | 1.9211 | 1.9267 | 1.9296 | 0.4412 | | 130 s |
+| ss_cold | three oscillators | 1.5321 | 1.5321 | 1.5447 | 0.8196 | 433 s | 271 s |
+| ss_cold | one at a time | 1.5318 | 1.5318 | 1.5442 | 0.8082 | | 84 s |
+| ff_hot | three oscillators | 2.4934 | 2.4967 | 2.4967 | 0.1302 | 429 s | 335 s |
+| ff_hot | one at a time | 2.4907 | 2.4932 | 2.4932 | 0.1035 | | 88 s |
 
-The frequencies moved by less than 0.1% and shift_pct by less than 0.03 points, which is within the scatter of 0.06 points between eight-period windows that the note on the oscillator's first periods found for the former deck. Against the reference, the former deck read shift_pct 0.018 points high at tt, 0.005 high at ss_cold and 0.026 high at ff_hot. The three corners took 5.0 CPU-minutes against 25.0 before, at a load of 5 against 7 to 10.
+The frequencies moved by up to 0.14% (at ff_hot) and shift_pct by less than 0.03 points. Against the reference, the former deck ran its oscillators 0.02 to 0.14% fast and read shift_pct 0.018 points high at tt, 0.005 high at ss_cold and 0.026 high at ff_hot, so the moves are the former deck's own error, which stayed within the 0.25% that the comparison allows. At the same load the three corners took 5.0 CPU-minutes against 17.8 before, and the former deck took 25.0 CPU-minutes at the higher load.
 
 ## Tracking bench
 
@@ -87,7 +87,7 @@ The bench now runs at the default reltol with a 1 ns step, the widest setting th
 | default reltol, 20 ns (commit 66987c9) | 0.3176% | -0.153% | -0.280% | -0.190 to -0.003% | 199 s |
 | default reltol, 1 ns | 0.3006% | -0.127% | -0.275% | -0.183 to +0.003% | 1204 s |
 
-window_error_pct moved by up to 0.075 points in one sample (sample 10, from -0.649 to -0.574%), more than the tenth of the limit that the comparison allows, and the note on the upper trip misread at a 20 ns step gives every sample with the cause. The sigma moved by 0.017 points and the row stays missed. The bench now takes 20 CPU-minutes instead of 3.3, which the 20 CPU-minutes saved on the supply bench make up for.
+window_error_pct moved by up to 0.075 points in one sample (sample 10, from -0.649 to -0.574%), more than the tenth of the limit that the comparison allows, and the note on the upper trip misread at a 20 ns step gives every sample with the cause. The sigma moved by 0.017 points and the row stays missed. The bench now takes 20.1 CPU-minutes instead of 3.3. With the supply bench at 5.0 and the dip bench at 2.8, the three benches take 27.9 CPU-minutes against 24.2 before, when the supply and dip benches are compared at the same load.
 
 ## Dip bench
 
@@ -97,8 +97,9 @@ The dip deck runs the clocked loop (bias, int1, int2, comparator, DAC) at ss_col
 |---|---|---|---|---|---|---|
 | reference (KLU, default absolute tolerances) | 1.2070 | 80 + 79 | 0 | 0 + 5 | 0 | 1044 s |
 | default options, 1 ns (the former settings) | 1.2072 | 80 + 79 | 0 | 0 + 5 | 0 | 300 s |
-| loop decks' options, 3 ns | 1.1800 | 80 + 79 | 0 | 4 + 9 | 0 | 211 s |
+| loop decks' options with device bypass, 3 ns | 1.1800 | 80 + 79 | 0 | 4 + 9 | 0 | 211 s |
+| loop decks' options, 3 ns | 1.2070 | 80 + 79 | 0 | 2 + 5 | 0 | 150 s |
 
-With the reset closed the integrators are lossy, and x2 at the decisions had an rms of 48 to 53 mV in every run, so few decisions lie near the threshold and none went against x2. Outside the judged spans every run, the reference included, decided against x2 at the same edges: eleven during the supply ramp (0.19 to 0.50 us, |x2| of 3 to 8 mV while the supply was below 1 V) and two at 1.66 and 1.69 us (x2 of -0.32 and -0.42 V with its common mode at 0.16 to 0.21 V, while the bias cell was still held in reset). These are decisions outside the comparator's supply and input range, not simulator faults.
+The load average was 5 to 10 during these runs, and the run with the loop decks' options ran at the lowest load. With the reset closed the integrators are lossy, and x2 at the decisions had an rms of 48 to 53 mV in every run, so few decisions lie near the threshold and none went against x2. Outside the judged spans every run, the reference included, decided against x2 at the same 13 edges: eleven during the supply ramp (0.19 to 0.50 us, |x2| of 3 to 8 mV while the supply was below 1 V) and two at 1.66 and 1.69 us (x2 of -0.32 and -0.42 V with its common mode at 0.16 to 0.21 V, while the bias cell was still held in reset). The former settings added two at 0.97 and 1.00 us (3.2 and 4.3 mV, common mode 1.35 to 1.42 V, at the end of the ramp), and the chosen settings one at 6.13 us (3.9 mV, common mode at 0 V, while the supply fell). All of these lie outside the comparator's supply or input range and outside the spans that recovery_us depends on.
 
-The deck now takes the loop decks' options (KLU, abstol 1e-10, vntol 1e-5, chgtol 1e-13, reltol 1e-4, device bypass) and their 3 ns step, written into the deck. recovery_us moved from 1.2072 to 1.1800 us, 27 ns or 0.7% of the row's 4 us, where the reference gave 1.2070 us. `signoff sim signoff/modulator.toml dip --corner ss_cold` gave 1.1800 us in 102 s at a load of 5, against 1.2072 us in 300 s at a load of about 7 on commit 66987c9.
+The deck now takes the loop decks' options (KLU, abstol 1e-10, vntol 1e-5, chgtol 1e-13, reltol 1e-4, no device bypass) and their 3 ns step, written into the deck. recovery_us then lies within 0.1 ns of the reference. With device bypass, as the loop decks had it before, it came out 27 ns early. `signoff sim signoff/modulator.toml dip --corner ss_cold` gave 1.2070 us in 168 s, and the former deck, run at the same load of 5, gave 1.2072 us in 185 s.
