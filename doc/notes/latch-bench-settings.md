@@ -15,7 +15,7 @@ The bench used to run three oscillators, each on its own bias cell, in one matri
 Three other changes came with the split:
 
 - With its oscillator running from the start, the single-oscillator deck found no operating point at 1.8 V or 1.98 V (gmin and source stepping failed) and fell back to a transient operating point. The oscillator is now held off through the operating point, which then converges by gmin stepping at every supply.
-- Enabled together with the bias cell's reset release at 0.2 us, the relax comparator chattered for a few ns at tt and for 0.8 us at ss_cold, where the chatter took four fifths of the run's time points. The bias cell now routes the oscillator currents to their pins from the start, and the oscillator is enabled at 1 us, after the bias and the integrator copy have settled. It then starts without chatter, and its eight-period frequency is steady within a few ppm from the second edge.
+- Enabled together with the bias cell's reset release at 0.2 us, the relax comparator chattered for about 20 ns at tt and for 0.8 us at ss_cold, where the chatter took four fifths of the run's time points. The bias cell now routes the oscillator currents to their pins from the start, and the oscillator is enabled at 1 us, after the bias and the integrator copy have settled. It then starts without chatter, and its eight-period frequency is steady within a few ppm from the second edge.
 - The eight periods are timed from the first rising edge after 3.5 us to the ninth, instead of from the seventh edge of the run to the fifteenth. The window still starts 3.5 to 3.8 us into the run, and its ninth edge comes at 9.0 us at ss_cold, inside the 10 us run.
 
 Note that `reset` in ngspice drops the options and the saves that an earlier `option` or `save` command gave, so the deck gives both after each reset. The first copies of the split deck had them before the loop and ran at the default reltol of 1e-3 with a 1 ns step. At tt they read the three frequencies 0.13 to 0.58% high and shift_pct at 0.89% instead of 0.44%.
