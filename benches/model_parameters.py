@@ -440,8 +440,8 @@ def measure_quantizer(work, values, bench):
 
 
 def measure_oscillator(work, values, bench):
-    control = CONTROL.format(comment="* Hold reltol at 1e-4 with a 1 ns step, as the system bench times the relax trips\n",
-                             options="klu reltol=1e-4 bypass=1", saves="v(osc)", step="0.1n", stop=OSC_STOP,
+    control = CONTROL.format(comment="* Hold reltol at 1e-4 with a 1 ns step and no device bypass, as the system bench times the relax trips\n",
+                             options="reltol=1e-4 bypass=0", saves="v(osc)", step="0.1n", stop=OSC_STOP,
                              largest="1n", data="oscillator.txt")
     deck = work / "parameters_oscillator.sp"
     deck.write_text(OSCILLATOR.format(**values, enable=OSC_ENABLE, enable_end=OSC_ENABLE + 1e-9, control=control))

@@ -139,8 +139,8 @@ vstep_n step_n 0 pwl(0 {half_vdd} {step} {half_vdd} {step_end} {{{half_vdd} - {s
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Hold reltol at 1e-4 with a 1 ns step, which times the relax trips as a 0.25 ns step does
-option klu reltol=1e-4 bypass=1
+* Hold reltol at 1e-4 with a 1 ns step and no device bypass, as the supply bench times the relax trips
+option klu reltol=1e-4 bypass=0
 save {saves}
 tran 0.1n {stop} 0 1n
 wrdata {data} {saves}
