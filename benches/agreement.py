@@ -47,7 +47,7 @@ vclear lf_reset 0 pwl(0 {vdd} {release} {vdd} {release_end} 0)
 
 xint1 vdd 0 inp inn vg1p vg1n x1p x1n vcm ib_ota1 {bits} lf_reset int1
 xint2 vdd 0 x1p x1n vg2p vg2n x2p x2n vcm ib_ota2 {bits} lf_reset int2
-xcomparator vdd 0 x2p x2n clk clkb q comparator
+xcomparator vdd 0 x2p x2n clk clkb q high comparator
 xdac vdd 0 q clkb vbp vbpc vbn vbnc vg1p vg1n vg2p vg2n bs dac
 cbs bs 0 100f
 

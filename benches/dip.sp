@@ -21,10 +21,10 @@ rsn sn inn 500
 vclock clock_source 0 pulse(0 {vdd} 0 200p 200p 15.425n 31.25n)
 rclock clock_source clk 50
 
-* loop at code 14, reset closed as during the search
+* loop at code 14, reset closed and quantizer stopped as during the search
 xint1 vdd 0 inp inn vg1p vg1n x1p x1n vcm ib1 0 high high high 0 lf_reset int1
 xint2 vdd 0 x1p x1n vg2p vg2n x2p x2n vcm ib2 0 high high high 0 lf_reset int2
-xcmp vdd 0 x2p x2n clk clkb q comparator
+xcmp vdd 0 x2p x2n clk clkb q 0 comparator
 xdac vdd 0 q clkb vbp vbpc vbn vbnc vg1p vg1n vg2p vg2n bs dac
 cbs bs 0 100f
 
@@ -34,9 +34,9 @@ save v(x1p) v(x1n) v(x2p) v(x2n) v(vg1p) v(vg1n) v(vcm)
 echo "dip: transient with the supply dip"
 
 * run at the loop decks' options and largest step
-* The quantizer and the DAC latch decide on every clock edge here. At these settings no decision
-* went against x2 beyond 3 mV, as in a reference run at reltol 1e-5 with a 0.25 ns step, and
-* recovery_us came within 0.1 ns of that run.
+* The quantizer is stopped, as the controller holds it during the search, and the DAC latch holds
+* its bit. With the quantizer still deciding on every edge, these settings gave no decision against
+* x2 beyond 3 mV and recovery_us within 0.1 ns of a reference run at reltol 1e-5 with a 0.25 ns step.
 option klu abstol=1e-10 vntol=1e-5 chgtol=1e-13 reltol=1e-4 bypass=0
 tran 0.1n 10u 0 3n
 

@@ -99,7 +99,7 @@ rsensor_p_{tag} sp_{tag} inp_{tag} 500
 rsensor_n_{tag} sc inn_{tag} 500
 xint1_{tag} vdd 0 inp_{tag} inn_{tag} vg1p_{tag} vg1n_{tag} x1p_{tag} x1n_{tag} vcm_{tag} ib1_{tag} low high high high low low int1
 xint2_{tag} vdd 0 x1p_{tag} x1n_{tag} vg2p_{tag} vg2n_{tag} x2p_{tag} x2n_{tag} vcm_{tag} ib2_{tag} low high high high low low int2
-{dac}xcomparator_{tag} vdd 0 x2p_{tag} x2n_{tag} low clkb_{tag} q_{tag} comparator
+{dac}xcomparator_{tag} vdd 0 x2p_{tag} x2n_{tag} low clkb_{tag} q_{tag} high comparator
 * DC servo on each differential output, far below 1 Hz
 gi1_{tag} 0 sv1_{tag} x1p_{tag} x1n_{tag} 1u
 cs1_{tag} sv1_{tag} 0 1k
@@ -145,7 +145,7 @@ vinput_p input_p 0 pwl({input_p})
 vinput_n input_n 0 pwl({input_n})
 rinput_p input_p cinp 100
 rinput_n input_n cinn 100
-xcomparator vdd 0 cinp cinn clk clkb q comparator
+xcomparator vdd 0 cinp cinn clk clkb q high comparator
 
 * DAC into held virtual grounds, the first stage at the sensor common mode and the second at vcm
 xdac vdd 0 q clkb vbp vbpc vbn vbnc o1p o1n o2p o2n bs dac

@@ -32,7 +32,7 @@ xdac vdd 0 q clk vbp vbpc vbn vbnc dac1p dac1n vg2p vg2n bs dac
 vdac1p dac1p vg1p 0
 vdac1n dac1n vg1n 0
 cbs bs 0 100f
-xcmp vdd 0 x2p x2n clk clkb qc comparator
+xcmp vdd 0 x2p x2n clk clkb qc vdd comparator
 
 * DC servo on each differential output
 * The servo integrates the differential output and returns equal and opposite

@@ -27,7 +27,7 @@ vq q 0 0
 vclk clk 0 0
 xdac vdd 0 q clk vbp vbpc vbn vbnc vg1p vg1n vg2p vg2n bs dac
 cbs bs 0 100f
-xcmp vdd 0 x2p x2n clk clkb qc comparator
+xcmp vdd 0 x2p x2n clk clkb qc vdd comparator
 
 * DC servo on each differential output
 * The servo integrates the differential output and returns equal and opposite

@@ -174,7 +174,7 @@ xr2n_{tag}b r2n_{tag}a r2n_{tag}b 0 sky130_fd_pr__res_high_po w=1.41 l=42.2
 xr2n_{tag}c r2n_{tag}b held 0 sky130_fd_pr__res_high_po w=1.41 l=42.2"""
 
 # The comparator after int2, its clock held low
-INT2_LOAD = "xload_{tag} vdd 0 out_p_{tag} out_n_{tag} low clkload_{tag} qload_{tag} comparator"
+INT2_LOAD = "xload_{tag} vdd 0 out_p_{tag} out_n_{tag} low clkload_{tag} qload_{tag} high comparator"
 
 MEASURE_RELEASE = 1e-6
 CLEAR = 3e-6

@@ -12,6 +12,7 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=inn}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=clk}
 C {opin.sym} -400 200 0 0 {name=p6 lab=clkb}
 C {opin.sym} -400 240 0 0 {name=p7 lab=q}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=en}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MK1P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ckn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
@@ -33,12 +34,12 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l13 lab=clkb}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=ckn}
 C {lab_pin.sym} 1520 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MK3P L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MK3P L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l17 lab=cks}
 C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=ckn}
-C {lab_pin.sym} 2020 -30 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 2020 -30 0 1 {name=l19 lab=mk3}
 C {lab_pin.sym} 2020 0 0 1 {name=l20 lab=vdd}
-T {separate branch for the StrongARM} 2060 -10 0 0 0.2 0.2 {}
+T {separate branch for the StrongARM, a NOR with enb, series pfets twice as wide so cks rises as before} 2060 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MK3N L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 1 {name=l21 lab=cks}
 C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=ckn}
@@ -193,3 +194,26 @@ C {devices/capa.sym} 1000 800 0 0 {name=CWQ m=1 value=20f}
 C {lab_pin.sym} 1000 770 0 1 {name=l135 lab=q}
 C {lab_pin.sym} 1000 830 0 1 {name=l136 lab=vss}
 T {wire estimate} 1060 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MK3E L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 1 {name=l137 lab=mk3}
+C {lab_pin.sym} -20 1000 0 0 {name=l138 lab=enb}
+C {lab_pin.sym} 20 970 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} 20 1000 0 1 {name=l140 lab=vdd}
+T {series with MK3P, opens while en is low} 60 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=MK3F L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 970 0 1 {name=l141 lab=cks}
+C {lab_pin.sym} 480 1000 0 0 {name=l142 lab=enb}
+C {lab_pin.sym} 520 1030 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 520 1000 0 1 {name=l144 lab=vss}
+T {holds cks low, the StrongARM in reset, while en is low} 560 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MKEP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1030 0 1 {name=l145 lab=enb}
+C {lab_pin.sym} 980 1000 0 0 {name=l146 lab=en}
+C {lab_pin.sym} 1020 970 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 1020 1000 0 1 {name=l148 lab=vdd}
+T {en inverter, static, minimum} 1060 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MKEN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 1 {name=l149 lab=enb}
+C {lab_pin.sym} 1480 1000 0 0 {name=l150 lab=en}
+C {lab_pin.sym} 1520 1030 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 1520 1000 0 1 {name=l152 lab=vss}

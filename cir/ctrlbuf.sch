@@ -16,6 +16,7 @@ C {ipin.sym} -400 320 0 0 {name=p9 lab=d_eoc}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=d_fail}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=d_osc_en}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=d_lf_reset}
+C {ipin.sym} -400 460 0 0 {name=p23 lab=d_q_en}
 C {opin.sym} -400 480 0 0 {name=p13 lab=rst_n_logic}
 C {opin.sym} -400 520 0 0 {name=p14 lab=c0}
 C {opin.sym} -400 560 0 0 {name=p15 lab=c1}
@@ -26,6 +27,7 @@ C {opin.sym} -400 720 0 0 {name=p19 lab=eoc}
 C {opin.sym} -400 760 0 0 {name=p20 lab=cal_fail}
 C {opin.sym} -400 800 0 0 {name=p21 lab=osc_en}
 C {opin.sym} -400 840 0 0 {name=p22 lab=lf_reset}
+C {opin.sym} -400 880 0 0 {name=p24 lab=q_en}
 T {buffer rst_n_logic} 0 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0a L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=mid_rst_n_logic}
@@ -296,3 +298,30 @@ C {devices/capa.sym} 1200 3675 0 0 {name=Cw9 m=1 value=30f}
 C {lab_pin.sym} 1200 3645 0 1 {name=l179 lab=lf_reset}
 C {lab_pin.sym} 1200 3705 0 1 {name=l180 lab=vss}
 T {wire estimate} 1260 3665 0 0 0.2 0.2 {}
+T {buffer q_en} 0 3920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4000 0 0 {name=MP10a L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4030 0 1 {name=l181 lab=mid_q_en}
+C {lab_pin.sym} -20 4000 0 0 {name=l182 lab=d_q_en}
+C {lab_pin.sym} 20 3970 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 20 4000 0 1 {name=l184 lab=vdd}
+T {minimum input stage, one small gate load on the bridge} 60 3990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4150 0 0 {name=MN10a L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4120 0 1 {name=l185 lab=mid_q_en}
+C {lab_pin.sym} -20 4150 0 0 {name=l186 lab=d_q_en}
+C {lab_pin.sym} 20 4180 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 20 4150 0 1 {name=l188 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 4000 0 0 {name=MP10b L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 4030 0 1 {name=l189 lab=q_en}
+C {lab_pin.sym} 580 4000 0 0 {name=l190 lab=mid_q_en}
+C {lab_pin.sym} 620 3970 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 620 4000 0 1 {name=l192 lab=vdd}
+T {minimum, drives only the comparator's enable inverter and its wire} 660 3990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 4150 0 0 {name=MN10b L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 4120 0 1 {name=l193 lab=q_en}
+C {lab_pin.sym} 580 4150 0 0 {name=l194 lab=mid_q_en}
+C {lab_pin.sym} 620 4180 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 620 4150 0 1 {name=l196 lab=vss}
+C {devices/capa.sym} 1200 4075 0 0 {name=Cw10 m=1 value=30f}
+C {lab_pin.sym} 1200 4045 0 1 {name=l197 lab=q_en}
+C {lab_pin.sym} 1200 4105 0 1 {name=l198 lab=vss}
+T {wire estimate} 1260 4065 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ vin_p in_p 0 pulse({vdd/2-0.04+0.5m} {vdd/2-0.04-0.5m} 26n 1n 1n 30.25n 62.5n)
 vin_n in_n 0 pulse({vdd/2-0.04-0.5m} {vdd/2-0.04+0.5m} 26n 1n 1n 30.25n 62.5n)
 rin_p in_p inp 100
 rin_n in_n inn 100
-xcomparator vdd 0 inp inn clk clkb q comparator
+xcomparator vdd 0 inp inn clk clkb q vdd comparator
 
 * dac as the load of q and clkb, its outputs on held virtual grounds
 vvg1 vg1 0 {vdd/2-0.05}

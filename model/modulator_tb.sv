@@ -19,7 +19,7 @@ module modulator_tb;
     logic       osc;
     logic [4:0] cal_code;
     logic [4:0] bank_code;
-    logic       eoc, cal_fail, osc_en, lf_reset;
+    logic       eoc, cal_fail, osc_en, lf_reset, q_en;
     logic       q, bs;
     real        vin = 0.0;
     real        x2_decided;
@@ -58,7 +58,8 @@ module modulator_tb;
         .eoc     (eoc),
         .cal_fail(cal_fail),
         .osc_en  (osc_en),
-        .lf_reset(lf_reset)
+        .lf_reset(lf_reset),
+        .q_en    (q_en)
     );
 
     relax_osc oscillator (
@@ -72,6 +73,7 @@ module modulator_tb;
     rcdsm_loop loop (
         .clk       (clk),
         .lf_reset  (lf_reset),
+        .q_en      (q_en),
         .code      (bank_code),
         .vin       (vin),
         .q         (q),

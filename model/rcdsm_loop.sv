@@ -4,6 +4,7 @@
 module rcdsm_loop (
     input  logic       clk,
     input  logic       lf_reset,
+    input  logic       q_en,
     input  logic [4:0] code,
     input  real        vin,
     output logic       q,
@@ -238,7 +239,9 @@ module rcdsm_loop (
         rise_time = $realtime;
         advance();
         x2_sampled = x2;
-        decision = (x2 + cmp_offset_mv * 1.0e-3 > 0.0);
+
+        // Hold the last decision while the controller stops the quantizer
+        decision = q_en ? (x2 + cmp_offset_mv * 1.0e-3 > 0.0) : q;
         #(cmp_delay_ns);
         q = decision;
         level = q ? 1.0 : -1.0;

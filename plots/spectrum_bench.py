@@ -70,7 +70,7 @@ rclock clock_source clk 50
 xbias vdd 0 vref rst_n low vcm ib_ota1 ib_ota2 ib_osc ib_relax vbp vbpc vbn vbnc bias
 xint1 vdd 0 inp inn vg1p vg1n x1p x1n vcm ib_ota1 {bits} clear int1
 xint2 vdd 0 x1p x1n vg2p vg2n x2p x2n vcm ib_ota2 {bits} clear int2
-xcomparator vdd 0 x2p x2n clk clkb q comparator
+xcomparator vdd 0 x2p x2n clk clkb q high comparator
 xdac vdd 0 q clkb vbp vbpc vbn vbnc vg1p vg1n vg2p vg2n bs dac
 cbs bs 0 100f
 

@@ -6,6 +6,7 @@ module cal_ctrl #(
     parameter int TARGET = 128,
     parameter int PERIODS = 8,
     parameter int TIMEOUT = 2048,
+    parameter int SETTLE_CYCLES = 64,
     parameter logic [4:0] FALLBACK = 5'd14
 ) (
     input  logic       clk,
@@ -15,7 +16,8 @@ module cal_ctrl #(
     output logic       eoc,
     output logic       cal_fail,
     output logic       osc_en,
-    output logic       lf_reset
+    output logic       lf_reset,
+    output logic       q_en
 );
 
     typedef enum logic [2:0] {
@@ -23,6 +25,7 @@ module cal_ctrl #(
         DISCARD,
         COUNT,
         DECIDE,
+        SETTLE,
         DONE
     } state_t;
 
@@ -76,6 +79,7 @@ module cal_ctrl #(
             cal_fail    <= 1'b0;
             osc_en      <= 1'b0;
             lf_reset    <= 1'b0;
+            q_en        <= 1'b0;
         end else begin
             case (state)
                 // Start the oscillator and close the loop-filter reset only once reset is released, so
@@ -122,8 +126,9 @@ module cal_ctrl #(
                             state     <= DISCARD;
                             idle      <= '0;
                         end else if (kept == 5'd31) begin
-                            code  <= kept;
-                            state <= DONE;
+                            code   <= kept;
+                            state  <= SETTLE;
+                            cycles <= '0;
                         end else begin
                             // Count the neighbour of the last trial on the other side of the target
                             neighbour   = (kept == trial) ? trial + 5'd1 : trial - 5'd1;
@@ -136,9 +141,19 @@ module cal_ctrl #(
                             idle        <= '0;
                         end
                     end else begin
-                        code  <= (distance(cycles) < distance(last_count)) ? trial : last_trial;
-                        state <= DONE;
+                        code   <= (distance(cycles) < distance(last_count)) ? trial : last_trial;
+                        state  <= SETTLE;
+                        cycles <= '0;
                     end
+                end
+
+                // Run the quantizer with the reset still closed, so that the loop filter leaves the rail
+                // that the held DAC bit drove it to during the search before its reset opens
+                SETTLE: begin
+                    osc_en <= 1'b0;
+                    q_en   <= 1'b1;
+                    cycles <= cycles + 12'd1;
+                    if (cycles == 12'(SETTLE_CYCLES - 1)) state <= DONE;
                 end
 
                 DONE: begin
@@ -152,7 +167,8 @@ module cal_ctrl #(
 
             // Give up on a stopped oscillator
             if ((state == DISCARD || state == COUNT) && idle == 12'(TIMEOUT - 1)) begin
-                state    <= DONE;
+                state    <= SETTLE;
+                cycles   <= '0;
                 code     <= FALLBACK;
                 cal_fail <= 1'b1;
             end

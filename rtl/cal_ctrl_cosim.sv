@@ -3,7 +3,7 @@
 
 module cal_ctrl_cosim (
     input  logic [2:0] din,
-    output logic [8:0] dout
+    output logic [9:0] dout
 );
 
     // Keep one input and one output vector, because the co-simulation bridge reorders ports
@@ -15,7 +15,8 @@ module cal_ctrl_cosim (
         .eoc     (dout[5]),
         .cal_fail(dout[6]),
         .osc_en  (dout[7]),
-        .lf_reset(dout[8])
+        .lf_reset(dout[8]),
+        .q_en    (dout[9])
     );
 
 endmodule

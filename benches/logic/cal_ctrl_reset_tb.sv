@@ -4,13 +4,13 @@
 module cal_ctrl_reset_tb;
 
     localparam real CLOCK_NS = 31.25;
-    localparam int  OUTPUTS  = 9;
+    localparam int  OUTPUTS  = 10;
 
     logic       clk;
     logic       rst_n;
     logic       osc;
-    logic [8:0] dout;
-    logic [8:0] unknown = '0;
+    logic [9:0] dout;
+    logic [9:0] unknown = '0;
     int         samples = 0;
 
     // Controller through its co-simulation wrapper, as the system bench runs it

@@ -8,6 +8,7 @@ module cal_ctrl_tb;
     localparam int  PERIODS     = 8;
     localparam int  WAIT_CYCLES = 128;
     localparam int  TIMEOUT     = 2048;
+    localparam int  SETTLE_CYCLES = 64;
     localparam int  BANK_TOP    = 31;
     localparam int  COUNT_TOP   = 4095;
     localparam logic [4:0] FALLBACK   = 5'd14;
@@ -21,6 +22,7 @@ module cal_ctrl_tb;
     logic       cal_fail;
     logic       osc_en;
     logic       lf_reset;
+    logic       q_en;
     logic       model_osc;
 
     // Controller and oscillator model
@@ -32,7 +34,8 @@ module cal_ctrl_tb;
         .eoc     (eoc),
         .cal_fail(cal_fail),
         .osc_en  (osc_en),
-        .lf_reset(lf_reset)
+        .lf_reset(lf_reset),
+        .q_en    (q_en)
     );
 
     relax_osc oscillator (
@@ -99,6 +102,7 @@ module cal_ctrl_tb;
     int         trial_count = 0;
     realtime    release_time = 0.0;
     realtime    eoc_time = 0.0;
+    realtime    settle_time = 0.0;
     realtime    last_rise = 0.0;
     int         rises = 0;
     int         output_errors = 0;
@@ -118,7 +122,7 @@ module cal_ctrl_tb;
     end
 
     always @(code) begin
-        if (rst_n === 1'b1 && eoc === 1'b0 && trial_count > 0 && trial_count < 32) begin
+        if (rst_n === 1'b1 && q_en === 1'b0 && trial_count > 0 && trial_count < 32) begin
             trial_code[trial_count] = code;
             trial_time[trial_count] = $realtime;
             trial_count++;
@@ -126,6 +130,7 @@ module cal_ctrl_tb;
     end
 
     always @(posedge eoc) eoc_time = $realtime;
+    always @(posedge q_en) settle_time = $realtime;
 
     always @(posedge osc) begin
         if (rst_n === 1'b1) begin
@@ -134,15 +139,16 @@ module cal_ctrl_tb;
         end
     end
 
-    // Count the cycles on which the enables and eoc disagree
+    // Count the cycles on which the enables and eoc disagree: searching, settling or done
     always @(posedge clk) begin
         if (rst_n !== 1'b1) begin
             cycles_since_release = 0;
         end else begin
             cycles_since_release++;
             if (cycles_since_release > 2) begin
-                if (!((eoc === 1'b0 && osc_en === 1'b1 && lf_reset === 1'b1) ||
-                      (eoc === 1'b1 && osc_en === 1'b0 && lf_reset === 1'b0)))
+                if (!((eoc === 1'b0 && osc_en === 1'b1 && lf_reset === 1'b1 && q_en === 1'b0) ||
+                      (eoc === 1'b0 && osc_en === 1'b0 && lf_reset === 1'b1 && q_en === 1'b1) ||
+                      (eoc === 1'b1 && osc_en === 1'b0 && lf_reset === 1'b0 && q_en === 1'b1)))
                     output_errors++;
             end
         end
@@ -241,15 +247,15 @@ module cal_ctrl_tb;
     // Wait for eoc, at most as long as the slowest search allowed
     task automatic finish(input real scale);
         realtime limit;
-        limit = $realtime + real'(WAIT_CYCLES + 6 * TIMEOUT) * CLOCK_NS
+        limit = $realtime + real'(WAIT_CYCLES + 6 * TIMEOUT + SETTLE_CYCLES) * CLOCK_NS
                 + 6.0 * real'(PERIODS + 2) * period_ns(scale, BANK_TOP);
         while (eoc !== 1'b1 && $realtime < limit) @(posedge clk);
         check(eoc === 1'b1, "eoc never rose");
     endtask
 
-    // Drop the final decision, which changes the code one cycle ahead of eoc
+    // Drop the final decision, which changes the code one cycle ahead of the settling
     function automatic int trials_before_eoc();
-        if (trial_count > 1 && eoc_time - trial_time[trial_count - 1] < 2.5 * CLOCK_NS)
+        if (trial_count > 1 && settle_time - trial_time[trial_count - 1] < 2.5 * CLOCK_NS)
             return trial_count - 1;
         return trial_count;
     endfunction
@@ -263,7 +269,11 @@ module cal_ctrl_tb;
         check(eoc === 1'b1, "eoc fell after the end");
         check(cal_fail === expected_fail, $sformatf("cal_fail is %b after the end", cal_fail));
         check(osc_en === 1'b0 && lf_reset === 1'b0, "osc_en or lf_reset still high after eoc");
+        check(q_en === 1'b1, "q_en low after eoc");
         check(output_errors == 0, $sformatf("enables and eoc disagreed on %0d cycles", output_errors));
+        check(eoc_time - settle_time > (real'(SETTLE_CYCLES) - 0.5) * CLOCK_NS &&
+              eoc_time - settle_time < (real'(SETTLE_CYCLES) + 0.5) * CLOCK_NS,
+              $sformatf("q_en rose %.2f cycles ahead of eoc", (eoc_time - settle_time) / CLOCK_NS));
     endtask
 
     // Judge a completed search against the period equation
@@ -324,9 +334,9 @@ module cal_ctrl_tb;
             shortest += real'(PERIODS) * period_ns(scale, trial_code[t]) - CLOCK_NS;
             longest  += real'(PERIODS + 1) * period_ns(scale, trial_code[t]) + 6.0 * CLOCK_NS;
         end
-        check(eoc_time - release_time >= shortest && eoc_time - release_time <= longest,
+        check(settle_time - release_time >= shortest && settle_time - release_time <= longest,
               $sformatf("search took %.1f ns, expected %.1f to %.1f ns",
-                        eoc_time - release_time, shortest, longest));
+                        settle_time - release_time, shortest, longest));
     endtask
 
     // Judge a search that gave up on a stopped oscillator. The wait ends on a clock edge, while the
@@ -338,12 +348,12 @@ module cal_ctrl_tb;
         check(eoc === 1'b1 && cal_fail === 1'b1, $sformatf("eoc %b, cal_fail %b", eoc, cal_fail));
         check(code === FALLBACK, $sformatf("fallback code %0d", code));
         if (rises == 0 || last_rise + 4.0 * CLOCK_NS < wait_end) begin
-            waited = eoc_time - release_time;
+            waited = settle_time - release_time;
             check(waited >= real'(WAIT_CYCLES + TIMEOUT) * CLOCK_NS &&
                   waited <= real'(WAIT_CYCLES + TIMEOUT + 2) * CLOCK_NS,
                   $sformatf("gave up %.2f cycles after reset", waited / CLOCK_NS));
         end else begin
-            waited = eoc_time - last_rise;
+            waited = settle_time - last_rise;
             check(waited >= real'(TIMEOUT + 1) * CLOCK_NS && waited <= real'(TIMEOUT + 4) * CLOCK_NS,
                   $sformatf("gave up %.2f cycles after the last edge", waited / CLOCK_NS));
         end
@@ -391,9 +401,10 @@ module cal_ctrl_tb;
         seed = seed + 1;
         rst_n = 1'b0;
         #1.0;
-        check(code === RESET_CODE && eoc === 1'b0 && cal_fail === 1'b0 && osc_en === 1'b0 && lf_reset === 1'b0,
-              $sformatf("outputs in reset: code %0d, eoc %b, cal_fail %b, osc_en %b, lf_reset %b",
-                        code, eoc, cal_fail, osc_en, lf_reset));
+        check(code === RESET_CODE && eoc === 1'b0 && cal_fail === 1'b0 && osc_en === 1'b0 && lf_reset === 1'b0
+              && q_en === 1'b0,
+              $sformatf("outputs in reset: code %0d, eoc %b, cal_fail %b, osc_en %b, lf_reset %b, q_en %b",
+                        code, eoc, cal_fail, osc_en, lf_reset, q_en));
         #(hold_ns);
         rst_n = 1'b1;
         finish(scale);

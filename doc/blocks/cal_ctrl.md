@@ -1,6 +1,6 @@
 # Calibration controller
 
-cal_ctrl (rtl/cal_ctrl.sv) sets the 5-bit bank code of int1, int2 and the oscillator by a successive-approximation search at every power-up. It runs on clkb at 32 MHz and resets asynchronously on rst_n. The oscillator output is synchronized by two flip-flops, and the controller acts on its rising edges only. The same RTL runs inside the transistor-level system bench through ngspice's d_cosim, wrapped by rtl/cal_ctrl_cosim.sv into one input vector {osc, rst_n, clk} and one output vector {lf_reset, osc_en, cal_fail, eoc, code}.
+cal_ctrl (rtl/cal_ctrl.sv) sets the 5-bit bank code of int1, int2 and the oscillator by a successive-approximation search at every power-up. It runs on clkb at 32 MHz and resets asynchronously on rst_n. The oscillator output is synchronized by two flip-flops, and the controller acts on its rising edges only. The same RTL runs inside the transistor-level system bench through ngspice's d_cosim, wrapped by rtl/cal_ctrl_cosim.sv into one input vector {osc, rst_n, clk} and one output vector {q_en, lf_reset, osc_en, cal_fail, eoc, code}.
 
 ## Ports
 
@@ -13,7 +13,8 @@ cal_ctrl (rtl/cal_ctrl.sv) sets the 5-bit bank code of int1, int2 and the oscill
 | eoc | output | high once the search has ended, held until reset |
 | cal_fail | output | high when a trial saw no oscillator edge for 2048 cycles |
 | osc_en | output | enables the oscillator from the first clock after reset until the end |
-| lf_reset | output | closes the integrator reset over the same interval as osc_en |
+| lf_reset | output | closes the integrator reset from the first clock after reset until eoc |
+| q_en | output | enables the quantizer for the last 64 cycles before eoc and after it, low in reset and during the search |
 
 ## Parameters
 
@@ -23,6 +24,7 @@ cal_ctrl (rtl/cal_ctrl.sv) sets the 5-bit bank code of int1, int2 and the oscill
 | PERIODS | 8 | oscillator periods counted in each trial |
 | TARGET | 128 | count of eight periods at 2 MHz |
 | TIMEOUT | 2048 | cycles without an oscillator edge that end the search |
+| SETTLE_CYCLES | 64 | cycles with the quantizer running and the reset closed before eoc |
 | FALLBACK | 14 | nominal code loaded when the search gives up |
 
 ## Operation
@@ -32,14 +34,17 @@ cal_ctrl (rtl/cal_ctrl.sv) sets the 5-bit bank code of int1, int2 and the oscill
 | WAIT_START | raises osc_en and lf_reset, counts cycles | 128 cycles have passed |
 | DISCARD | skips the oscillator period in which the code changed | a rising edge arrives |
 | COUNT | counts clock cycles | eight more rising edges have arrived |
-| DECIDE | keeps the trial's bit when the count is below 128 and sets the next trial | at once, to DISCARD or DONE |
-| DONE | raises eoc, lowers osc_en and lf_reset, holds the code | reset only |
+| DECIDE | keeps the trial's bit when the count is below 128 and sets the next trial | at once, to DISCARD or SETTLE |
+| SETTLE | lowers osc_en, raises q_en, keeps lf_reset high, counts cycles | 64 cycles have passed |
+| DONE | raises eoc, lowers lf_reset, holds the code and q_en | reset only |
 
 The search starts from code 16 and tries bits 4 to 0 in turn. A bit is kept when eight periods take fewer than 128 cycles, because a fast oscillator means a small RC and needs more bank units. After bit 0 a sixth trial counts the neighbouring code on the other side of 128 (the last trial plus one if bit 0 was kept, minus one if it was dropped), and the code whose count lies nearer 128 is kept. A tie keeps the fifth trial. When all five bits are kept the search ends on code 31 without the sixth trial.
 
-The trial count holds at 4095 instead of wrapping, so an oscillator with a period between 512 and 2048 cycles drops every bit (see the note on the very slow oscillator). A trial in DISCARD or COUNT that sees no rising edge for 2048 cycles ends the search at once with code 14 and cal_fail high, and eoc follows one cycle later.
+The trial count holds at 4095 instead of wrapping, so an oscillator with a period between 512 and 2048 cycles drops every bit (see the note on the very slow oscillator). A trial in DISCARD or COUNT that sees no rising edge for 2048 cycles ends the search at once with code 14 and cal_fail high.
 
-A calibration takes 4 us of wait and about nine oscillator periods for each of the six trials. On the oscillator model with its design parameters the search ends on code 13 about 31 us after reset, and on codes 31 and 1 in 24 us and 35 us at 0.7 and 1.4 times the design RC. A stopped oscillator gives eoc 68 us after reset.
+Every search ends in SETTLE, the timeout included. While the search runs, q_en is low, so the quantizer holds its last decision and the DAC does not switch, which saves the comparator's and the DAC's switching current and most of the transistor simulation's time. The held DAC bit then drives int1 and int2 to a rail through their reset leaks (ten R_u, a DC gain of five for int1). In SETTLE the oscillator is disabled and q_en rises, so the loop runs as a damped modulator with the reset still closed. At tt it left the rails within 0.8 us, and SETTLE gives it 2 us, so the integrators are in their normal state when DONE opens the reset and raises eoc one cycle later.
+
+A calibration takes 4 us of wait, about nine oscillator periods for each of the six trials and 2 us of SETTLE. On the oscillator model with its design parameters eoc comes with code 13 about 33 us after reset, and with codes 31 and 1 after 26 us and 37 us at 0.7 and 1.4 times the design RC. A stopped oscillator gives eoc 70 us after reset.
 
 ## Testbench
 
@@ -50,8 +55,8 @@ The expected result is worked out from the oscillator's period equation, with ea
 - the first trial is on code 16, and each next trial keeps or drops one bit and sets the next,
 - a bit is kept only where the count can be below 128, and dropped only where it can be 128 or more,
 - the sixth trial is next to the fifth, and the result is one of the two,
-- eoc comes within the time that the wait and the trial periods allow,
-- osc_en and lf_reset are high from the third clock edge after reset until eoc, and low with eoc,
+- the search ends (q_en rises) within the time that the wait and the trial periods allow, and eoc comes 64 cycles later,
+- from the third clock edge after reset every cycle is searching (osc_en and lf_reset high, q_en low), settling (lf_reset and q_en high, osc_en low) or done (eoc and q_en high, osc_en and lf_reset low), in that order,
 - the code, eoc and cal_fail hold for 3 us after eoc.
 
 | Case | Runs | What it checks |
@@ -59,8 +64,8 @@ The expected result is worked out from the oscillator's period equation, with ea
 | RC sweep | rc_scale 0.55 to 1.80 in steps of 0.01 | the search across the bank and beyond both ends, where it must end on code 31 or 0 |
 | Exact count | rc_scale that puts eight periods at exactly 4000 ns on each code 0 to 31 | a count of exactly 128 drops the bit, and the search ends on that code |
 | Slow oscillator | 4160, 6200, 8250 and 12000 counts at code 16 | counts beyond 4095 drop every bit, and no cal_fail is raised |
-| Stopped oscillator | osc held low, and held high, from reset | code 14 and cal_fail, with eoc between 2176 and 2178 cycles after reset |
-| Stop in the search | osc stops a quarter period after rising edge 3, 9, 14, 19, 30, 45 or 53, from the wait to the sixth trial | code 14 and cal_fail, with eoc 2049 to 2052 cycles after the last rising edge |
+| Stopped oscillator | osc held low, and held high, from reset | code 14 and cal_fail, with the search ending 2176 to 2178 cycles after reset |
+| Stop in the search | osc stops a quarter period after rising edge 3, 9, 14, 19, 30, 45 or 53, from the wait to the sixth trial | code 14 and cal_fail, with the search ending 2049 to 2052 cycles after the last rising edge |
 | Reset in the search | rst_n low for 100 ns or 2 us in the wait and after 5, 20, 40 and 56 edges | every output at its reset value during reset, then a complete search |
 | Reset after a failure | a stopped search, then reset and a running oscillator | cal_fail is cleared and the search is right |
 | Chatter | every edge bounces twice within 3.5 ns, rc_scale 0.6 to 1.8 | edges that bounce within one clock period count once |
@@ -71,7 +76,7 @@ Note that a pulse that spans a clock edge is sampled and counted as a rising edg
 
 ## Reset test
 
-The reset test (benches/logic/cal_ctrl_reset_tb.sv) runs the co-simulation wrapper, so that the wrapper's port order is exercised too. Every input starts unknown. Reset is then asserted with the clock stopped, held for 8 cycles with the clock running, and released between two clock edges with osc low, and the controller runs 200 more cycles. Every output bit is sampled at those four points and at every cycle after release, and the test prints `reset_unknowns = N`, the number of the nine output bits that were X or Z at any sample.
+The reset test (benches/logic/cal_ctrl_reset_tb.sv) runs the co-simulation wrapper, so that the wrapper's port order is exercised too. Every input starts unknown. Reset is then asserted with the clock stopped, held for 8 cycles with the clock running, and released between two clock edges with osc low, and the controller runs 200 more cycles. Every output bit is sampled at those four points and at every cycle after release, and the test prints `reset_unknowns = N`, the number of the ten output bits that were X or Z at any sample.
 
 ## Running the benches
 

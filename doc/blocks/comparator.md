@@ -1,6 +1,6 @@
 # Quantizer and clock buffer
 
-The comparator cell contains the clock buffer, a StrongARM latch, a NOR SR latch and an output buffer. The raw clock from the pin goes through one inverter and then two parallel inverters. One of them gives clkb, the buffered clock of the same polarity for the DAC latch and the calibration logic, and the other drives only the StrongARM, so a load on clkb does not slow the quantizer.
+The comparator cell contains the clock buffer, a StrongARM latch, a NOR SR latch and an output buffer. The raw clock from the pin goes through one inverter and then two parallel stages. One, an inverter, gives clkb, the buffered clock of the same polarity for the DAC latch and the calibration logic. The other drives only the StrongARM, so a load on clkb does not slow the quantizer. It is a NOR of the inverted clock and the inverted enable, so while en is low the StrongARM stays in reset, q holds its last decision and the DAC does not switch. Its series pfets are twice the width of the former inverter's, so the StrongARM's clock rises as fast as before.
 
 The StrongARM evaluates while the clock is high and resets both outputs to vdd while it is low. The input pair is nfet_01v8_lvt (W/L = 8/0.25 in 4 fingers, one instance a side), which keeps the pair conducting at a common mode of vdd/2 at ss_cold. The cross-coupled PMOS and the reset devices are pfet_01v8_lvt, because the plain PMOS threshold leaves almost no overdrive at 1.62 V and -40 C. Inverters on the two outputs feed a NOR SR latch, which holds q through the reset phase, and q is buffered from the latch with a matching dummy on the other side.
 
@@ -13,6 +13,7 @@ The StrongARM evaluates while the clock is high and resets both outputs to vdd w
 | clk | input | raw clock from the pin |
 | clkb | output | buffered clock, same polarity |
 | q | output | 1 when inp > inn at the rising edge, held until the next decision |
+| en | input | quantizer enable (q_en of the calibration controller), high to decide on every rising edge |
 
 ## Results
 
@@ -23,4 +24,4 @@ The figures come from a transient with the clock through 50 Ohm and 200 ps edges
 | q valid after the rising clock, 1 mV input (ns) | 0.62 | 0.88 | 0.48 |
 | clk to clkb delay, rising / falling (ps) | 180 / 200 | 260 / 260 | 160 / 160 |
 
-Every decision was right at all three corners. The input-referred offset was not simulated. The input pair has 2 um2 of gate area a side, which you should expect to give a sigma of a few mV.
+These figures are of the comparator before the enable was added. Every decision was right at all three corners. The input-referred offset was not simulated. The input pair has 2 um2 of gate area a side, which you should expect to give a sigma of a few mV.

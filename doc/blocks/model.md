@@ -13,10 +13,10 @@ All voltages are differential and every element is the one of a single side. The
 | int1 | v_g1 = v_c1 + x1, dv_c1/dt = ((v_in - v_g1) / (R_in + R_s) - 2 d1 I1) / C1, dx1/dt = -ω_u (x1 / A0 + v_g1) |
 | int2 | v_g2 = v_z + v_c2 + x2, i2 = (x1 - v_g2) / R2 + 2 d2 I2, dv_z/dt = (i2 - v_z / R_z) / C_z, dv_c2/dt = i2 / C2, dx2/dt = -ω_u (x2 / A0 + v_g2) |
 | Output limit | x1 and x2 are held within ±V_swing |
-| Comparator | at the rising clock edge, q = 1 when x2 + V_os > 0, valid t_cmp later |
+| Comparator | at the rising clock edge, q = 1 when x2 + V_os > 0, valid t_cmp later; q holds while q_en is low |
 | DAC | d1 (DAC1) and d2 (DAC2) are +1 while the latched bit is 1, else -1. Each switches max(T/2, t_cmp) plus its own delay for a rising or a falling bit after the rising edge, plus the extra delay of the delay sweep |
 
-The bank is C1 = C2 = (31 + code) C_u. R_in = 2 R_u, R2 = 3 R_u and R_z = 0.6 R_u are the built ratios, and C_z, the MIM capacitor across each R_z, is taken as 3.4 C_u. v_c1 and v_c2 are the voltages across the banks and v_z the voltage across R_z. While lf_reset is high every state is held at zero. Both inversions of the active-RC stages are kept, so DAC1 subtracts from the input current of int1 while DAC2 adds to that of int2, and the bitstream is 1 for a positive input, as on the pins.
+The bank is C1 = C2 = (31 + code) C_u. R_in = 2 R_u, R2 = 3 R_u and R_z = 0.6 R_u are the built ratios, and C_z, the MIM capacitor across each R_z, is taken as 3.4 C_u. v_c1 and v_c2 are the voltages across the banks and v_z the voltage across R_z. While lf_reset is high every state is held at zero, so the model does not follow the rail that the held DAC bit drives the integrators to during the search, and starts each conversion from zero. Both inversions of the active-RC stages are kept, so DAC1 subtracts from the input current of int1 while DAC2 adds to that of int2, and the bitstream is 1 for a positive input, as on the pins.
 
 The oscillator model runs at T_osc = 4 r (τ1 + 1/ω_u) + 4 (t_d + 1/ω_u), with τ1 = R_in C_u (31 + code) and the tap ratio r = 1.55 of the relax cell's ladders.
 
