@@ -31,21 +31,19 @@ These are tt figures of the first cut on the schematic at 1.8 V, before int1 was
 
 ## Testbenches
 
-The supply testbench (benches/supply.sp) runs three oscillators at the nominal code 14, each with its own bias cell, on vdd_min, vdd and vdd_max. It times eight periods of each, as the calibration counter does, from the seventh rising edge to the fifteenth. It prints the three frequencies (f_low_mhz, f_nom_mhz and f_high_mhz) and shift_pct, the spread of the three frequencies over the frequency at vdd.
-
-The oscillators start from the operating point, where the bias is already at its DC level. Their frequency and the average of vcm settle within the first four periods, which is 2 us at ss_cold and 1.6 us at ff_hot, so the seventh edge (4.0 us at ss_cold) leaves twice that time. The filters of the bias cell do not set this time, because they feed only the DAC. Note that the period scatters by about 0.03% from one 4-period average to the next at the 0.5 ns step, and shift_pct moved by up to 0.08 points between 8-period windows started from the third edge on. At ss_cold the corner's vdd equals vdd_min, so f_low_mhz and f_nom_mhz come from two copies at the same supply, and their difference shows this scatter.
+The supply testbench (benches/supply.sp) runs one oscillator at the nominal code 14 on its own bias cell three times, on vdd_min, vdd and vdd_max, and skips a run whose supply equals one already run (vdd is vdd_min at ss_cold and vdd_max at ff_hot). The oscillator is enabled at 1 us, after the bias and the integrator copy have settled, so it starts without chatter. The bench times eight periods, as the calibration counter does, from the first rising edge after 3.5 us, and prints the three frequencies (f_low_mhz, f_nom_mhz and f_high_mhz) and shift_pct, the spread of the three frequencies over the frequency at vdd. It runs at reltol 1e-4 with a 1 ns step and without device bypass, which kept every frequency within 0.01% of a reference run at reltol 1e-5 with a 0.25 ns step (note on the settings of the latch benches).
 
 The startup testbench (benches/startup.sp) ramps the supply from 0 V to vdd in 1 us with vref following it and rst_n released at 10 us. It prints ready_us, the later of two times: the last time any bias output left 1% of its final value, and the third edge of a run of clean oscillator periods. The two oscillator bias currents are judged on 0.5 us averages, because every oscillator edge kicks them by about 15% for a few nanoseconds.
 
 | Figure | Run | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| f_low_mhz | supply | 1.9220 | 1.5321 | 2.4934 | |
-| f_nom_mhz | supply | 1.9278 | 1.5321 | 2.4967 | |
-| f_high_mhz | supply | 1.9309 | 1.5447 | 2.4967 | |
-| shift_pct | supply | 0.46% | 0.82% | 0.13% | at most 1% |
+| f_low_mhz | supply | 1.9211 | 1.5318 | 2.4907 | |
+| f_nom_mhz | supply | 1.9267 | 1.5318 | 2.4932 | |
+| f_high_mhz | supply | 1.9296 | 1.5442 | 2.4932 | |
+| shift_pct | supply | 0.44% | 0.81% | 0.10% | at most 1% |
 | ready_us | startup | 2.61 us | 3.88 us | 2.40 us | at most 10 us |
 
-The figures come from one run of `signoff sim signoff/modulator.toml supply --corner CORNER` and one of `signoff sim signoff/modulator.toml opamp stability startup --corner CORNER` at each corner on 2026-12-20, with int1's extraction in the oscillator and relax and bias as schematics. The supply bench runs at a reltol of 1e-4 with device bypass and a 1 ns step limit. At those settings its figure can move by more than half a point where the comparator's delay follows the supply: a scratch run of one of the comparator variants in the note on the window width under mismatch gave 1.63% with one thread and 0.98% with two threads at ss_cold, and 0.995% at a reltol of 1e-5 and a 0.2 ns step. One supply run took 5.4 to 7.4 minutes of CPU time in the CI run of commit d8aecef, and one startup run 1.1 to 3.3 minutes.
+The supply figures come from one run of `signoff sim signoff/modulator.toml supply --corner CORNER` at each corner on 2026-12-21 with the deck described above, and the startup figures from one run of `signoff sim signoff/modulator.toml opamp stability startup --corner CORNER` at each corner on 2026-12-20, with int1's extraction in the oscillator and relax and bias as schematics. One supply run took 1.1 to 2.2 minutes of CPU time beside other simulations, against 4.5 to 7.8 minutes for the former deck, which ran three oscillators in one matrix. One startup run took 1.1 to 3.3 minutes in the CI run of commit d8aecef.
 
 ## Start-up behaviour
 

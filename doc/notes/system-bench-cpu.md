@@ -104,4 +104,6 @@ The calibrate-and-convert deck now runs at reltol 1e-4 without device bypass and
 
 The time still goes where the second round found it. Counted as accepted time points per microsecond of the accurate deck at tt, the supply ramp takes 1950, the reset hold 2600, the wait and the search 2750 to 2900, and the conversion 2600. The quantizer and the DAC switch on every clock edge in every phase. During the search the integrators are held in reset, so there the switching only keeps them in their normal state.
 
-A copy of the deck whose StrongARM clock was held low by a bench source until 37.7 us (4 us before eoc) shows what stopping the quantizer during the search would give. It took 1682 s against 2050 s (18% less), and the supply current during the search fell from 1.715 to 1.456 mA. With the quantizer stopped the DAC holds its last bit, and the static I1 through int1's reset leak (ten R_u, a DC gain of five) drove int1 to its rail at -1.77 V for the whole search. It came back within the 4 us before eoc only because the quantizer restarted there. The product would need the controller to restart the quantizer a trial or more before the reset opens, on every path that ends the search, the timeout included, to keep the integrators off their rails when the reset opens. That change was not made, because the run now fits the CPU budget without it (README, continuous integration). It stays a candidate for the calibration's power.
+A copy of the deck whose StrongARM clock was held low by a bench source until 37.7 us (4 us before eoc) showed what stopping the quantizer during the search would give. It took 1682 s against 2050 s (18% less), and the supply current during the search fell from 1.715 to 1.456 mA. With the quantizer stopped the DAC holds its last bit, and the static I1 through int1's reset leak drove int1 to its rail at -1.77 V for the whole search. It left the rail within 0.8 us once the quantizer ran again.
+
+The controller now stops the quantizer in reset and during the search, and runs it for 64 cycles with the reset closed before eoc (note on the quantizer stopped during the search). The supply bench and the measurement decks of the system bench, which the first round left at reltol 1e-4 with device bypass, now run without bypass, and the supply bench runs its three oscillators one at a time (note on the settings of the latch benches).
