@@ -43,7 +43,7 @@ The startup testbench (benches/startup.sp) ramps the supply from 0 V to vdd in 1
 | shift_pct | supply | 0.44% | 0.81% | 0.10% | at most 1% |
 | ready_us | startup | 2.61 us | 3.88 us | 2.40 us | at most 10 us |
 
-The supply figures come from one run of `signoff sim signoff/modulator.toml supply --corner CORNER` at each corner on 2026-12-21 with the deck described above, and the startup figures from one run of `signoff sim signoff/modulator.toml opamp stability startup --corner CORNER` at each corner on 2026-12-20, with int1's extraction in the oscillator and relax and bias as schematics. One supply run took 1.1 to 2.2 minutes of CPU time beside other simulations, against 4.5 to 7.8 minutes for the former deck, which ran three oscillators in one matrix. One startup run took 1.1 to 3.3 minutes in the CI run of commit d8aecef.
+The supply figures come from one run of `signoff sim signoff/modulator.toml supply --corner CORNER` at each corner on 2026-12-21 with the deck described above, and the startup figures from one run of `signoff sim signoff/modulator.toml opamp stability startup --corner CORNER` at each corner on 2026-12-20, with int1's extraction in the oscillator and relax and bias as schematics. One supply run took 1.4 to 2.2 minutes of CPU time beside other simulations, against 4.5 to 7.8 minutes for the former deck at the same load, which ran three oscillators in one matrix. One startup run took 1.1 to 3.3 minutes in the CI run of commit d8aecef.
 
 ## Start-up behaviour
 
