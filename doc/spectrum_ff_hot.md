@@ -12,11 +12,11 @@ The model runs at the same code with the same source amplitude, frequency and so
 |---|---|
 | Command | make spectrum (SPECTRUM_CYCLES=4096 signoff sim plots/plots.toml spectrum --corner ff_hot) |
 | Corner | ff_hot |
-| Date | 2026-12-21 15:00 UTC |
-| Commit | d3c517b |
+| Date | 2026-12-21 16:17 UTC |
+| Commit | f271885 |
 | Exit status of the run | 0 |
-| CPU minutes, whole bench | 39.7 |
-| CPU minutes, transistor loop | 38.3 |
+| CPU minutes, whole bench | 45.7 |
+| CPU minutes, transistor loop | 43.8 |
 
 ## Spectrum
 
@@ -24,24 +24,24 @@ The transistor figures come from one record of 4096 cycles. The model figures co
 
 | Figure | Transistors | Model |
 |---|---|---|
-| Code of the conversion | 26 | 26, where its own calibration found 26 |
+| Code of the conversion | 26 | 26, where its own calibration found 25 |
 | Source, differential peak | 256.86 mV | 256.86 mV |
 | Input frequency | 101.5625 kHz | 101.5625 kHz |
 | Cycles of the record | 4096 | 4096 |
 | Input at the pins | -6.03 dBFS | -6.03 dBFS |
-| SNDR in 250 kHz, noiseless | 68.2 dB | 72.3 dB |
-| SNDR over 32 records, mean and sigma | | 69.9 dB, 1.6 dB |
-| SNDR over 32 records, lowest to highest | | 67.3 to 72.9 dB |
-| Noise in 250 kHz | -74.2 dBFS | -78.3 dBFS |
-| Noise from 0.5 to 2 MHz | -31.4 dBFS | -30.5 dBFS |
-| Noise from 0.5 to 2 MHz, mean over 32 records | | -30.7 dBFS |
-| x1 at the decisions, rms and peak | 135.3 mV, 431.3 mV | not given, the model writes only its bitstream |
-| x2 at the decisions, rms and peak | 72.6 mV, 221.7 mV | not given, the model writes only its bitstream |
-| SNDR with the model's noise | 66.1 dB, estimate | 67.2 dB, mean of 32 records |
+| SNDR in 250 kHz, noiseless | 73.6 dB | 71.1 dB |
+| SNDR over 32 records, mean and sigma | | 69.8 dB, 1.2 dB |
+| SNDR over 32 records, lowest to highest | | 67.4 to 74.2 dB |
+| Noise in 250 kHz | -79.7 dBFS | -77.2 dBFS |
+| Noise from 0.5 to 2 MHz | -31.2 dBFS | -30.9 dBFS |
+| Noise from 0.5 to 2 MHz, mean over 32 records | | -30.3 dBFS |
+| x1 at the decisions, rms and peak | 133.2 mV, 403.1 mV | not given, the model writes only its bitstream |
+| x2 at the decisions, rms and peak | 70.8 mV, 201.8 mV | not given, the model writes only its bitstream |
+| SNDR with the model's noise | 68.7 dB, estimate | 67.2 dB, mean of 32 records |
 
 ngspice's transient analysis makes no noise, so the noise is added as a power. The model's noise sources (the loop filter's thermal noise at the input and the DAC's white and flicker noise, from the block decks' .noise runs) add a power of -76.4 dBFS to its mean noise in 250 kHz over its records. That power is added to the transistor record's noise in 250 kHz, and the estimate is the SNDR that results.
 
-Note that the three bins next to DC that the measurement leaves out span 23.4 kHz in a record of 4096 cycles, so most of the DAC's flicker noise falls outside the estimate. Taken as one record of 131072 cycles, the model gives 69.7 dB without noise and 65.7 dB with it.
+Note that the three bins next to DC that the measurement leaves out span 23.4 kHz in a record of 4096 cycles, so most of the DAC's flicker noise falls outside the estimate. Taken as one record of 131072 cycles, the model gives 69.7 dB without noise and 65.8 dB with it.
 
 ## Decision check
 

@@ -12,11 +12,11 @@ The model runs at the same code with the same source amplitude, frequency and so
 |---|---|
 | Command | make spectrum (SPECTRUM_CYCLES=4096 signoff sim plots/plots.toml spectrum --corner ss_cold) |
 | Corner | ss_cold |
-| Date | 2026-12-21 15:01 UTC |
-| Commit | d3c517b |
+| Date | 2026-12-21 16:19 UTC |
+| Commit | f271885 |
 | Exit status of the run | 0 |
-| CPU minutes, whole bench | 40.8 |
-| CPU minutes, transistor loop | 39.4 |
+| CPU minutes, whole bench | 47.7 |
+| CPU minutes, transistor loop | 41.7 |
 
 ## Spectrum
 
@@ -29,19 +29,19 @@ The transistor figures come from one record of 4096 cycles. The model figures co
 | Input frequency | 101.5625 kHz | 101.5625 kHz |
 | Cycles of the record | 4096 | 4096 |
 | Input at the pins | -5.98 dBFS | -5.98 dBFS |
-| SNDR in 250 kHz, noiseless | 66.5 dB | 68.0 dB |
-| SNDR over 32 records, mean and sigma | | 67.4 dB, 1.1 dB |
-| SNDR over 32 records, lowest to highest | | 65.8 to 69.9 dB |
-| Noise in 250 kHz | -72.5 dBFS | -74.0 dBFS |
-| Noise from 0.5 to 2 MHz | -29.9 dBFS | -26.0 dBFS |
-| Noise from 0.5 to 2 MHz, mean over 32 records | | -28.1 dBFS |
-| x1 at the decisions, rms and peak | 144.5 mV, 466.9 mV | not given, the model writes only its bitstream |
-| x2 at the decisions, rms and peak | 76.2 mV, 261.0 mV | not given, the model writes only its bitstream |
-| SNDR with the model's noise | 65.5 dB, estimate | 66.3 dB, mean of 32 records |
+| SNDR in 250 kHz, noiseless | 64.7 dB | 66.5 dB |
+| SNDR over 32 records, mean and sigma | | 66.0 dB, 1.3 dB |
+| SNDR over 32 records, lowest to highest | | 63.1 to 68.9 dB |
+| Noise in 250 kHz | -70.7 dBFS | -72.5 dBFS |
+| Noise from 0.5 to 2 MHz | -31.5 dBFS | -28.1 dBFS |
+| Noise from 0.5 to 2 MHz, mean over 32 records | | -28.3 dBFS |
+| x1 at the decisions, rms and peak | 142.8 mV, 455.0 mV | not given, the model writes only its bitstream |
+| x2 at the decisions, rms and peak | 73.9 mV, 250.9 mV | not given, the model writes only its bitstream |
+| SNDR with the model's noise | 64.1 dB, estimate | 65.3 dB, mean of 32 records |
 
-ngspice's transient analysis makes no noise, so the noise is added as a power. The model's noise sources (the loop filter's thermal noise at the input and the DAC's white and flicker noise, from the block decks' .noise runs) add a power of -78.1 dBFS to its mean noise in 250 kHz over its records. That power is added to the transistor record's noise in 250 kHz, and the estimate is the SNDR that results.
+ngspice's transient analysis makes no noise, so the noise is added as a power. The model's noise sources (the loop filter's thermal noise at the input and the DAC's white and flicker noise, from the block decks' .noise runs) add a power of -79.1 dBFS to its mean noise in 250 kHz over its records. That power is added to the transistor record's noise in 250 kHz, and the estimate is the SNDR that results.
 
-Note that the three bins next to DC that the measurement leaves out span 23.4 kHz in a record of 4096 cycles, so most of the DAC's flicker noise falls outside the estimate. Taken as one record of 131072 cycles, the model gives 67.1 dB without noise and 65.2 dB with it.
+Note that the three bins next to DC that the measurement leaves out span 23.4 kHz in a record of 4096 cycles, so most of the DAC's flicker noise falls outside the estimate. Taken as one record of 131072 cycles, the model gives 65.5 dB without noise and 64.0 dB with it.
 
 ## Decision check
 
@@ -52,7 +52,7 @@ Every decision from the release of the integrators to the end of the run is chec
 | Decisions checked | 4231 |
 | Wrong decisions | 0 |
 | Largest \|x2\| of a wrong decision | 0.0 mV |
-| Decisions within the threshold, not judged | 127 |
+| Decisions within the threshold, not judged | 135 |
 | bs edges outside the update window | 0 |
 | Windows that end away from their decision | 0 |
 | bs faults, the two above together | 0 |

@@ -12,11 +12,11 @@ The model runs at the same code with the same source amplitude, frequency and so
 |---|---|
 | Command | make spectrum (SPECTRUM_CYCLES=4096 signoff sim plots/plots.toml spectrum --corner tt) |
 | Corner | tt |
-| Date | 2026-12-21 15:00 UTC |
-| Commit | d3c517b |
+| Date | 2026-12-21 16:11 UTC |
+| Commit | f271885 |
 | Exit status of the run | 0 |
-| CPU minutes, whole bench | 39.7 |
-| CPU minutes, transistor loop | 38.3 |
+| CPU minutes, whole bench | 39.8 |
+| CPU minutes, transistor loop | 37.9 |
 
 ## Spectrum
 
@@ -29,19 +29,19 @@ The transistor figures come from one record of 4096 cycles. The model figures co
 | Input frequency | 101.5625 kHz | 101.5625 kHz |
 | Cycles of the record | 4096 | 4096 |
 | Input at the pins | -6.00 dBFS | -6.00 dBFS |
-| SNDR in 250 kHz, noiseless | 70.4 dB | 68.0 dB |
-| SNDR over 32 records, mean and sigma | | 68.4 dB, 2.0 dB |
-| SNDR over 32 records, lowest to highest | | 65.0 to 72.2 dB |
-| Noise in 250 kHz | -76.4 dBFS | -74.1 dBFS |
-| Noise from 0.5 to 2 MHz | -29.2 dBFS | -28.5 dBFS |
-| Noise from 0.5 to 2 MHz, mean over 32 records | | -29.1 dBFS |
-| x1 at the decisions, rms and peak | 139.1 mV, 442.2 mV | not given, the model writes only its bitstream |
-| x2 at the decisions, rms and peak | 72.9 mV, 229.8 mV | not given, the model writes only its bitstream |
-| SNDR with the model's noise | 68.9 dB, estimate | 67.4 dB, mean of 32 records |
+| SNDR in 250 kHz, noiseless | 69.3 dB | 70.7 dB |
+| SNDR over 32 records, mean and sigma | | 68.5 dB, 1.8 dB |
+| SNDR over 32 records, lowest to highest | | 64.1 to 72.0 dB |
+| Noise in 250 kHz | -75.3 dBFS | -76.7 dBFS |
+| Noise from 0.5 to 2 MHz | -30.5 dBFS | -29.4 dBFS |
+| Noise from 0.5 to 2 MHz, mean over 32 records | | -29.5 dBFS |
+| x1 at the decisions, rms and peak | 139.3 mV, 432.1 mV | not given, the model writes only its bitstream |
+| x2 at the decisions, rms and peak | 73.4 mV, 219.7 mV | not given, the model writes only its bitstream |
+| SNDR with the model's noise | 67.3 dB, estimate | 66.7 dB, mean of 32 records |
 
-ngspice's transient analysis makes no noise, so the noise is added as a power. The model's noise sources (the loop filter's thermal noise at the input and the DAC's white and flicker noise, from the block decks' .noise runs) add a power of -80.1 dBFS to its mean noise in 250 kHz over its records. That power is added to the transistor record's noise in 250 kHz, and the estimate is the SNDR that results.
+ngspice's transient analysis makes no noise, so the noise is added as a power. The model's noise sources (the loop filter's thermal noise at the input and the DAC's white and flicker noise, from the block decks' .noise runs) add a power of -77.5 dBFS to its mean noise in 250 kHz over its records. That power is added to the transistor record's noise in 250 kHz, and the estimate is the SNDR that results.
 
-Note that the three bins next to DC that the measurement leaves out span 23.4 kHz in a record of 4096 cycles, so most of the DAC's flicker noise falls outside the estimate. Taken as one record of 131072 cycles, the model gives 68.1 dB without noise and 65.8 dB with it.
+Note that the three bins next to DC that the measurement leaves out span 23.4 kHz in a record of 4096 cycles, so most of the DAC's flicker noise falls outside the estimate. Taken as one record of 131072 cycles, the model gives 67.9 dB without noise and 65.7 dB with it.
 
 ## Decision check
 
@@ -52,7 +52,7 @@ Every decision from the release of the integrators to the end of the run is chec
 | Decisions checked | 4231 |
 | Wrong decisions | 0 |
 | Largest \|x2\| of a wrong decision | 0.0 mV |
-| Decisions within the threshold, not judged | 102 |
+| Decisions within the threshold, not judged | 114 |
 | bs edges outside the update window | 0 |
 | Windows that end away from their decision | 0 |
 | bs faults, the two above together | 0 |
