@@ -12,7 +12,7 @@ At every power-up the modulator tunes its own RC time constant. A relaxation osc
  clk --> clock buffer (in the comparator) --> comparator, dac latch, cal_ctrl
  vref --> bias (V-to-I, filtered mirrors, vcm = vdd/2) --> every block
  oscillator (copy of int1 + relax) --osc--> cal_ctrl --code[4:0]--> int1, int2, oscillator, pins
-                                            cal_ctrl --> eoc, cal_fail, osc_en, lf_reset
+                                            cal_ctrl --> eoc, cal_fail, osc_en, lf_reset, q_en
 ```
 
 ## Results
@@ -64,7 +64,8 @@ You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d
 | `make typ` | builds, then calibrates and converts the whole circuit at tt through `signoff sim` |
 | `make model-step` | converts on the model with its 0.5 ns step and with half of it, and fails if the SNDR moves by 0.5 dB or more |
 | `make crossed` | runs each block's shortest bench and the system bench at the six crossed corners, outside CI, and rewrites doc/crossed.md |
-| `make oscsweep`, `make spectrum`, `make spectrum-former`, `make modelplots`, `make plots` | the datasheet's runs and plots, outside CI (doc/plots.md) |
+| `make spectrum` | converts a -6 dBFS sine on the transistor loop and on the model at tt, ss_cold and ff_hot side by side, outside CI, and rewrites doc/spectrum_CORNER.md (about 40 CPU-minutes a corner for 4096 cycles, `SPECTRUM_CYCLES` sets the record) |
+| `make oscsweep`, `make modelplots`, `make plots` | the datasheet's other runs and plots, outside CI (doc/plots.md) |
 
 ## Layout of the repository
 

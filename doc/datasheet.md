@@ -12,7 +12,7 @@ The loop filter is active-RC, so its coefficients are ratios of R·C products to
  clk --> clock buffer (in the comparator) --> comparator, dac latch, cal_ctrl
  vref --> bias (V-to-I, filtered mirrors, vcm = vdd/2) --> every block
  oscillator (copy of int1 + relax) --osc--> cal_ctrl --code[4:0]--> int1, int2, oscillator, pins
-                                            cal_ctrl --> eoc, cal_fail, osc_en, lf_reset
+                                            cal_ctrl --> eoc, cal_fail, osc_en, lf_reset, q_en
 ```
 
 ## Ports

@@ -47,23 +47,23 @@ ngspice's transient analysis is noiseless, so the noise is added as a power in t
 
 Judge a corner on its record against the model's spread over records of the same length. One record of this loop scatters by about 1.6 dB one sigma at 4096 cycles, even in the ideal loop, so a single model record alone is not the reference. A corner is short of the model when its transistor SNDR falls more than 2 dB below the model's mean, or when its noise-added estimate falls below 62 dB.
 
-The recorded runs are `make spectrum SPECTRUM_CYCLES=4096` at commit d3c517b on 2026-12-21, the three corners side by side, each 4096 cycles at 101.56 kHz. Transistor figures are int1 extracted with the other blocks schematic, and model figures come from the model with each corner's measured parameters.
+The recorded runs are `make spectrum SPECTRUM_CYCLES=4096` at commit f271885 on 2026-12-21, the three corners side by side, each 4096 cycles at 101.56 kHz. Transistor figures are int1 extracted with the other blocks schematic, and model figures come from the model with each corner's measured parameters.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Code | 12 | 3 | 26 |
-| SNDR on transistors, noiseless | 70.4 dB | 66.5 dB | 68.2 dB |
-| SNDR of the model, noiseless, first record | 68.0 dB | 68.0 dB | 72.3 dB |
-| SNDR of the model, noiseless, mean and sigma of 32 records | 68.4 dB, 2.0 dB | 67.4 dB, 1.1 dB | 69.9 dB, 1.6 dB |
-| Noise in 250 kHz, transistors and the model's first record | -76.4, -74.1 dBFS | -72.5, -74.0 dBFS | -74.2, -78.3 dBFS |
-| Noise from 0.5 to 2 MHz, transistors and the model's first record | -29.2, -28.5 dBFS | -29.9, -26.0 dBFS | -31.4, -30.5 dBFS |
-| x1 at the decisions, rms and peak, transistors | 139.1, 442.2 mV | 144.5, 466.9 mV | 135.3, 431.3 mV |
-| x2 at the decisions, rms and peak, transistors | 72.9, 229.8 mV | 76.2, 261.0 mV | 72.6, 221.7 mV |
+| SNDR on transistors, noiseless | 69.3 dB | 64.7 dB | 73.6 dB |
+| SNDR of the model, noiseless, first record | 70.7 dB | 66.5 dB | 71.1 dB |
+| SNDR of the model, noiseless, mean and sigma of 32 records | 68.5 dB, 1.8 dB | 66.0 dB, 1.3 dB | 69.8 dB, 1.2 dB |
+| Noise in 250 kHz, transistors and the model's first record | -75.3, -76.7 dBFS | -70.7, -72.5 dBFS | -79.7, -77.2 dBFS |
+| Noise from 0.5 to 2 MHz, transistors and the model's first record | -30.5, -29.4 dBFS | -31.5, -28.1 dBFS | -31.2, -30.9 dBFS |
+| x1 at the decisions, rms and peak, transistors | 139.3, 432.1 mV | 142.8, 455.0 mV | 133.2, 403.1 mV |
+| x2 at the decisions, rms and peak, transistors | 73.4, 219.7 mV | 73.9, 250.9 mV | 70.8, 201.8 mV |
 | Decisions checked, wrong, bs faults | 4231, 0, 0 | 4231, 0, 0 | 4231, 0, 0 |
-| SNDR on transistors with the model's noise, estimate | 68.9 dB | 65.5 dB | 66.1 dB |
-| CPU minutes, whole bench and transistor loop | 39.7, 38.3 | 40.8, 39.4 | 39.7, 38.3 |
+| SNDR on transistors with the model's noise, estimate | 67.3 dB | 64.1 dB | 68.7 dB |
+| CPU minutes, whole bench and transistor loop | 39.8, 37.9 | 47.7, 41.7 | 45.7, 43.8 |
 
-Every corner lies within 2 dB of the model's mean (tt 2.0 dB above it, ss_cold 0.9 dB and ff_hot 1.7 dB below it) and every estimate is above 62 dB. No decision went against x2 beyond the threshold and no bs edge fell outside its update window in any of the three runs. The spectra have not yet been run over 8192 cycles, which take about 80 CPU-minutes a corner.
+Every corner lies within 2 dB of the model's mean (tt 0.8 dB and ff_hot 3.8 dB above it, ss_cold 1.3 dB below it) and every estimate is above 62 dB. No decision went against x2 beyond the threshold and no bs edge fell outside its update window in any of the three runs. An earlier run of the same bench at commit d3c517b, before the comparator's enable and the model's separate DAC edge delays, gave 70.4, 66.5 and 68.2 dB on the transistors, which shows the spread of one record. The spectra have not yet been run over 8192 cycles, which take about 80 CPU-minutes a corner.
 
 ## Model
 
