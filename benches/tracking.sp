@@ -42,14 +42,13 @@ xcopy_load vdd 0 0 ib_load copy_outp copy_outn load_drvp load_drvn load_osc rela
 * The ramp rides on the sensed output common mode of the oscillator copy, which
 * is what relax sees in the product. It starts above the upper trip, where the
 * only operating point has the state high, and crosses a band of 12% of V_th
-* each side of either threshold at 20 uV/ns. At tt an eighth of that rate moved
-* the width by 0.012%, so the comparator delay does not enter.
+* each side of either threshold at 40 uV/ns.
 .param threshold = {(3+1/4)/(8+1/3+3+1/4)*vdd}
 .param start = {1.2*threshold}
 .param near = {0.88*threshold}
 .param far = {1.12*threshold}
-vramp_p ramp_p xcopy.x1.cms pwl(0 {start/2} 1u {start/2} 1.5u {-near/2} 7.5u {-far/2} 8u {near/2} 14u {far/2})
-vramp_n xcopy.x1.cms ramp_n pwl(0 {start/2} 1u {start/2} 1.5u {-near/2} 7.5u {-far/2} 8u {near/2} 14u {far/2})
+vramp_p ramp_p xcopy.x1.cms pwl(0 {start/2} 1u {start/2} 1.5u {-near/2} 4.5u {-far/2} 5u {near/2} 8u {far/2})
+vramp_n xcopy.x1.cms ramp_n pwl(0 {start/2} 1u {start/2} 1.5u {-near/2} 4.5u {-far/2} 5u {near/2} 8u {far/2})
 rrelax_p ramp_p relax_outp 500
 rrelax_n ramp_n relax_outn 500
 xrelax vdd 0 osc_en ib_relax relax_outp relax_outn relax_drvp relax_drvn relax_osc relax
@@ -83,7 +82,7 @@ echo "tracking: transient"
 * spike of about a nanosecond. A 20 ns step missed the spike and read that trip up to 26 ns off,
 * which moved window_error_pct by up to 0.07 points against a reference run at reltol 1e-5 with a
 * 0.25 ns step. At 1 ns it stayed within 0.022 points.
-tran 1n 14.05u 0 1n
+tran 1n 8.05u 0 1n
 let vlow = 0.1*v(vdd)[0]
 let vhigh = 0.9*v(vdd)[0]
 
@@ -112,7 +111,7 @@ let replica_error_pct = (copy_tau_ns/loop_tau_ns-1)*100
 * Past that point the drive switches are half on and the state can rest near
 * mid-supply for a microsecond, so the later crossings depend on the time step.
 meas tran trip_down when v(xrelax.st)=$&vhigh fall=1 td=1.4u
-meas tran trip_up when v(xrelax.st)=$&vlow rise=1 td=7.9u
+meas tran trip_up when v(xrelax.st)=$&vlow rise=1 td=4.9u
 let ramp = v(ramp_p)-v(ramp_n)
 meas tran copy_cm find v(xcopy.x1.cms) at=1u
 meas tran window_low find ramp at=$&trip_down

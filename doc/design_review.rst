@@ -76,7 +76,7 @@ The plan of the modulator was reviewed before design work by reviewers who had n
      - The period scales with the distance between the two trip points, so window-comparator offset is calibrated into the integrators' RC and had no budget and no mismatch run.
      - medium
      - A 3-sigma window error of 0.8% is allocated in the RC budget. relax makes both trips with one comparator whose input is switched between the two thresholds, so the comparator's offset moves the window but does not change its width.
-     - ``window_mismatch`` and ``replica_tracking`` of the tracking bench, 10 mismatch samples at tt; replica_tracking is met, window_mismatch is listed in pending at 0.301% sigma against 0.267% (three sigma 0.90% against the 0.8% allocated)
+     - ``window_mismatch`` and ``replica_tracking`` of the tracking bench, 10 mismatch samples at tt; replica_tracking is met, window_mismatch is listed in pending at 0.300% sigma against 0.267% (three sigma 0.90% against the 0.8% allocated)
 
 The first transistor-level cut was then read as a design review reads it: its netlists, benches, sign-off configuration, pending list and the logs of one complete CI run, with one short deck of int1 and int2 at ss_cold, code 4, each on its own bias cell. Cases D1 to D5 come from that reading.
 

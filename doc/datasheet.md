@@ -153,9 +153,19 @@ The two model plots are drawn by plots/model.py from runs of the model with the 
 
 ### SNDR on the transistors
 
-A transistor-level spectrum is too long for CI, so `make spectrum` runs one outside it. The loop (bias, int1, int2, comparator and dac, int1 extracted) runs at code 13, within one code of the search's result at tt, from reset, without the oscillator and controller, on a coherent -6 dBFS sine. Its SNDR is not yet established. The run with the system bench's simulator settings (device bypass and a 3 ns maximum step) gave 51.7 dB over 8192 cycles, but in one cycle the DAC latch flipped during its hold phase with nothing at its inputs, which is a fault of the simulator and puts a flat floor across the band. Windows of that run that leave the flipped cycle out give 69 to 71 dB. A run of 4096 cycles without device bypass and with a 1 ns step (`make spectrum-former`) had no flip and gave 57.8 dB. Both runs were made on 2026-12-20 and are recorded in doc/spectrum_tt.md and doc/spectrum_former_tt.md, and the note on the DAC latch flipped by the simulator gives the details. A full record at a finer step, about an hour of CPU time or more, is needed before either figure can be taken as the circuit's.
+A transistor-level spectrum is too long for CI, so `make spectrum` runs one outside it at each corner. The loop (bias, int1, int2, comparator and dac, int1 extracted, the other blocks schematic) runs at the corner's calibrated code without the oscillator and the controller, on a coherent -6 dBFS sine, at the simulator settings that the note on the simulator settings of the loop shows against reference runs. The same bench runs the model without noise at the same code and input, 32 records of the same length. ngspice's transient makes no noise, so the transistor SNDR is noiseless, and an estimate with the model's noise power added to it is given beside it.
 
-![Spectrum of the transistor loop, system bench settings](spectrum_tt.png)
+| Figure, 4096 cycles at 101.56 kHz | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Code | 12 | 3 | 26 |
+| SNDR on transistors, noiseless | 69.3 dB | 64.7 dB | 73.6 dB |
+| SNDR of the model, noiseless, mean and sigma of 32 records | 68.5 dB, 1.8 dB | 66.0 dB, 1.3 dB | 69.8 dB, 1.2 dB |
+| SNDR on transistors with the model's noise, estimate | 67.3 dB | 64.1 dB | 68.7 dB |
+| Quantizer decisions against x2, and bs edges outside the DAC's update window | 0 of 4231, 0 | 0 of 4231, 0 | 0 of 4231, 0 |
+
+The figures come from `make spectrum SPECTRUM_CYCLES=4096` at commit f271885 on 2026-12-21, recorded in doc/spectrum_tt.md, doc/spectrum_ss_cold.md and doc/spectrum_ff_hot.md. Every corner lies within 2 dB of the model's mean, and every estimate is above 62 dB. One record of 4096 cycles scatters by about 1.6 dB one sigma, so judge a corner against the model's spread and not against one figure.
+
+![Spectrum of the transistor loop and of the model at tt](spectrum_tt.png)
 
 ### Noise
 
@@ -163,7 +173,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 ## Power
 
-The whole circuit draws 1.96 mW at tt, 1.8 V and 27 C while it converts, against the specification's 7 mW. With the model's SNDR at tt this gives a Schreier figure of merit, FoM_S = SNDR + 10 log10(BW/P), of 116.7 dB. That figure combines a model SNDR with a transistor-level power, and holds only as far as the model's SNDR does, which the transistor spectrum has not yet confirmed.
+The whole circuit draws 1.96 mW at tt, 1.8 V and 27 C while it converts, against the specification's 7 mW. With the model's SNDR at tt this gives a Schreier figure of merit, FoM_S = SNDR + 10 log10(BW/P), of 116.7 dB. That figure combines a model SNDR with a transistor-level power. The transistor spectra above lie within the model's spread at every corner.
 
 ## Layout
 

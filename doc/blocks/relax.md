@@ -38,7 +38,7 @@ All figures are from the schematic. The stand-in rows use an ideal integrator in
 | Static window width against 2 V_th, no mismatch | tracking, tt | +0.59% |
 | Static window width against 2 V_th, 10 mismatch samples, first cut (25 uA tails, narrower ladder) | tracking, tt | +0.48% mean, 0.24% sigma |
 | Static window width against 2 V_th, 10 mismatch samples, 50 uA tails and widened ladder | tracking, tt, CI run of 2026-12-20 | 0.318% sigma, missing the row's 0.267% |
-| The same, with the tracking bench's step held to 1 ns | tracking, tt, `signoff sim` of 2026-12-21 | 0.301% sigma, missing the row's 0.267% |
+| The same, with the tracking bench's step held to 1 ns and its ramp at 40 uV/ns | tracking, tt, `signoff sim` of 2026-12-21 | 0.300% sigma, missing the row's 0.267% |
 
 The delay is measured from the crossing of plus or minus V_th by vd to the crossing of drvp and drvn, so it includes the settling of the drive nodes through the 7.5 kOhm ladder tap. It misses the targets of 1.5 ns at tt and 2 ns at ss_cold.
 

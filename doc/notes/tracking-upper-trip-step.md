@@ -26,3 +26,7 @@ The transient now runs with a 1 ns largest step at the default reltol, which kep
 | row replica_tracking (3 sigma about the mean) | | | -0.280% | -0.275% |
 
 The window row stays missed (0.301% against 0.267%). The run takes 20 CPU-minutes for the 10 samples instead of 3.3.
+
+## Ramp rate
+
+To cut the bench's run time the slow legs of the ramp now cross the same bands in 3 us instead of 6 us, at 40 uV/ns instead of 20 uV/ns. Over the 10 samples at tt (`signoff sim signoff/modulator.toml tracking --corner tt --samples 10`, 2026-12-21) window_error_pct moved by +0.005 to +0.017 points in every sample, against the tenth of the row's limit (0.0267 points) that a change of the bench may take, because the comparator's delay widens the window a little more at the faster ramp. The sigma over the samples went from 0.301% to 0.300%, and replica_error_pct did not move. The 10 samples took 969 s of CPU time against 1204 s at the slower ramp, at a lower load.
