@@ -39,14 +39,31 @@ The same loop at tt with the system bench's DC input of a quarter of full scale 
 
 ## Calibrate-and-convert deck
 
-The reference runs the system bench's deck with reltol 1e-5, no bypass and a 0.25 ns largest step until 26 us, which holds the first two trials of the search. Each setting is judged on the count and the frequency of those two trials.
+The reference runs the system bench's deck with reltol 1e-5, no bypass and a 0.25 ns largest step until 26 us, which holds the first two trials of the search. Each setting is judged on the count and the frequency of those two trials. These runs were made by hand like the loop decks above, first on the circuit whose quantizer ran through the search and then, at tt, on the present one, whose controller stops it there (note on the quantizer stopped during the search).
 
-| Corner | Settings | Trial 1 count, frequency | Trial 2 count, frequency | Whole deck |
-|---|---|---|---|---|
-| tt | reference | 138, 1.8451 MHz | 116, 2.2008 MHz | 3058 s to 26 us |
-| tt | reltol 1e-4, bypass, 3 ns | 139, +0.26% | 116, +0.25% | 1965 s, code 12, density error +0.110 %FS |
-| tt | reltol 1e-4, no bypass, 3 ns | 139, +0.38% | 115, +0.50% | 2729 s, code 12, density error +0.110 %FS |
-| tt | reltol 1e-4, no bypass, 1 ns (chosen) | 138, +0.03% | 117, +0.04% | 2050 s, code 12, density error -0.086 %FS |
-| ff_hot | reference | 107, 2.3922 MHz | 124, 2.0637 MHz | 2163 s to 26 us |
+| Corner | Circuit | Settings | Trial 1 count, frequency | Trial 2 count, frequency | Whole deck |
+|---|---|---|---|---|---|
+| tt | quantizer running | reference | 138, 1.8451 MHz | 116, 2.2008 MHz | 3058 s to 26 us |
+| tt | quantizer running | reltol 1e-4, bypass, 3 ns | 139, +0.26% | 116, +0.25% | 1965 s, code 12, density error +0.110 %FS |
+| tt | quantizer running | reltol 1e-4, no bypass, 3 ns | 139, +0.38% | 115, +0.50% | 2729 s, code 12, density error +0.110 %FS |
+| tt | quantizer running | reltol 1e-4, no bypass, 1 ns (chosen) | 138, +0.03% | 117, +0.04% | 2050 s, code 12, density error -0.086 %FS |
+| tt | quantizer stopped | reference | 139, 1.8451 MHz | 116, 2.2008 MHz | 2110 s to 26 us |
+| ss_cold | quantizer running | reference | 175, 1.4669 MHz | 146, 1.7479 MHz | 2998 s to 26 us |
+| ff_hot | quantizer running | reference | 107, 2.3922 MHz | 124, 2.0637 MHz | 2163 s to 26 us |
 
-With a 3 ns step the relax trips come late, so the oscillator runs 0.4 to 0.5% fast. The 1 ns step brings it within 0.05% of the reference, and it also took less CPU time than 3 ns, because fewer steps were rejected. Every decision of the conversion was right at every setting in this table.
+With a 3 ns step the relax trips come late, so the oscillator runs 0.4 to 0.5% fast. The 1 ns step brings it within 0.05% of the reference at tt, and it also took less CPU time than 3 ns, because fewer steps were rejected. Every decision of the conversion was right at every setting in this table.
+
+### Runs through signoff
+
+`signoff sim` starts ngspice with an initialization file of its own, which sets `ngbehavior=hsa` (HSPICE compatibility) among other things, while the runs above had no initialization file. The same deck at the chosen settings then gives other figures. Through `signoff sim signoff/modulator.toml system` on 2026-12-21 the first two trials read as follows, against the references above.
+
+| Corner | Circuit | Trial 1 count, frequency against the reference | Trial 2 count, frequency against the reference |
+|---|---|---|---|
+| tt | quantizer running | 138, +0.22% | 116, +0.29% |
+| tt | quantizer stopped | 139, +0.24% | 116, +0.25% |
+| ss_cold | quantizer running | 174, +0.33% | 146, +0.38% |
+| ss_cold | quantizer stopped | 174, +0.33% | 146, +0.37% |
+| ff_hot | quantizer running | 107, +0.05% | 125, +0.01% |
+| ff_hot | quantizer stopped | 107, +0.04% | 125, +0.01% |
+
+Every count lies within one of the reference. At tt the frequency of the direct run (+0.03%) and of the run through signoff (+0.22 to +0.25%) differ by more than the settings do, so part of the gap at tt and ss_cold comes from the initialization and not from the step. At ss_cold the steady period of the oscillator was 679.5 ns through signoff against 681.7 ns in the reference, after a burst of chatter of about 0.8 us at its start that both runs show. References with signoff's initialization file are needed to separate the two parts, and until they are run the settings of the calibrate-and-convert deck are shown within 0.25% at tt and ff_hot and not at ss_cold.
