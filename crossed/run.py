@@ -3,6 +3,7 @@
 
 import csv
 import datetime
+import os
 import subprocess
 import sys
 import tomllib
@@ -14,7 +15,8 @@ CONFIG = "crossed/crossed.toml"
 LOCKED = ROOT / "signoff" / "modulator.limits.toml"
 OUT = ROOT / "build" / "crossed"
 DOC = ROOT / "doc" / "crossed.md"
-PARALLEL = 2
+# Simulations at a time, two unless CROSSED_PARALLEL sets it (each is one ngspice thread)
+PARALLEL = int(os.environ.get("CROSSED_PARALLEL", "2"))
 
 BLOCKS = {
     "opamp": "int1 and its ota",
@@ -142,6 +144,16 @@ def skipped(config, done, selected):
     return notes
 
 
+def commit():
+    """The commit that was run, marked when the work tree differs from it"""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        return "unknown (no git repository)"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with local changes" if dirty else "")
+
+
 def write_doc(config, lines, failures, notes, day):
     corner_lines = ["| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |",
                     "|---|---|---|---|---|"]
@@ -167,7 +179,7 @@ def write_doc(config, lines, failures, notes, day):
         "",
         "## Results",
         "",
-        f"Run of {day} by `make crossed`, at most two simulations at a time. The last column names the netlist "
+        f"Run of {day} on commit {commit()} by `make crossed`, at most {PARALLEL} simulations at a time. The last column names the netlist "
         "that each figure comes from.",
         "",
         *lines,
@@ -193,7 +205,7 @@ def main():
     day = datetime.date.today().isoformat()
     say(f"{len(work)} runs, {PARALLEL} at a time")
 
-    # run two simulations at a time
+    # run PARALLEL simulations at a time
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         done = list(pool.map(simulate, work))
 
