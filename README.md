@@ -51,7 +51,7 @@ The relax window row is missed and listed in `signoff/pending` with its best fig
 
 `signoff run signoff/int1.toml` signed off the drawn int1 in the same CI run (SIGNOFF PASS): DRC clean with Magic's full rules and the KLayout deck, LVS matched (163 devices), area 45110 um2, and its unity-gain bandwidth on Magic's own extraction 103.15 MHz at ss_cold against 64 MHz.
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide. It gives the ports, the operating conditions, every row at each corner, the calibration with the uncalibrated spread beside it, the covered RC range, the source-impedance gain error, the noise estimate, power and figure of merit, and the plots. The transistor-level spectrum is not yet established (see the datasheet and `signoff/pending`).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide. It gives the ports, the operating conditions, every row at each corner, the calibration with the uncalibrated spread beside it, the covered RC range, the source-impedance gain error, the noise estimate, power and figure of merit, and the plots. The SNDR on the transistors is established outside CI by `make spectrum`, at each corner's calibrated code over 4096 cycles at -6 dBFS and at the simulator settings that the note on the simulator settings of the loop shows against reference runs. The run of commit f271885 (2026-12-21, int1 extracted, other blocks schematic, noiseless) gave 69.3 dB at tt, 64.7 dB at ss_cold and 73.6 dB at ff_hot, against 68.5, 66.0 and 69.8 dB for the noiseless model at the same codes and input (mean of 32 records of the same length, sigma 1.2 to 1.8 dB), with no wrong quantizer decision. With the model's noise added the transistor figures become 67.3, 64.1 and 68.7 dB; these are estimates, because ngspice's transient makes no noise. The model with its noise, which the SNDR row judges, gives the figures in the table above.
 
 ## Using it
 

@@ -15,7 +15,7 @@ The locked corners pair slow transistors with cold and fast transistors with hot
 
 ## Results
 
-Run of 2026-12-20 by `make crossed`, at most two simulations at a time. The last column names the netlist that each figure comes from.
+Run of 2026-12-21 on commit 95d2805 by `make crossed`, at most 6 simulations at a time. The last column names the netlist that each figure comes from.
 
 | Block | Bench | Corner | Figure | Value | Unit | Works | Specification's row | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -31,13 +31,13 @@ Run of 2026-12-20 by `make crossed`, at most two simulations at a time. The last
 | int1 and its ota | opamp | ff_high_rc_162 | ugb_mhz | 63.12 to 66.86 (2 values) | MHz | yes | applies at ss_low_rc_162 only | schematic |
 | int1 and its ota | opamp | ff_high_rc_198 | gain_db | 56.71 to 56.74 (2 values) | dB | yes | applies at ss_low_rc_162 only | schematic |
 | int1 and its ota | opamp | ff_high_rc_198 | ugb_mhz | 66.46 to 70.02 (2 values) | MHz | yes | applies at ss_low_rc_162 only | schematic |
-| int1, int2 and bias | stability | ff_cold | pm_dm_deg | 58.98 to 68.06 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ff_cold | pm_dm_deg | 58.98 to 68.05 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
 | int1, int2 and bias | stability | ff_cold | pm_cm_deg | 44.65 to 115.5 (6 values) | deg | yes | stability_cm: missed on the schematic | schematic |
 | int1, int2 and bias | stability | ss_hot | pm_dm_deg | 63.96 to 71.6 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
 | int1, int2 and bias | stability | ss_hot | pm_cm_deg | 51.62 to 104.9 (6 values) | deg | yes | stability_cm: met on the schematic | schematic |
 | int1, int2 and bias | stability | ss_low_rc_162 | pm_dm_deg | 61.59 to 68.16 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ss_low_rc_162 | pm_cm_deg | 56.43 to 94.33 (6 values) | deg | yes | stability_cm: met on the schematic | schematic |
-| int1, int2 and bias | stability | ss_low_rc_198 | pm_dm_deg | 61.17 to 69.81 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ss_low_rc_162 | pm_cm_deg | 56.42 to 94.33 (6 values) | deg | yes | stability_cm: met on the schematic | schematic |
+| int1, int2 and bias | stability | ss_low_rc_198 | pm_dm_deg | 61.17 to 69.8 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
 | int1, int2 and bias | stability | ss_low_rc_198 | pm_cm_deg | 50.85 to 115.2 (6 values) | deg | yes | stability_cm: met on the schematic | schematic |
 | int1, int2 and bias | stability | ff_high_rc_162 | pm_dm_deg | 63.24 to 70.39 (4 values) | deg | yes | stability_dm: met on the schematic | schematic |
 | int1, int2 and bias | stability | ff_high_rc_162 | pm_cm_deg | 49.81 to 99.97 (6 values) | deg | yes | stability_cm: met on the schematic | schematic |
@@ -49,52 +49,52 @@ Run of 2026-12-20 by `make crossed`, at most two simulations at a time. The last
 | int1 | psrr | ss_low_rc_198 | psrr_db | 93.49 | dB | yes | none | schematic |
 | int1 | psrr | ff_high_rc_162 | psrr_db | 90.52 | dB | yes | none | schematic |
 | int1 | psrr | ff_high_rc_198 | psrr_db | 90.45 | dB | yes | none | schematic |
-| relax and oscillator | supply | ff_cold | shift_pct | 0.6371 | % | yes | osc_supply: met on the schematic | schematic |
-| relax and oscillator | supply | ss_hot | shift_pct | 0.3676 | % | yes | osc_supply: met on the schematic | schematic |
-| relax and oscillator | supply | ss_low_rc_162 | shift_pct | 0.7963 | % | yes | osc_supply: met on the schematic | schematic |
-| relax and oscillator | supply | ff_high_rc_162 | shift_pct | 0.0385 | % | yes | osc_supply: met on the schematic | schematic |
+| relax and oscillator | supply | ff_cold | shift_pct | 0.6307 | % | yes | osc_supply: met on the schematic | schematic |
+| relax and oscillator | supply | ss_hot | shift_pct | 0.3393 | % | yes | osc_supply: met on the schematic | schematic |
+| relax and oscillator | supply | ss_low_rc_162 | shift_pct | 0.7987 | % | yes | osc_supply: met on the schematic | schematic |
+| relax and oscillator | supply | ff_high_rc_162 | shift_pct | 0.05873 | % | yes | osc_supply: met on the schematic | schematic |
 | bias and oscillator | startup | ff_cold | ready_us | 2.479 | us | yes | startup: met on the schematic | schematic |
 | bias and oscillator | startup | ss_hot | ready_us | 3.359 | us | yes | startup: met on the schematic | schematic |
 | bias and oscillator | startup | ss_low_rc_162 | ready_us | 2.933 | us | yes | startup: met on the schematic | schematic |
 | bias and oscillator | startup | ss_low_rc_198 | ready_us | 2.113 | us | yes | startup: met on the schematic | schematic |
 | bias and oscillator | startup | ff_high_rc_162 | ready_us | 3.722 | us | yes | startup: met on the schematic | schematic |
 | bias and oscillator | startup | ff_high_rc_198 | ready_us | 3.399 | us | yes | startup: met on the schematic | schematic |
-| comparator | comparator | ff_cold | decision_ns | 0.6486 | ns | yes | none | schematic |
+| comparator | comparator | ff_cold | decision_ns | 0.6481 | ns | yes | none | schematic |
 | comparator | comparator | ff_cold | errors | 0 |  | yes | none | schematic |
-| comparator | comparator | ss_hot | decision_ns | 0.6538 | ns | yes | none | schematic |
+| comparator | comparator | ss_hot | decision_ns | 0.6695 | ns | yes | none | schematic |
 | comparator | comparator | ss_hot | errors | 0 |  | yes | none | schematic |
-| comparator | comparator | ss_low_rc_162 | decision_ns | 0.9484 | ns | yes | none | schematic |
+| comparator | comparator | ss_low_rc_162 | decision_ns | 0.973 | ns | yes | none | schematic |
 | comparator | comparator | ss_low_rc_162 | errors | 0 |  | yes | none | schematic |
-| comparator | comparator | ss_low_rc_198 | decision_ns | 0.5972 | ns | yes | none | schematic |
+| comparator | comparator | ss_low_rc_198 | decision_ns | 0.6073 | ns | yes | none | schematic |
 | comparator | comparator | ss_low_rc_198 | errors | 0 |  | yes | none | schematic |
-| comparator | comparator | ff_high_rc_162 | decision_ns | 0.6604 | ns | yes | none | schematic |
+| comparator | comparator | ff_high_rc_162 | decision_ns | 0.6708 | ns | yes | none | schematic |
 | comparator | comparator | ff_high_rc_162 | errors | 0 |  | yes | none | schematic |
-| comparator | comparator | ff_high_rc_198 | decision_ns | 0.4781 | ns | yes | none | schematic |
+| comparator | comparator | ff_high_rc_198 | decision_ns | 0.4928 | ns | yes | none | schematic |
 | comparator | comparator | ff_high_rc_198 | errors | 0 |  | yes | none | schematic |
-| whole circuit, calibrating | system | ff_cold | freq_error_pct | 0.5085 | % | yes | cal_freq: met on the schematic | schematic |
-| whole circuit, calibrating | system | ff_cold | rc_error_pct | -2.099 to 0.2262 (2 values) | % | yes | rc_error: met on the schematic | schematic |
+| whole circuit, calibrating | system | ff_cold | freq_error_pct | 0.5675 | % | yes | cal_freq: met on the schematic | schematic |
+| whole circuit, calibrating | system | ff_cold | rc_error_pct | -2.104 to 0.232 (2 values) | % | yes | rc_error: met on the schematic | schematic |
 | whole circuit, calibrating | system | ff_cold | density_error_pct | -0.0275 | %FS | yes | function_corners: met on the schematic | schematic |
 | whole circuit, calibrating | system | ff_cold | cal_code | 29 |  | yes | none | schematic |
-| whole circuit, calibrating | system | ss_hot | freq_error_pct | 0.1215 | % | yes | cal_freq: met on the schematic | schematic |
-| whole circuit, calibrating | system | ss_hot | rc_error_pct | -2.342 to 0.1183 (2 values) | % | yes | rc_error: met on the schematic | schematic |
-| whole circuit, calibrating | system | ss_hot | density_error_pct | -0.1285 | %FS | yes | function_corners: met on the schematic | schematic |
+| whole circuit, calibrating | system | ss_hot | freq_error_pct | -0.4561 | % | yes | cal_freq: met on the schematic | schematic |
+| whole circuit, calibrating | system | ss_hot | rc_error_pct | -2.332 to 0.1483 (2 values) | % | yes | rc_error: met on the schematic | schematic |
+| whole circuit, calibrating | system | ss_hot | density_error_pct | 0.0669 | %FS | yes | function_corners: met on the schematic | schematic |
 | whole circuit, calibrating | system | ss_hot | cal_code | 1 |  | yes | none | schematic |
-| whole circuit, calibrating | system | ss_low_rc_162 | freq_error_pct | -0.3673 | % | yes | applies at ff_cold, ss_hot only | schematic |
-| whole circuit, calibrating | system | ss_low_rc_162 | rc_error_pct | -0.4236 to 1.968 (2 values) | % | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ss_low_rc_162 | freq_error_pct | -0.8047 | % | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ss_low_rc_162 | rc_error_pct | -0.4232 to 1.967 (2 values) | % | yes | applies at ff_cold, ss_hot only | schematic |
 | whole circuit, calibrating | system | ss_low_rc_162 | density_error_pct | -0.022 | %FS | yes | applies at ff_cold, ss_hot only | schematic |
 | whole circuit, calibrating | system | ss_low_rc_162 | cal_code | 31 |  | yes | none | schematic |
-| whole circuit, calibrating | system | ss_low_rc_198 | freq_error_pct | -0.6375 | % | yes | applies at ff_cold, ss_hot only | schematic |
-| whole circuit, calibrating | system | ss_low_rc_198 | rc_error_pct | -0.5029 to 1.836 (2 values) | % | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ss_low_rc_198 | freq_error_pct | -0.8112 | % | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ss_low_rc_198 | rc_error_pct | -0.5033 to 1.841 (2 values) | % | yes | applies at ff_cold, ss_hot only | schematic |
 | whole circuit, calibrating | system | ss_low_rc_198 | density_error_pct | -0.022 | %FS | yes | applies at ff_cold, ss_hot only | schematic |
 | whole circuit, calibrating | system | ss_low_rc_198 | cal_code | 31 |  | yes | none | schematic |
-| whole circuit, calibrating | system | ff_high_rc_162 | freq_error_pct | not printed | % | no | applies at ff_cold, ss_hot only | none |
-| whole circuit, calibrating | system | ff_high_rc_162 | rc_error_pct | not printed | % | no | applies at ff_cold, ss_hot only | none |
-| whole circuit, calibrating | system | ff_high_rc_162 | density_error_pct | not printed | %FS | no | applies at ff_cold, ss_hot only | none |
-| whole circuit, calibrating | system | ff_high_rc_162 | cal_code | not printed |  | no | none | none |
-| whole circuit, calibrating | system | ff_high_rc_198 | freq_error_pct | not printed | % | no | applies at ff_cold, ss_hot only | none |
-| whole circuit, calibrating | system | ff_high_rc_198 | rc_error_pct | not printed | % | no | applies at ff_cold, ss_hot only | none |
-| whole circuit, calibrating | system | ff_high_rc_198 | density_error_pct | not printed | %FS | no | applies at ff_cold, ss_hot only | none |
-| whole circuit, calibrating | system | ff_high_rc_198 | cal_code | not printed |  | no | none | none |
+| whole circuit, calibrating | system | ff_high_rc_162 | freq_error_pct | -1.587 | % | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ff_high_rc_162 | rc_error_pct | -0.3824 to 2.339 (2 values) | % | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ff_high_rc_162 | density_error_pct | 0.0627 | %FS | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ff_high_rc_162 | cal_code | 1 |  | yes | none | schematic |
+| whole circuit, calibrating | system | ff_high_rc_198 | freq_error_pct | -1.535 | % | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ff_high_rc_198 | rc_error_pct | -0.4747 to 2.215 (2 values) | % | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ff_high_rc_198 | density_error_pct | -0.1326 | %FS | yes | applies at ff_cold, ss_hot only | schematic |
+| whole circuit, calibrating | system | ff_high_rc_198 | cal_code | 1 |  | yes | none | schematic |
 | dac | dac | ff_cold | i1_ua | 14.96 | uA | yes | none | schematic |
 | dac | dac | ff_cold | i2_ua | 5.467 | uA | yes | none | schematic |
 | dac | dac | ff_cold | i1_spread_pct | 0.2145 | % | yes | none | schematic |
@@ -129,14 +129,6 @@ Run of 2026-12-20 by `make crossed`, at most two simulations at a time. The last
 ## Failures
 
 - stability at ff_cold: pm_cm_deg = 44.65 to 115.5 (6 values) deg, works yes, stability_cm: missed on the schematic
-- system at ff_high_rc_162: freq_error_pct = not printed %, works no, applies at ff_cold, ss_hot only
-- system at ff_high_rc_162: rc_error_pct = not printed %, works no, applies at ff_cold, ss_hot only
-- system at ff_high_rc_162: density_error_pct = not printed %FS, works no, applies at ff_cold, ss_hot only
-- system at ff_high_rc_162: cal_code = not printed , works no, none
-- system at ff_high_rc_198: freq_error_pct = not printed %, works no, applies at ff_cold, ss_hot only
-- system at ff_high_rc_198: rc_error_pct = not printed %, works no, applies at ff_cold, ss_hot only
-- system at ff_high_rc_198: density_error_pct = not printed %FS, works no, applies at ff_cold, ss_hot only
-- system at ff_high_rc_198: cal_code = not printed , works no, none
 
 ## Not run
 

@@ -43,9 +43,9 @@ The loop filter is active-RC, so its coefficients are ratios of R·C products to
 
 ## Operation
 
-When rst_n is released the controller enables the oscillator, closes the integrators' reset switches and waits 128 clock cycles (4 us). It then tries bits 4 to 0 of the code, starting from code 16. Each trial skips one oscillator period, counts clock cycles over the next eight and keeps the bit when the count is below 128, because a fast oscillator means a small RC product and needs more bank capacitance. A sixth trial counts the neighbouring code and keeps whichever count lies nearer 128, so the quantization error is half a code. eoc then rises, the oscillator is disabled, the reset switches open and the modulator converts. A calibration takes about 31 us at tt and 33 us at ss_cold. Ignore bs until eoc is high.
+When rst_n is released the controller enables the oscillator, closes the integrators' reset switches and waits 128 clock cycles (4 us). It then tries bits 4 to 0 of the code, starting from code 16. Each trial skips one oscillator period, counts clock cycles over the next eight and keeps the bit when the count is below 128, because a fast oscillator means a small RC product and needs more bank capacitance. A sixth trial counts the neighbouring code and keeps whichever count lies nearer 128, so the quantization error is half a code. Through the wait and the search the quantizer is stopped (the controller's q_en is low), so q and bs hold and the comparator and the DAC draw no switching current. When the search ends the oscillator is disabled and the quantizer starts, while the integrators' reset stays closed for 64 cycles (2 us) so that the loop leaves the rails where the held bit drove it. eoc then rises, the reset switches open and the modulator converts. A calibration takes the time to eoc in the calibration table below, about 33 us at tt and 35 us at ss_cold. Ignore bs until eoc is high.
 
-If a trial sees no oscillator edge for 2048 cycles, the search stops, the nominal code 14 is loaded, and cal_fail and eoc rise together. The modulator then converts with its uncalibrated coefficients, so treat its output as degraded.
+If a trial sees no oscillator edge for 2048 cycles, the search stops, the nominal code 14 is loaded and cal_fail rises, and eoc follows after the same 64 cycles. The modulator then converts with its uncalibrated coefficients, so treat its output as degraded.
 
 Each integrator bank holds 31 fixed units and binary groups of 1 to 16 units of 87.1 fF, and nominal RC lies at 44.7 units (between codes 13 and 14). The bank therefore corrects an RC product from 28% low to 45% high. Beyond these ends the search stops on code 31 or 0 and the error that remains is not corrected. The three locked corners settle on codes 3 to 26, and the six crossed corners below on codes 1 to 31, and every one of them ends within the RC rows, so no simulated corner lies beyond the bank.
 
@@ -85,7 +85,7 @@ Each row of the specification is listed below with its figure at each corner. Th
 | First-integrator opamp unity-gain bandwidth, slow and cold at 1.62 V, on Magic's own extraction (signoff/int1.toml) | at least 64 | MHz |  | 103.1 |  | int1, Magic's own extraction |
 <!-- end rows -->
 
-The relax window row is the only row not met, apart from the SNDR stretch row. Its best figure after twelve recorded changes of the comparator is 0.318% sigma against 0.267%, which is 0.95% at three sigma against the 0.8% that the RC budget gives it. The RC budget as a whole still closes (see RC accuracy below).
+The relax window row is the only row not met, apart from the SNDR stretch row. Its best figure after twelve recorded changes of the comparator is 0.300% sigma against 0.267% (tracking bench at a 1 ns step and a 40 uV/ns ramp, note on the upper trip of the tracking bench), which is 0.90% at three sigma against the 0.8% that the RC budget gives it. The RC budget as a whole still closes (see RC accuracy below).
 
 ## Calibration
 
@@ -108,14 +108,16 @@ The plot is drawn by plots/calibration.py from the system bench's logs (data in 
 
 ### Crossed corners
 
-The locked corners pair slow transistors with cold and fast with hot. `make crossed` runs the whole system bench at six crossed corners as well, outside CI, and records the results in doc/crossed.md. The calibration settled at every one of them, on codes 1 to 31, with frequency errors of -1.18 to +0.51%, RC errors of -2.34 to +2.31% and density errors of -0.13 to -0.02 %FS (run of 2026-12-20 on commit 84fd2c3, with the two fast, hot, passives-high corners rerun after the fix of the measurement window, int1 extracted, other blocks schematic). That run used the system bench's simulator settings before the change described in the note on its run time, and has not been repeated since. At fast transistors, -40 C and low passives the search ends on code 29, close to the end of the bank.
+The locked corners pair slow transistors with cold and fast with hot. `make crossed` runs the whole system bench at six crossed corners as well, outside CI, and records the results in doc/crossed.md. In its run of 2026-12-21 on commit 95d2805 (int1 extracted, other blocks schematic, at the simulator settings of the locked corners) the calibration settled at every one of them, with frequency errors of -1.59 to +0.57%, RC errors of -2.33 to +2.34% and density errors of -0.13 to +0.07 %FS, and every quantizer decision of the conversion was right. Five corners end at or next to a bank end. Slow transistors at -40 C with low passives end on code 31, the end of the bank, at both supplies. Slow transistors at 85 C with high passives, and fast transistors at 85 C with high passives at both supplies, end on code 1, next to the other end. At each of them the final count lay within 2 of 128 (1.6%), so the RC product still lies inside the bank's reach, with little margin. Fast transistors at -40 C with low passives end on code 29.
+
+Two figures at the crossed corners lie outside limits that the specification sets at a locked corner only. int1's opamp has 56.6 to 56.7 dB of DC gain and 63.1 to 70.0 MHz of unity-gain bandwidth at fast transistors, 85 C and high passives, against the 60 dB and 64 MHz that the specification requires at ss_cold alone. int1's common-mode loop at code 0 has 44.65 degrees of phase margin at fast transistors, -40 C, 1.62 V and low passives, against 45 degrees; this is listed in signoff/pending.
 
 ### RC accuracy
 
 | Part | Allocation | Measured | Run |
 |---|---|---|---|
 | Half a code and count quantization, corner spread of the loop delay and int2's share | 0.8 to 1.4%, 0.8%, 1.2% and 0.5% | see rc_error above, both integrators, three corners, no mismatch | system bench |
-| Relax window width under mismatch | 0.8% at three sigma | 0.95% at three sigma | tracking bench, 10 samples, tt |
+| Relax window width under mismatch | 0.8% at three sigma | 0.90% at three sigma | tracking bench, 10 samples, tt |
 | Oscillator copy of int1 against int1 under mismatch | 0.75% at three sigma | see replica_tracking above | tracking bench, 10 samples, tt |
 
 The worst calibrated corner and both mismatch terms at three sigma add to 4.00% of the ±5% (2.76% + 0.95% + 0.28%, CI run of commit 8d002c8). Note that this adds the mismatch taken at tt to the worst corner without mismatch, and no run combines the two.

@@ -9,3 +9,5 @@ Fast transistors at -40 C give the common-mode amplifier and the second stage mo
 ## Fix
 
 Not made. The ota is part of the drawn int1, so any change to its common-mode loop also means redrawing int1. The earlier scratch copies show the two knobs and their costs: larger bypass capacitors raise this loop's margin but lower the differential margin at ff_hot, which now has 3.2 degrees left, and a smaller common-mode amplifier tail lowers the crossing but is already at one bias unit. A capacitor on the amplifier's output (cmc) lowered the margin in those copies. A lower transconductance of the common-mode amplifier at fast, cold transistors, from a longer input pair or degeneration, is the change still to try. The case is listed in pending.
+
+The `make crossed` run of 2026-12-21 on commit 95d2805 gave the same 44.65 degrees at ff_cold, as it should: the loop has not changed since.

@@ -66,4 +66,13 @@ With a 3 ns step the relax trips come late, so the oscillator runs 0.4 to 0.5% f
 | ff_hot | quantizer running | 107, +0.05% | 125, +0.01% |
 | ff_hot | quantizer stopped | 107, +0.04% | 125, +0.01% |
 
-Every count lies within one of the reference. At tt the frequency of the direct run (+0.03%) and of the run through signoff (+0.22 to +0.25%) differ by more than the settings do, so part of the gap at tt and ss_cold comes from the initialization and not from the step. At ss_cold the steady period of the oscillator was 679.5 ns through signoff against 681.7 ns in the reference, after a burst of chatter of about 0.8 us at its start that both runs show. References with signoff's initialization file are needed to separate the two parts, and until they are run the settings of the calibrate-and-convert deck are shown within 0.25% at tt and ff_hot and not at ss_cold.
+Every count lies within one of the reference. At tt the frequency of the direct run (+0.03%) and of the run through signoff (+0.22 to +0.25%) differ by more than the settings do, so part of the gap at tt and ss_cold comes from the initialization and not from the step. At ss_cold the steady period of the oscillator was 679.5 ns through signoff against 681.7 ns in the reference, after a burst of chatter of about 0.8 us at its start that both runs show. The references were therefore run again with a copy of signoff's initialization file (`ngbehavior=hsa` and the rest of it, given to ngspice through SPICE_USERINIT_DIR), on the present circuit at tt and ss_cold, with the deck otherwise as above (reltol 1e-5, no bypass, 0.25 ns, to 26 us). These were scratch runs of 2026-12-21 on the netlists of commit 668a107, two side by side with six other simulations, so the CPU times are user seconds on a loaded machine.
+
+| Corner | Run | Trial 1 count, frequency | Trial 2 count, frequency | CPU |
+|---|---|---|---|---|
+| tt | reference in signoff's mode | 139, 1.8489 MHz | 116, 2.2063 MHz | 2597 s to 26 us |
+| tt | `signoff sim`, chosen settings | 139, +0.03% | 116, +0.00% | 2473 s, whole deck |
+| ss_cold | reference in signoff's mode | 174, 1.4716 MHz | 146, 1.7540 MHz | 4003 s to 26 us |
+| ss_cold | `signoff sim`, chosen settings | 174, +0.01% | 146, +0.02% | 3234 s, whole deck |
+
+Against references in its own mode the calibrate-and-convert deck at the chosen settings is within 0.03% in frequency and gives the same counts at tt and at ss_cold. The gap of 0.2 to 0.4% in the table above came from the initialization file, which changes the devices' behaviour in both runs alike, and not from the step or the tolerances. At ff_hot the run through signoff lay within 0.05% of the reference without the initialization file, and no reference in signoff's mode was run there.

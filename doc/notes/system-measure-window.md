@@ -9,3 +9,5 @@ The second deck runs the oscillator at the nominal code 14 to take freq_uncal_pc
 ## Fix
 
 The deck now stops at 9 us, which leaves nine edges down to 1.2 MHz, below the 1.38 MHz of an RC product 45% high, the top of the bank's range. The step responses that give the RC errors end at 3.4 us and do not move. The two corners were rerun alone after the fix with `signoff sim crossed/crossed.toml system --corner CORNER`; both settled on code 1 and met the calibration rows (frequency errors of -0.85 and -1.18%, RC errors of -0.47 to +2.31%, density error -0.13 %FS). The next `make crossed` writes them into its record.
+
+The `make crossed` run of 2026-12-21 on commit 95d2805, at the system bench's present simulator settings (note on the simulator settings of the loop), recorded both corners: code 1, frequency errors of -1.59 and -1.54% (a final count of 130, two from 128, with code 0 at 126 beside it), RC errors of -0.47 to +2.34% and density errors of +0.06 and -0.13 %FS.
