@@ -139,7 +139,7 @@ The design after the corners, layout and model work was read again in the same w
    * - E3
      - The calibrate-and-convert deck ran with device bypass and a 3 ns step, chosen for run time and never shown against a reference. Its oscillator ran 0.58% fast, and the tt code moved on a change of trtol alone.
      - medium
-     - The deck runs at the loop decks' options with a 1 ns step, which kept the first two trials' counts within one and their frequencies within 0.05% of the reference at tt. With device bypass the loop settled ten times slower at ff_hot, and with a 3 ns step the oscillator ran 0.4 to 0.5% fast.
+     - The deck runs at the loop decks' options with a 1 ns step, which kept the first two trials' counts within one and their frequencies within 0.05% of the reference at tt, and, run through ``signoff sim``, within 0.03% of references in signoff's own simulator mode at tt and ss_cold. With device bypass the loop settled ten times slower at ff_hot, and with a 3 ns step the oscillator ran 0.4 to 0.5% fast.
      - the comparison in the note on the simulator settings of the loop; ``cal_freq``, ``rc_error`` and the decision rows at every corner
    * - E4
      - The DAC's edges were not measured for asymmetry, and the model's comparator offset came from an upward ramp alone, which cannot show hysteresis.

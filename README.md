@@ -17,41 +17,46 @@ At every power-up the modulator tunes its own RC time constant. A relaxation osc
 
 ## Results
 
-The table below is the `spec/table.md` of `signoff run signoff/modulator.toml` from the CI run of 2026-12-21 on a clean clone of commit 8d002c8, which ended SIGNOFF OPEN. The last column, added here, names the netlists. In every transistor bench the first integrator (int1) is its extraction from the Magic layout, folded for simulation as the description of int1's layout explains. Every other block (int2, dac, comparator, relax, bias, clock buffer) is a schematic netlist with junction areas and estimated wire loads, which is why signoff words each status "on the schematic". The SNDR rows are judged on the real-number model, whose parameters the sndr bench takes from block simulations of those netlists at each corner. The logic rows run the controller's RTL in Icarus, and the flow rows the routed controller.
+The table below is the `spec/table.md` of `signoff run signoff/modulator.toml` from the CI run of 2026-12-21 on a clean clone of commit bcdb096, which ended SIGNOFF OPEN. The last column, added here, names the netlists. In every transistor bench the first integrator (int1) is its extraction from the Magic layout, folded for simulation as the description of int1's layout explains. Every other block (int2, dac, comparator, relax, bias, clock buffer) is a schematic netlist with junction areas and estimated wire loads, which is why signoff words each status "on the schematic". The SNDR rows are judged on the real-number model, whose parameters the sndr bench takes from block simulations of those netlists at each corner. The logic rows run the controller's RTL in Icarus, and the flow rows the routed controller.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| Calibrated oscillator frequency error from 2 MHz, transistors | at least -4, at most 4 | 0.9497 | % | tt | 0.006 | 0.9497 | met on the schematic | int1 extracted, other blocks schematic |
-| Calibrated oscillator frequency error, stretch | at least -2, at most 2 | 0.9497 | % | tt | 0.006 | 0.9497 | met on the schematic (stretch) | int1 extracted, other blocks schematic |
-| Oscillator frequency error at the mid code before calibration, reported beside the calibrated error | no limit | -3.6627 | % | tt | -23.402 | 24.66 | measured on the schematic (stretch) | int1 extracted, other blocks schematic |
-| Integrator RC product after calibration against nominal, each integrator, transistors | at least -5, at most 5 | -2.7627 | % | ss_cold | -2.7627 | 2.008 | met on the schematic | int1 extracted, other blocks schematic |
-| Integrator RC product at the mid code before calibration, reported beside the calibrated error | no limit | 4.4088 | % | tt | -21.301 | 30.946 | measured on the schematic (stretch) | int1 extracted, other blocks schematic |
-| Bitstream density error at a DC input of a quarter of full scale after calibration, typical, transistors | at least -1, at most 1 | -0.0858 | %FS | tt | -0.0858 | -0.0858 | met on the schematic | int1 extracted, other blocks schematic |
-| Bitstream density error at a DC input of a quarter of full scale after calibration, every corner, transistors | at least -1, at most 1 | -0.0858 | %FS | tt | -0.0858 | 0.0829 | met on the schematic | int1 extracted, other blocks schematic |
-| Power while modulating, typical, 1.8 V, 27 C, transistors | at most 7 | 1.961 | mW | tt | 1.961 | 1.961 | met on the schematic | int1 extracted, other blocks schematic |
-| Oscillator frequency shift at a fixed code across 1.62 to 1.98 V, transistors | at most 1 | 0.8196 | % | ss_cold | 0.13016 | 0.8196 | met on the schematic | int1 extracted, other blocks schematic |
+| Calibrated oscillator frequency error from 2 MHz, transistors | at least -4, at most 4 | -0.6019 | % | ss_cold | -0.6019 | 0.587 | met on the schematic | int1 extracted, other blocks schematic |
+| Calibrated oscillator frequency error, stretch | at least -2, at most 2 | -0.6019 | % | ss_cold | -0.6019 | 0.587 | met on the schematic (stretch) | int1 extracted, other blocks schematic |
+| Oscillator frequency error at the mid code before calibration, reported beside the calibrated error | no limit | -3.6648 | % | tt | -23.41 | 24.662 | measured on the schematic (stretch) | int1 extracted, other blocks schematic |
+| Integrator RC product after calibration against nominal, each integrator, transistors | at least -5, at most 5 | -2.7598 | % | ss_cold | -2.7598 | 2.0151 | met on the schematic | int1 extracted, other blocks schematic |
+| Integrator RC product at the mid code before calibration, reported beside the calibrated error | no limit | 4.4198 | % | tt | -21.299 | 30.953 | measured on the schematic (stretch) | int1 extracted, other blocks schematic |
+| Bitstream density error at a DC input of a quarter of full scale after calibration, typical, transistors | at least -1, at most 1 | 0.1095 | %FS | tt | 0.1095 | 0.1095 | met on the schematic | int1 extracted, other blocks schematic |
+| Bitstream density error at a DC input of a quarter of full scale after calibration, every corner, transistors | at least -1, at most 1 | 0.2783 | %FS | ss_cold | -0.0485 | 0.2783 | met on the schematic | int1 extracted, other blocks schematic |
+| Power while modulating, typical, 1.8 V, 27 C, transistors | at most 7 | 1.9617 | mW | tt | 1.9617 | 1.9617 | met on the schematic | int1 extracted, other blocks schematic |
+| Oscillator frequency shift at a fixed code across 1.62 to 1.98 V, transistors | at most 1 | 0.80818 | % | ss_cold | 0.10348 | 0.80818 | met on the schematic | int1 extracted, other blocks schematic |
 | First-integrator differential PSRR at 100 kHz under mismatch, typical, extracted | at least 50 | 71.876 | dB | tt sample 6 | 71.876 | 92.675 | met on the schematic | int1 extracted, its loads schematic |
 | First-integrator opamp DC gain, slow and cold at 1.62 V, extracted | at least 60 | 67.475 | dB | ss_cold | 67.475 | 67.656 | met on the schematic | int1 extracted, its loads schematic |
 | First-integrator opamp unity-gain bandwidth, slow and cold at 1.62 V, extracted | at least 64 | 97.319 | MHz | ss_cold | 97.319 | 97.545 | met on the schematic | int1 extracted, its loads schematic |
 | Phase margin of every differential feedback loop, transistors | at least 50 | 53.239 | deg | ff_hot | 53.239 | 79.029 | met on the schematic | int1 extracted, other blocks schematic |
 | Phase margin of every common-mode and bias feedback loop, transistors | at least 45 | 48.933 | deg | tt | 48.933 | 108.45 | met on the schematic | int1 extracted, other blocks schematic |
 | Time from the supply ramp to settled bias and a running oscillator, transistors | at most 10 | 3.8772 | us | ss_cold | 2.4 | 3.8772 | met on the schematic | int1 extracted, other blocks schematic |
-| SNDR at -6 dBFS in 250 kHz after calibration, model with corner parameters | at least 62 | 64.783 | dB | ss_cold | 64.783 | 65.599 | met on the schematic | model, parameters from blocks with int1 extracted |
-| SNDR at -6 dBFS in 250 kHz after calibration, model, stretch | at least 68 | 64.783 | dB | ss_cold | 64.783 | 65.599 | missed on the schematic (stretch) | model, parameters from blocks with int1 extracted |
-| Model against transistors, bitstream density over 512 cycles at a quarter of full scale | at most 1 | 0 | %FS | tt | 0 | 0 | met on the schematic | model against int1 extracted, other blocks schematic |
+| SNDR at -6 dBFS in 250 kHz after calibration, model with corner parameters | at least 62 | 63.994 | dB | ss_cold | 63.994 | 65.275 | met on the schematic | model, parameters from block runs (int1 extracted, other blocks schematic) |
+| SNDR at -6 dBFS in 250 kHz after calibration, model, stretch | at least 68 | 63.994 | dB | ss_cold | 63.994 | 65.275 | missed on the schematic (stretch) | model, parameters from block runs (int1 extracted, other blocks schematic) |
+| Model against transistors, bitstream density over 512 cycles at a quarter of full scale | at most 1 | 0 | %FS | tt | 0 | 0 | met on the schematic | model against transistors (int1 extracted, other blocks schematic) |
 | Failures of the self-checking controller bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and oscillator model in Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
-| Worst setup and hold slack of the routed controller at slow and fast corners, 32 MHz, 5% derate | at least 0 | 0.098 | ns | tt | 0.098 | 0.098 | met | routed controller, sky130_fd_sc_hd |
+| Worst setup and hold slack of the routed controller at slow and fast corners, 32 MHz, 5% derate | at least 0 | 0.088 | ns | tt | 0.088 | 0.088 | met | routed controller, sky130_fd_sc_hd |
 | Routing violations of the controller after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed controller, sky130_fd_sc_hd |
-| Relax window width against two V_th under mismatch, one sigma, transistors | at most 0.267 | 0.3176 | % | tt, sigma of 10 samples | 0.3176 | 0.3176 | missed on the schematic | int1 extracted, other blocks schematic |
-| Oscillator copy of int1 against int1, time constant under mismatch, 3 sigma, transistors | at least -0.75, at most 0.75 | -0.27968 | % | tt, 3sigma of 10 samples | -0.27968 | 0.092493 | met on the schematic | int1 extracted, other blocks schematic |
-| Integrators back within 50 mV of their common mode after a 1 us supply dip to 0.3 V with the reset closed, within one search trial, transistors | at most 4 | 1.2072 | us | ss_cold | 1.2072 | 1.2072 | met on the schematic | int1 extracted, other blocks schematic |
+| Quantizer decisions against the sign of x2 beyond 3 mV, every clock edge from eoc to the last bit of the system run, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | int1 extracted, other blocks schematic |
+| bs edges later than 3 ns after the falling clock, and update windows that end away from their decision, system run, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | int1 extracted, other blocks schematic |
+| Relax window width against two V_th under mismatch, one sigma, transistors | at most 0.267 | 0.3001 | % | tt, sigma of 10 samples | 0.3001 | 0.3001 | missed on the schematic | int1 extracted, other blocks schematic |
+| Oscillator copy of int1 against int1, time constant under mismatch, 3 sigma, transistors | at least -0.75, at most 0.75 | -0.27548 | % | tt, 3sigma of 10 samples | -0.27548 | 0.098877 | met on the schematic | int1 extracted, other blocks schematic |
+| Integrators back within 50 mV of their common mode after a 1 us supply dip to 0.3 V with the reset closed, within one search trial, transistors | at most 4 | 1.3977 | us | ss_cold | 1.3977 | 1.3977 | met on the schematic | int1 extracted, other blocks schematic |
+| Quantizer decisions against the sign of x2 beyond 3 mV, every clock edge from the integrators' release to the last bit of the agreement run, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | int1 extracted, other blocks schematic |
+| bs edges later than 3 ns after the falling clock, and update windows that end away from their decision, agreement run, transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | int1 extracted, other blocks schematic |
+| Model against transistors, 99th percentile of \|x2\| at the 512 decisions of the agreement run, model without noise averaged over nine inputs 50 uV apart | at most 10 | 5.989 | % | tt | 5.989 | 5.989 | met on the schematic | model without noise against transistors (int1 extracted, other blocks schematic) |
 
-The relax window row is missed and listed in `signoff/pending` with its best figure after twelve recorded attempts. The stretch row of 68 dB SNDR is missed at every corner (stretch rows gate nothing). The last three rows are the project's own: the tracking bench holds the relax window and the tracking between the oscillator's copy of int1 and int1 within their shares of the RC budget over 10 mismatch samples at tt, and the dip bench drops the supply to 0.3 V for 1 us in the middle of the search at ss_cold, where the integrators' reset once latched.
+The relax window row is missed and listed in `signoff/pending` with its best figure after twelve recorded attempts. The stretch row of 68 dB SNDR is missed at every corner (stretch rows gate nothing). The rows after the routing violations are the project's own. The system bench checks every quantizer decision of its conversion against the sign of x2 at that rising clock edge, beyond 3 mV, and every bs edge against the DAC's update window after the falling clock, at every corner, and the agreement bench does the same at tt; each count is held at 0. The tracking bench holds the relax window and the tracking between the oscillator's copy of int1 and int1 within their shares of the RC budget over 10 mismatch samples at tt, and the dip bench drops the supply to 0.3 V for 1 us in the middle of the search at ss_cold, where the integrators' reset once latched. The last row compares a figure that depends on noise shaping, the 99th percentile of |x2| at the agreement run's 512 decisions, between the transistors and the model without noise.
 
 `signoff run signoff/int1.toml` signed off the drawn int1 in the same CI run (SIGNOFF PASS): DRC clean with Magic's full rules and the KLayout deck, LVS matched (163 devices), area 45110 um2, and its unity-gain bandwidth on Magic's own extraction 103.15 MHz at ss_cold against 64 MHz.
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide. It gives the ports, the operating conditions, every row at each corner, the calibration with the uncalibrated spread beside it, the covered RC range, the source-impedance gain error, the noise estimate, power and figure of merit, and the plots. The SNDR on the transistors is established outside CI by `make spectrum`, at each corner's calibrated code over 4096 cycles at -6 dBFS and at the simulator settings that the note on the simulator settings of the loop shows against reference runs. The run of commit f271885 (2026-12-21, int1 extracted, other blocks schematic, noiseless) gave 69.3 dB at tt, 64.7 dB at ss_cold and 73.6 dB at ff_hot, against 68.5, 66.0 and 69.8 dB for the noiseless model at the same codes and input (mean of 32 records of the same length, sigma 1.2 to 1.8 dB), with no wrong quantizer decision. With the model's noise added the transistor figures become 67.3, 64.1 and 68.7 dB; these are estimates, because ngspice's transient makes no noise. The model with its noise, which the SNDR row judges, gives the figures in the table above.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide. It gives the ports, the operating conditions, every row at each corner, the calibration with the uncalibrated spread beside it, the covered RC range, the source-impedance gain error, the noise estimate, power and figure of merit, and the plots. The SNDR on the transistors is established outside CI by `make spectrum`, at each corner's calibrated code over 4096 cycles at -6 dBFS and at the simulator settings that the note on the simulator settings of the loop shows against reference runs. The run of commit f271885 (2026-12-21, int1 extracted, other blocks schematic, noiseless) gave 69.3 dB at tt, 64.7 dB at ss_cold and 73.6 dB at ff_hot, against 68.5, 66.0 and 69.8 dB for the noiseless model at the same codes and input (mean of 32 records of the same length, sigma 1.2 to 1.8 dB), with no wrong quantizer decision. With the model's noise added the transistor figures become 67.3, 64.1 and 68.7 dB; these are estimates, because ngspice's transient makes no noise. The model with its noise, which the SNDR row judges, gave 64.81, 63.99 and 65.28 dB at tt, ss_cold and ff_hot in the CI run of commit bcdb096.
 
 ## Using it
 
@@ -86,25 +91,26 @@ You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d
 
 ## Continuous integration
 
-`.ci/run` installs the Python packages, checks for the tools, builds everything from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The CI run of 2026-12-21 on a clean clone of commit 8d002c8, with an empty HOME and alone on the machine, exited 0 in 40.5 minutes on 8 cores and used 175 CPU-minutes (173.6 of user time and 1.6 of system time, measured with /usr/bin/time). The planted faults were all caught: cz_side (stability), dac_i2_half (sndr), keep_on_target (logic_bench) and, in int1's configuration, bank_column_on_vss (LVS). The system bench's three corners run side by side and set the wall time. The CPU minutes of each bench in that run, summed over its corners and samples and sampled from /proc every second, were:
+`.ci/run` installs the Python packages, checks for the tools, builds everything from source, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The CI run of 2026-12-21 on a clean clone of commit bcdb096, with an empty HOME and alone on the machine, exited 0 in 68 minutes on 8 cores and used 230 CPU-minutes (228.2 of user time and 1.7 of system time, measured with /usr/bin/time). That is over the 200 CPU-minutes that a machine with 2 cores allows, and it is listed in `signoff/pending` (see below). The planted faults were all caught: cz_side (stability_dm), dac_i2_half (sndr), keep_on_target (logic_bench), model_rz_dropped (model_shaping) and, in int1's configuration, bank_column_on_vss (LVS). The system bench's three corners run side by side and set the wall time; ss_cold is the slowest. The CPU minutes of each bench in that run, summed over its corners and samples and sampled from /proc every second, were:
 
 | Bench | Corners or samples | CPU minutes |
 |---|---|---|
-| system (calibrate and convert, then the oscillator deck and the integrator deck) | tt, ss_cold, ff_hot | 30.4, 34.9, 28.3 (93.6) |
-| supply | tt, ss_cold, ff_hot | 9.9, 7.3, 9.0 (26.1) |
-| startup | tt, ss_cold, ff_hot | 2.0, 5.1, 2.4 (9.4) |
-| flow (stock sky130hd flow of the controller and its timing) | one run | 7.6 |
-| sndr (block decks and four model conversions) | tt, ss_cold, ff_hot | 2.0, 1.8, 1.8 (5.6) |
-| agreement (transistor loop and model at code 12) | tt | 5.5 |
-| dip | ss_cold | 4.2 |
-| psrr | 20 mismatch samples at tt | 3.7 |
-| tracking | 10 mismatch samples at tt | 2.8 |
-| stability | tt, ss_cold, ff_hot | 2.8 |
+| system (calibrate and convert, then the oscillator deck and the integrator deck) | tt, ss_cold, ff_hot | 46.1, 59.0, 48.9 (154.0) |
+| tracking | 10 mismatch samples at tt | 13.0 |
+| sndr (block decks and four model conversions) | tt, ss_cold, ff_hot | 1.5, 6.0, 1.2 (8.8) |
+| supply | tt, ss_cold, ff_hot | 2.8, 1.7, 1.8 (6.3) |
+| startup | tt, ss_cold, ff_hot | 1.6, 3.1, 1.5 (6.1) |
+| agreement (transistor loop and model at code 12) | tt | 6.0 |
+| flow (stock sky130hd flow of the controller and its timing) | one run | 4.6 |
+| psrr | 20 mismatch samples at tt | 3.0 |
+| stability | tt, ss_cold, ff_hot | 2.7 |
+| dip | ss_cold | 2.3 |
 | opamp | ss_cold | 0.1 |
 | logic (controller testbench and reset test in Icarus) | one run | 0.1 |
-| planted fault dac_i2_half (sndr) | tt, ss_cold, ff_hot | 5.8 |
-| planted fault cz_side (stability) | tt, ss_cold, ff_hot | 3.2 |
+| planted fault dac_i2_half (sndr) | tt, ss_cold, ff_hot | 10.0 |
+| planted fault model_rz_dropped (agreement) | tt | 5.9 |
+| planted fault cz_side (stability) | tt, ss_cold, ff_hot | 2.3 |
 | planted fault keep_on_target (logic) | one run | 0.1 |
-| int1: opamp on Magic's extraction, DRC, LVS, extraction, planted layout fault | ss_cold | about 1 |
+| int1: opamp on Magic's extraction, DRC, LVS, extraction, planted layout fault | ss_cold | 0.6 |
 
-Building, the tests and the model's compilation take the other 2 minutes. The run is under the 200 CPU-minutes that a machine with 2 cores allows. The CPU time of the same work moves from day to day on this machine: the benches that did not change took 4 to 20% more than in the CI run of commit 5d6aa09 earlier the same day. The system bench takes 28 to 35 CPU-minutes a corner, against the 30 aimed at (see the note on its run time), so ss_cold and tt are still listed in `signoff/pending`. A second run on commit bcad757, which changed only documents and the pending list, gave the same table and verdicts, exited 0 in 38 minutes and used 167 CPU-minutes (system 90.2, supply 25.5). A third run on commit 1012f39, which moved a CPU-time helper and left every deck as it was, gave the same table and verdicts, exited 0 in 35 minutes and used 165 CPU-minutes.
+Building, the tests, the model's compilation and signoff's copies for the faults take the other 3.4 minutes. Against the CI run of commit 8d002c8 (175 CPU-minutes, 40.5 minutes of wall time), the system bench went from 93.6 to 154.0 CPU-minutes and the tracking bench from 2.8 to 13.0, because both now run at the simulator settings at which their decisions and relax trips are right (the note on the simulator settings of the loop and the note on the upper trip of the tracking bench). Stopping the quantizer during the search took about a fifth off the system bench, and running the supply bench's oscillators one at a time took 26.1 CPU-minutes down to 6.3, but the run is still 30 CPU-minutes over. The sndr bench's oscillator deck spends 4.7 CPU-minutes at ss_cold in the relax comparator's chatter after its enable (note on the relax chatter during the supply ramp), and the dac_i2_half fault spends them again; that is not yet mended. The CPU time of the same work moves from day to day on this machine by 4 to 20%.

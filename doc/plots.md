@@ -19,7 +19,7 @@ The picture shows the code and the count of 32 MHz cycles over eight oscillator 
 
     python3 plots/calibration.py build/signoff/modulator/report.json
 
-This rewrites calibration_trials.csv from the run and redraws the picture. The recorded data come from the CI run of commit 8d002c8 on 2026-12-21 (calibrated codes 12 at tt, 3 at ss_cold and 26 at ff_hot).
+This rewrites calibration_trials.csv from the run and redraws the picture. The recorded data come from the CI run of commit bcdb096 on 2026-12-21 (calibrated codes 12 at tt, 3 at ss_cold and 26 at ff_hot).
 
 ## Oscillator frequency against code
 
@@ -31,7 +31,7 @@ At the same code and corner, the oscillator alone on its bias cell runs 0.25 to 
 
 `make spectrum` runs plots/spectrum_bench.py at tt, ss_cold and ff_hot side by side, one simulation at each corner at a time, and then records each corner with plots/spectrum.py from the log of its run, a failure included. `make spectrum-tt` (or ss_cold, ff_hot) runs one corner alone, and `SPECTRUM_CYCLES=4096` on the make command line sets a shorter record.
 
-The loop of bias, int1, int2, comparator and dac runs on transistors at the corner's calibrated code, without the oscillator and the controller. The codes (12 at tt, 3 at ss_cold and 26 at ff_hot) are held in a table in the bench and come from the system bench's calibration search in the CI run of commit 8d002c8, which ran with device bypass, reltol 1e-3 and a 3 ns step. The system bench at its present settings can move a code by one. The sensor drives a coherent sine near 90 kHz (89.84 kHz over 8192 cycles, 101.56 kHz over 4096) through 500 Ohm a side, sized for -6 dBFS at the pins with the nominal 20 kOhm input resistors, and the clock comes through 50 Ohm with 200 ps edges. The integrators are released at 2 us and the bench takes 8192 bits (by default) at the rising clock edges from 128 cycles later. The deck runs at the loop decks' simulator options and largest step, which it takes from the system bench, on one thread.
+The loop of bias, int1, int2, comparator and dac runs on transistors at the corner's calibrated code, without the oscillator and the controller. The codes (12 at tt, 3 at ss_cold and 26 at ff_hot) are held in a table in the bench and come from the system bench's calibration search in the CI run of commit 8d002c8, which ran with device bypass, reltol 1e-3 and a 3 ns step. The CI run of commit bcdb096, at the present settings and with the quantizer's enable, found the same three codes. The sensor drives a coherent sine near 90 kHz (89.84 kHz over 8192 cycles, 101.56 kHz over 4096) through 500 Ohm a side, sized for -6 dBFS at the pins with the nominal 20 kOhm input resistors, and the clock comes through 50 Ohm with 200 ps edges. The integrators are released at 2 us and the bench takes 8192 bits (by default) at the rising clock edges from 128 cycles later. The deck runs at the loop decks' simulator options and largest step, which it takes from the system bench, on one thread.
 
 The same bench first measures the model's parameters at the corner with the block decks of the sndr bench. The model then calibrates, holds the same code and converts the same source amplitude and frequency through the same source resistance, 32 records of the transistor record's length in one run, once with every noise source at zero and once with them all. Each record holds:
 

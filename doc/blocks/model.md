@@ -158,7 +158,7 @@ The figures below are model figures, with parameters from the extracted int1 and
 
 The comparator offset and hysteresis are set by the ramp's levels, not measured. Both ramps decide high from 12.4 uV and low from -18.9 uV at every corner, so the schematic's offset and hysteresis both lie within one step of 31.25 uV.
 
-In the runs of commit 3713c51, with one DAC delay at the zero crossing, the model gave 65.60, 64.78 and 65.36 dB at tt, ss_cold and ff_hot, and a scratch run with the tt parameters and every noise source off gave 67.9 dB at code 12, and 68.2 dB with the loop filter's noise alone. The DAC's noise estimate costs about 2.5 dB, and the quantization noise alone sits just under the stretch row.
+In the runs of commit 3713c51, with one DAC delay at the zero crossing, the model gave 65.60, 64.78 and 65.36 dB at tt, ss_cold and ff_hot, and a scratch run with the tt parameters and every noise source off gave 67.9 dB at code 12, and 68.2 dB with the loop filter's noise alone. The DAC's noise estimate costs about 2.5 dB, and the quantization noise alone sits just under the stretch row. In the CI run of commit bcdb096, with the four DAC delays and the relax delay timed without device bypass, the model gave 64.81, 63.99 and 65.28 dB, and its calibration settled on codes 12, 3 and 25 (relax delay 1.630 ns at ff_hot, where the transistors' search counted 126 at code 25 and 128 at code 26 and kept 26).
 
 ### DAC edges
 

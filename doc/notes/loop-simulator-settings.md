@@ -76,3 +76,27 @@ Every count lies within one of the reference. At tt the frequency of the direct 
 | ss_cold | `signoff sim`, chosen settings | 174, +0.01% | 146, +0.02% | 3234 s, whole deck |
 
 Against references in its own mode the calibrate-and-convert deck at the chosen settings is within 0.03% in frequency and gives the same counts at tt and at ss_cold. The gap of 0.2 to 0.4% in the table above came from the initialization file, which changes the devices' behaviour in both runs alike, and not from the step or the tolerances. At ff_hot the run through signoff lay within 0.05% of the reference without the initialization file, and no reference in signoff's mode was run there.
+
+## Locked figures that moved
+
+The CI run of commit 8d002c8 took the system bench's figures at the former settings, with the quantizer running through the search. The CI run of commit bcdb096 took them at the present settings, with the quantizer stopped during the search and 64 settling cycles before eoc (note on the quantizer stopped during the search). Both are whole-circuit runs with int1 extracted and the other blocks schematic. Every calibrated code stayed where it was (12, 3 and 26), and every figure still meets its row.
+
+| Figure | Corner | Commit 8d002c8 | Commit bcdb096 |
+|---|---|---|---|
+| freq_error_pct (%) | tt | +0.950 | +0.587 |
+| freq_error_pct (%) | ss_cold | +0.233 | -0.602 |
+| freq_error_pct (%) | ff_hot | +0.006 | -0.273 |
+| density_error_pct (%FS) | tt | -0.086 | +0.110 |
+| density_error_pct (%FS) | ss_cold | +0.083 | +0.278 |
+| density_error_pct (%FS) | ff_hot | -0.049 | -0.049 |
+| rc_error_pct, int1 and int2 (%) | tt, ss_cold, ff_hot | -0.15 and -2.47, -0.41 and -2.76, +2.01 and -0.65 | -0.14 and -2.47, -0.40 and -2.76, +2.02 and -0.65 |
+| freq_uncal_pct (%) | tt, ss_cold, ff_hot | -3.663, -23.40, +24.66 | -3.665, -23.41, +24.66 |
+| power_mw (mW) | tt | 1.961 | 1.962 |
+| time to eoc (us) | tt, ss_cold, ff_hot | 30.7, 33.0, 29.8 | 32.3, 34.8, 31.9 |
+
+- The calibrated frequency fell by 0.28 to 0.83%. With a 3 ns step the relax trips came late and the oscillator ran 0.25 to 0.5% fast at tt (table of the calibrate-and-convert deck above); the present settings lie within 0.03% of the references in signoff's mode. At ss_cold the final count also moved from 128 to 129 at code 3.
+- The density moved by exactly one bit in 512 cycles (0.195 %FS) at tt and at ss_cold. A DC input of a quarter of full scale gives 320 ones in 512, and the state of the loop at the start of the window decides a bit either way, so this is the figure's resolution and not a change in gain. With the quantizer still running through the search, the present settings gave -0.086 %FS at tt, as the former ones did (table above).
+- The RC errors moved by 0.01 points at most, because their step responses come from a separate deck that changed only its device bypass.
+- eoc comes 1.6 to 2.1 us later, mostly from the 2 us of settling cycles.
+
+The other benches' locked figures that moved with their settings are in the note on the latch benches' settings (supply shift and relax window) and in the note on the quantizer stopped during the search (the supply dip, 1.207 to 1.398 us at ss_cold).

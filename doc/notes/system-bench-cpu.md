@@ -107,3 +107,7 @@ The time still goes where the second round found it. Counted as accepted time po
 A copy of the deck whose StrongARM clock was held low by a bench source until 37.7 us (4 us before eoc) showed what stopping the quantizer during the search would give. It took 1682 s against 2050 s (18% less), and the supply current during the search fell from 1.715 to 1.456 mA. With the quantizer stopped the DAC holds its last bit, and the static I1 through int1's reset leak drove int1 to its rail at -1.77 V for the whole search. It left the rail within 0.8 us once the quantizer ran again.
 
 The controller now stops the quantizer in reset and during the search, and runs it for 64 cycles with the reset closed before eoc (note on the quantizer stopped during the search). The supply bench and the measurement decks of the system bench, which the first round left at reltol 1e-4 with device bypass, now run without bypass, and the supply bench runs its three oscillators one at a time (note on the settings of the latch benches).
+
+## CI run of commit bcdb096
+
+In the CI run of commit bcdb096, alone on the machine with the three corners side by side, the system bench took 46.1, 59.0 and 48.9 CPU-minutes at tt, ss_cold and ff_hot (154.0 in all, sampled from /proc every second), against 30.4, 34.9 and 28.3 in the CI run of commit 8d002c8 at the former settings. The whole run took 230 CPU-minutes, over the 200 that a machine with 2 cores allows, and is listed in signoff/pending. The calibrate-and-convert deck alone took 2473 s at tt and 3234 s at ss_cold in single `signoff sim` runs on a loaded machine, and side by side with the rest of CI it took 6% more (2626 and 3427 s, as the bench printed them; 2787 s at ff_hot).
