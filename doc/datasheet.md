@@ -150,7 +150,7 @@ The SNDR is judged on the model, because a spectrum of 65536 cycles is far too l
 | DAC noise with the bit held, in band, estimate from .noise | uVrms | 151.1 | 145.2 | 174.3 |
 <!-- end model -->
 
-The stretch row of 68 dB is missed at every corner. The model's quantization noise alone sits near it: without noise the model gives 68.5 dB at tt as the mean of 32 records of 4096 cycles (the spectrum runs below). Since the model takes the charge-equivalent delays of the DAC's rising and falling bits (the model's description, section DAC edges), its SNDR with noise lies 0.1 to 0.8 dB below the figures of the CI run of commit 8d002c8 (65.60, 64.78 and 65.36 dB then). The model's own calibration finds codes 12 and 3 at tt and ss_cold, as the search on the transistors does, and code 25 at ff_hot, one below the transistors' 26, whose search counted 126 at code 25 and 128 at code 26. The model_agreement row compares both at code 12.
+The stretch row of 68 dB is missed at every corner. The model's quantization noise alone sits near it: without noise the model gives 68.5 dB at tt as the mean of 32 records of 4096 cycles (the spectrum runs below). Its SNDR with noise lies 0.1 to 0.8 dB below the figures of the CI run of commit 8d002c8 (65.60, 64.78 and 65.36 dB then). Since then the model has taken the charge-equivalent delays of the DAC's rising and falling bits (the model's description, section DAC edges), which cost 0.5 to 0.6 dB in scratch runs, and its relax delay is timed without device bypass; no run separates the two. The model's own calibration finds codes 12 and 3 at tt and ss_cold, as the search on the transistors does, and code 25 at ff_hot, one below the transistors' 26, whose search counted 126 at code 25 and 128 at code 26. The model_agreement row compares both at code 12.
 
 ![Spectrum of the model at -6 dBFS](model_spectrum.png)
 

@@ -96,7 +96,7 @@ The CI run of commit 8d002c8 took the system bench's figures at the former setti
 
 - The calibrated frequency fell by 0.28 to 0.83%. With a 3 ns step the relax trips came late and the oscillator ran 0.25 to 0.5% fast at tt (table of the calibrate-and-convert deck above); the present settings lie within 0.03% of the references in signoff's mode. At ss_cold the final count also moved from 128 to 129 at code 3.
 - The density moved by exactly one bit in 512 cycles (0.195 %FS) at tt and at ss_cold. A DC input of a quarter of full scale gives 320 ones in 512, and the state of the loop at the start of the window decides a bit either way, so this is the figure's resolution and not a change in gain. With the quantizer still running through the search, the present settings gave -0.086 %FS at tt, as the former ones did (table above).
-- The RC errors moved by 0.01 points at most, because their step responses come from a separate deck that changed only its device bypass.
+- The RC errors moved by 0.01 points at most, because their step responses come from a separate deck whose only changes were dropping device bypass and tying the enable of the comparator that loads int2 high.
 - eoc comes 1.6 to 2.1 us later, mostly from the 2 us of settling cycles.
 
 The other benches' locked figures that moved with their settings are in the note on the latch benches' settings (supply shift and relax window) and in the note on the quantizer stopped during the search (the supply dip, 1.207 to 1.398 us at ss_cold).
