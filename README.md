@@ -113,4 +113,4 @@ You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d
 | planted fault keep_on_target (logic) | one run | 0.1 |
 | int1: opamp on Magic's extraction, DRC, LVS, extraction, planted layout fault | ss_cold | 0.6 |
 
-Building, the tests, the model's compilation and signoff's copies for the faults take the other 3.4 minutes. Against the CI run of commit 8d002c8 (175 CPU-minutes, 40.5 minutes of wall time), the system bench went from 93.6 to 154.0 CPU-minutes and the tracking bench from 2.8 to 13.0, because both now run at the simulator settings at which their decisions and relax trips are right (the note on the simulator settings of the loop and the note on the upper trip of the tracking bench). Stopping the quantizer during the search took about a fifth off the system bench, and running the supply bench's oscillators one at a time took 26.1 CPU-minutes down to 6.3, but the run is still 30 CPU-minutes over. The sndr bench's oscillator deck spends 4.7 CPU-minutes at ss_cold in the relax comparator's chatter after its enable (note on the relax chatter during the supply ramp), and the dac_i2_half fault spends them again; that is not yet mended. The CPU time of the same work moves from day to day on this machine by 4 to 20%.
+Building, the tests, the model's compilation and signoff's copies for the faults take the other 3.4 minutes. Against the CI run of commit 8d002c8 (175 CPU-minutes, 40.5 minutes of wall time), the system bench went from 93.6 to 154.0 CPU-minutes and the tracking bench from 2.8 to 13.0, because both now run at the simulator settings at which their decisions and relax trips are right (the note on the simulator settings of the loop and the note on the upper trip of the tracking bench). Stopping the quantizer during the search took about a fifth off the system bench, and running the supply bench's oscillators one at a time took 26.1 CPU-minutes down to 6.3, but the run is still 30 CPU-minutes over. The sndr bench's oscillator deck spends 4.7 CPU-minutes at ss_cold in the relax comparator's chatter after its enable (note on the relax chatter during the supply ramp), and the dac_i2_half fault spends them again; that is not yet mended. The CPU time of the same work moves from day to day on this machine by 4 to 20%. A second run on commit 9b6b01a, which changed only documents and the pending list, ran in a clean clone with the project's shared documents beside it, so that signoff's lock check compared the copied limits (PASS). It gave the same table and verdicts, exited 0 in 60 minutes and used 212 CPU-minutes (209.8 user, 1.8 system), with the system bench at 39.3, 51.4 and 40.7 CPU-minutes (131.4), still over 200.
