@@ -84,8 +84,17 @@ build/extracted/int1_merged.spice: build/layout/int1.gds build/netlist/int1.spic
 	python3 layout/merge_parallel.py build/extracted/int1.spice $@ $(MIM_SHIELDED_OVERLAP)
 
 # Calibrate and convert at the typical corner
+# signoff keeps a bench's output in its run folder until the bench ends, so follow that log to show
+# the search and the conversion as they run.
+TYP_DIR := build/signoff/modulator.sim.system/spec/system/tt
+
 typ: all
-	signoff sim $(CONFIG) system --corner tt
+	@rm -rf build/signoff/modulator.sim.system
+	@echo "typ: calibrating and converting at tt, 35 to 55 minutes of one core"
+	@signoff sim $(CONFIG) system --corner tt >build/typ.log 2>&1 & pid=$$!; \
+	while [ ! -f $(TYP_DIR)/command.log ] && kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+	tail --pid=$$pid -n +1 -f $(TYP_DIR)/command.log 2>/dev/null; \
+	wait $$pid; status=$$?; cat build/typ.log; exit $$status
 
 test: all
 	python3 -m pytest -q tests

@@ -19,6 +19,11 @@ PERIOD = 1 / 32e6
 CYCLES = 512
 SETTLE_CYCLES = 32
 RESET_RELEASE = 11e-6
+# The supply current in reset is taken once the bias cell has settled, which the startup bench
+# shows within 4 us of the ramp's start at every corner
+RESET_HELD_FROM = 6e-6
+# Cycles that the quantizer runs before eoc, with the integrators still in reset
+QUANTIZER_SETTLE = 64
 # Ceiling of the calibrate-and-convert run, which stops by itself once the window after eoc is in
 STOP = 80e-6
 TARGET_HZ = 2e6
@@ -82,12 +87,13 @@ rclock clock_source clk 50
 * Reset held 10 us after the supply is valid
 vreset rst_n 0 pwl(0 0 {release} 0 {release_end} {vdd})
 
-xdut vdd 0 inp inn vref clk rst_n bs eoc cal_fail code0 code1 code2 code3 code4 rcdsm
+xdut vdd 0 inp inn vref clk rst_n bs eoc cal_fail cal_limit code0 code1 code2 code3 code4 rcdsm
 
 * Pin loads
 cbs bs 0 100f
 ceoc eoc 0 100f
 cfail cal_fail 0 100f
+climit cal_limit 0 100f
 ccode0 code0 0 100f
 ccode1 code1 0 100f
 ccode2 code2 0 100f
@@ -103,6 +109,7 @@ tran 0.1n {stop} 0 {largest}
 let eoc_time = time[length(time) - 1]
 if eoc_time < {stop_early}
   let window_end = eoc_time + {window}
+  echo "convert: eoc, converting to $&window_end s"
   delete all
   stop when time > $&window_end
   resume
@@ -112,7 +119,7 @@ wrdata convert.txt {saves}
 .end
 """
 
-CONVERT_SAVES = ("v(clk) v(xdut.clkb) v(xdut.osc) v(bs) v(inp) v(inn) v(eoc) v(cal_fail) "
+CONVERT_SAVES = ("v(clk) v(xdut.clkb) v(xdut.osc) v(bs) v(inp) v(inn) v(eoc) v(cal_fail) v(cal_limit) "
                  "v(code0) v(code1) v(code2) v(code3) v(code4) i(vsupply) v(xdut.x2p) v(xdut.x2n) v(xdut.q)")
 
 MEASURE = """system {title}
@@ -201,11 +208,20 @@ def child_seconds():
 
 def run_ngspice(deck_path, log_path):
     start = child_seconds()
+
+    # Pass on the controller's and the deck's progress lines while the run goes on
+    command = ["stdbuf", "-oL", "-eL", "ngspice", "-b", str(deck_path)]
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=deck_path.parent)
+        with subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, cwd=deck_path.parent,
+                              text=True, errors="replace") as process:
+            for line in process.stdout:
+                log.write(line)
+                for tag in ("cal_ctrl:", "convert:"):
+                    if tag in line:
+                        print(f"{deck_path.stem}: {line[line.index(tag):].strip()}", flush=True)
+        returncode = process.returncode
     text = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text or "\nError" in text:
+    if returncode != 0 or "simulation(s) aborted" in text or "\nError" in text:
         raise MeasurementError(f"ngspice failed on {deck_path.name}, see {log_path}")
     print(f"{deck_path.stem}: {child_seconds() - start:.1f} s of CPU time", flush=True)
 
@@ -251,7 +267,8 @@ def convert(work):
     vvp = work / "cal_ctrl.vvp"
     if not vvp.exists():
         vvp.symlink_to(ROOT / "build" / "rtl" / "cal_ctrl.vvp")
-    say("running calibrate and convert")
+    say("running calibrate and convert: reset to 11 us, the search, eoc and 547 cycles, "
+        "35 to 55 minutes of one core")
     run_ngspice(deck, work / "convert.log")
     data = read_wrdata(work / "convert.txt")
     time = data["time"]
@@ -264,9 +281,11 @@ def convert(work):
     eoc_time = eoc_edges[0]
     code = int(code_at(data, np.array([time[-1]]), half)[0])
     failed = data["v(cal_fail)"][-1] > half
-    say(f"eoc rose at {eoc_time * 1e6:.2f} us with code {code}, cal_fail {int(failed)}")
+    limited = data["v(cal_limit)"][-1] > half
+    say(f"eoc rose at {eoc_time * 1e6:.2f} us with code {code}, cal_fail {int(failed)}, cal_limit {int(limited)}")
     print(f"cal_code = {code}")
     print(f"cal_fail = {int(failed)}")
+    print(f"cal_limit = {int(limited)}")
     print(f"cal_time_us = {(eoc_time - RESET_RELEASE) * 1e6:.3f}")
 
     # Trials as the counter saw them
@@ -292,6 +311,15 @@ def convert(work):
     say(f"density {ones:.4f} over {CYCLES} cycles from {edges[0] * 1e6:.2f} us, {pins * 1e3:.2f} mV at the pins")
     print(f"density_error_pct = {density_error_pct(ones, pins, SPAN):.4f}")
     print(f"power_mw = {supply_current * vdd * 1e3:.4f}")
+
+    # Supply current in reset once the bias has settled, during the search, and while converting
+    phases = {"reset": (RESET_HELD_FROM, RESET_RELEASE - 0.2e-6),
+              "search": (RESET_RELEASE + 0.5e-6, eoc_time - (QUANTIZER_SETTLE + 1) * PERIOD),
+              "convert": (edges[0], stop)}
+    for phase, (begin, end) in phases.items():
+        current = -mean_in_window(time, data["i(vsupply)"], begin, end)
+        say(f"supply current {current * 1e3:.3f} mA {phase} ({begin * 1e6:.2f} to {end * 1e6:.2f} us)")
+        print(f"supply_{phase}_ma = {current * 1e3:.4f}")
 
     # Every decision from eoc to the last sampled bit
     report_decisions("system", time, data["v(clk)"], data["v(xdut.x2p)"] - data["v(xdut.x2n)"], data["v(xdut.q)"],

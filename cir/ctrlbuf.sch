@@ -17,6 +17,7 @@ C {ipin.sym} -400 360 0 0 {name=p10 lab=d_fail}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=d_osc_en}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=d_lf_reset}
 C {ipin.sym} -400 460 0 0 {name=p23 lab=d_q_en}
+C {ipin.sym} -400 470 0 0 {name=p25 lab=d_limit}
 C {opin.sym} -400 480 0 0 {name=p13 lab=rst_n_logic}
 C {opin.sym} -400 520 0 0 {name=p14 lab=c0}
 C {opin.sym} -400 560 0 0 {name=p15 lab=c1}
@@ -28,6 +29,7 @@ C {opin.sym} -400 760 0 0 {name=p20 lab=cal_fail}
 C {opin.sym} -400 800 0 0 {name=p21 lab=osc_en}
 C {opin.sym} -400 840 0 0 {name=p22 lab=lf_reset}
 C {opin.sym} -400 880 0 0 {name=p24 lab=q_en}
+C {opin.sym} -400 920 0 0 {name=p26 lab=cal_limit}
 T {buffer rst_n_logic} 0 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP0a L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=mid_rst_n_logic}
@@ -45,7 +47,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l9 lab=rst_n_logic}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=mid_rst_n_logic}
 C {lab_pin.sym} 620 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-T {drives three bank decoders, a pin and its wire in under 1 ns} 660 -10 0 0 0.2 0.2 {}
+T {drives the controller's input bridge and its wire in under 1 ns} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MN0b L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 120 0 1 {name=l13 lab=rst_n_logic}
 C {lab_pin.sym} 580 150 0 0 {name=l14 lab=mid_rst_n_logic}
@@ -207,7 +209,7 @@ C {lab_pin.sym} 620 2430 0 1 {name=l117 lab=eoc}
 C {lab_pin.sym} 580 2400 0 0 {name=l118 lab=mid_eoc}
 C {lab_pin.sym} 620 2370 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} 620 2400 0 1 {name=l120 lab=vdd}
-T {drives three bank decoders, a pin and its wire in under 1 ns} 660 2390 0 0 0.2 0.2 {}
+T {drives a pin and its wire in under 1 ns} 660 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2550 0 0 {name=MN6b L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2520 0 1 {name=l121 lab=eoc}
 C {lab_pin.sym} 580 2550 0 0 {name=l122 lab=mid_eoc}
@@ -234,7 +236,7 @@ C {lab_pin.sym} 620 2830 0 1 {name=l135 lab=cal_fail}
 C {lab_pin.sym} 580 2800 0 0 {name=l136 lab=mid_cal_fail}
 C {lab_pin.sym} 620 2770 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 620 2800 0 1 {name=l138 lab=vdd}
-T {drives three bank decoders, a pin and its wire in under 1 ns} 660 2790 0 0 0.2 0.2 {}
+T {drives a pin and its wire in under 1 ns} 660 2790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2950 0 0 {name=MN7b L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2920 0 1 {name=l139 lab=cal_fail}
 C {lab_pin.sym} 580 2950 0 0 {name=l140 lab=mid_cal_fail}
@@ -261,7 +263,7 @@ C {lab_pin.sym} 620 3230 0 1 {name=l153 lab=osc_en}
 C {lab_pin.sym} 580 3200 0 0 {name=l154 lab=mid_osc_en}
 C {lab_pin.sym} 620 3170 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 620 3200 0 1 {name=l156 lab=vdd}
-T {drives three bank decoders, a pin and its wire in under 1 ns} 660 3190 0 0 0.2 0.2 {}
+T {drives the enables of the oscillator and the bias cell in under 1 ns} 660 3190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 3350 0 0 {name=MN8b L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 3320 0 1 {name=l157 lab=osc_en}
 C {lab_pin.sym} 580 3350 0 0 {name=l158 lab=mid_osc_en}
@@ -288,7 +290,7 @@ C {lab_pin.sym} 620 3630 0 1 {name=l171 lab=lf_reset}
 C {lab_pin.sym} 580 3600 0 0 {name=l172 lab=mid_lf_reset}
 C {lab_pin.sym} 620 3570 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 620 3600 0 1 {name=l174 lab=vdd}
-T {drives three bank decoders, a pin and its wire in under 1 ns} 660 3590 0 0 0.2 0.2 {}
+T {drives the reset switches of both integrators in under 1 ns} 660 3590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 3750 0 0 {name=MN9b L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 3720 0 1 {name=l175 lab=lf_reset}
 C {lab_pin.sym} 580 3750 0 0 {name=l176 lab=mid_lf_reset}
@@ -325,3 +327,30 @@ C {devices/capa.sym} 1200 4075 0 0 {name=Cw10 m=1 value=30f}
 C {lab_pin.sym} 1200 4045 0 1 {name=l197 lab=q_en}
 C {lab_pin.sym} 1200 4105 0 1 {name=l198 lab=vss}
 T {wire estimate} 1260 4065 0 0 0.2 0.2 {}
+T {buffer cal_limit} 0 4320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4400 0 0 {name=MP11a L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4430 0 1 {name=l199 lab=mid_cal_limit}
+C {lab_pin.sym} -20 4400 0 0 {name=l200 lab=d_limit}
+C {lab_pin.sym} 20 4370 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 20 4400 0 1 {name=l202 lab=vdd}
+T {minimum input stage, one small gate load on the bridge} 60 4390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4550 0 0 {name=MN11a L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4520 0 1 {name=l203 lab=mid_cal_limit}
+C {lab_pin.sym} -20 4550 0 0 {name=l204 lab=d_limit}
+C {lab_pin.sym} 20 4580 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 20 4550 0 1 {name=l206 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 4400 0 0 {name=MP11b L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 4430 0 1 {name=l207 lab=cal_limit}
+C {lab_pin.sym} 580 4400 0 0 {name=l208 lab=mid_cal_limit}
+C {lab_pin.sym} 620 4370 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 620 4400 0 1 {name=l210 lab=vdd}
+T {drives a pin and its wire in under 1 ns} 660 4390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 4550 0 0 {name=MN11b L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 4520 0 1 {name=l211 lab=cal_limit}
+C {lab_pin.sym} 580 4550 0 0 {name=l212 lab=mid_cal_limit}
+C {lab_pin.sym} 620 4580 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 620 4550 0 1 {name=l214 lab=vss}
+C {devices/capa.sym} 1200 4475 0 0 {name=Cw11 m=1 value=30f}
+C {lab_pin.sym} 1200 4445 0 1 {name=l215 lab=cal_limit}
+C {lab_pin.sym} 1200 4505 0 1 {name=l216 lab=vss}
+T {wire estimate} 1260 4465 0 0 0.2 0.2 {}

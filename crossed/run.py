@@ -3,7 +3,9 @@
 
 import csv
 import datetime
+import json
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -15,6 +17,9 @@ CONFIG = "crossed/crossed.toml"
 LOCKED = ROOT / "signoff" / "modulator.limits.toml"
 OUT = ROOT / "build" / "crossed"
 DOC = ROOT / "doc" / "crossed.md"
+RECORD = OUT / "run.json"
+TARGET = 128
+LIMIT_PERCENT = 2
 # Simulations at a time, two unless CROSSED_PARALLEL sets it (each is one ngspice thread)
 PARALLEL = int(os.environ.get("CROSSED_PARALLEL", "2"))
 
@@ -88,7 +93,7 @@ def table(config, locked_names, done):
     corners = [corner["name"] for corner in config["corner"]]
     lines = ["| Block | Bench | Corner | Figure | Value | Unit | Works | Specification's row | Netlist |",
              "|---|---|---|---|---|---|---|---|---|"]
-    failures = []
+    failures, outside = [], []
     for bench, corner in done:
         values, statuses = read_run(OUT / bench / corner)
         rows = [row for row in config["spec"] if bench_of(row) == bench]
@@ -125,7 +130,48 @@ def table(config, locked_names, done):
             if not works or any(not status[row["name"]].startswith("met") for row in applying):
                 failures.append(f"{bench} at {corner}: {figure.split('.')[1]} = {value} {unit}, "
                                 f"works {'yes' if works else 'no'}, {specification}")
-    return lines, failures
+
+            # hold a figure to a locked limit that applies at other corners only, to state where it lies outside
+            for row in group:
+                if row["name"] not in locked_names or corner in row.get("corners", corners):
+                    continue
+                beyond = [number for number, _ in readings
+                          if ("min" in row and number < row["min"]) or ("max" in row and number > row["max"])]
+                if beyond:
+                    bound = " and ".join(part for part in (f"at least {row['min']}" if "min" in row else "",
+                                                           f"at most {row['max']}" if "max" in row else "") if part)
+                    outside.append(f"{bench} at {corner}: {figure.split('.')[1]} = {value} {unit}, outside "
+                                   f"{row['name']} ({bound} {unit}), which applies at {', '.join(elsewhere)} only")
+    return lines, failures, outside
+
+
+def searches(config, done):
+    """The search of each system run: trials, final code and count, and whether it ended on a bank end."""
+    lines = ["| Corner | Trials (code: count) | Final code | Final count | Off 128 | Bank end | cal_fail "
+             "| Wrong decisions | bs faults |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    ends = []
+    for bench, corner in done:
+        if bench != "system":
+            continue
+        log = OUT / bench / corner / "spec" / bench / corner / "command.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        printed = dict(re.findall(r"^(\w+) = (-?[0-9.]+)$", text, re.M))
+        trials = re.findall(r"^trial\d+_code = (\d+)\ntrial\d+_count = (\d+)$", text, re.M)
+        if "cal_code" not in printed or not trials:
+            lines.append(f"| {corner} | no search in {log.relative_to(ROOT)} | | | | | | | |")
+            continue
+        code = int(printed["cal_code"])
+        final = [int(count) for trial_code, count in trials if int(trial_code) == code]
+        count = final[-1] if final else None
+        off = f"{(count - TARGET) / TARGET * 100:+.2f}%" if count is not None else "no trial at the final code"
+        end = code in (0, 31)
+        if end:
+            ends.append((corner, code, count))
+        lines.append(f"| {corner} | {', '.join(f'{c}: {n}' for c, n in trials)} | {code} | {count} | {off} "
+                     f"| {'yes' if end else 'no'} | {printed.get('cal_fail', 'not printed')} "
+                     f"| {printed.get('wrong_decisions', 'not printed')} | {printed.get('bs_faults', 'not printed')} |")
+    return lines, ends
 
 
 def skipped(config, done, selected):
@@ -154,7 +200,7 @@ def commit():
     return head.stdout.strip() + (" with local changes" if dirty else "")
 
 
-def write_doc(config, lines, failures, notes, day):
+def write_doc(config, lines, failures, outside, search, ends, notes, record):
     corner_lines = ["| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |",
                     "|---|---|---|---|---|"]
     for corner in config["corner"]:
@@ -173,20 +219,42 @@ def write_doc(config, lines, failures, notes, day):
         "the configuration holds it to a limit of the project's own (the comparator and the dac), when signoff "
         "found that row met. The specification's row is shown only at the corners where it applies. The psrr bench runs one sample without mismatch, "
         "so its figure only shows that int1 holds its operating point there, and the specification's row on it "
-        "is judged under mismatch at tt.",
+        "is judged under mismatch at tt. signoff names a run schematic when any block in it is a schematic. In "
+        "every bench that holds int1 it is its extraction, folded as for the locked corners, and the other "
+        "blocks are schematics.",
         "",
         *corner_lines,
         "",
         "## Results",
         "",
-        f"Run of {day} on commit {commit()} by `make crossed`, at most {PARALLEL} simulations at a time. The last column names the netlist "
-        "that each figure comes from.",
+        f"Run of {record['day']} on commit {record['commit']} by `make crossed`, at most {record['parallel']} "
+        "simulations at a time. The last column names the netlist that each figure comes from.",
         "",
         *lines,
+        "",
+        "## Searches",
+        "",
+        "The calibration search of the system bench at each corner, as its counter saw it, and the checks of "
+        "its conversion's quantizer decisions and bs edges. A search that ends "
+        f"on code 0 or 31 with its final count more than {LIMIT_PERCENT}% from {TARGET} raises cal_limit, "
+        "because the RC product then lies beyond the bank.",
+        "",
+        *search,
+        "",
+        *([f"Searches that end on a bank end: "
+           + ", ".join(f"{corner} on code {code} with a final count of {count}" for corner, code, count in ends)
+           + "."] if ends else ["No search ends on a bank end."]),
         "",
         "## Failures",
         "",
         *failure_lines,
+        "",
+        "## Outside a limit that applies at other corners",
+        "",
+        "These figures lie outside a limit of the specification that is locked to other corners, so no row fails "
+        "on them here.",
+        "",
+        *([f"- {entry}" for entry in outside] or ["- none"]),
         "",
         "## Not run",
         "",
@@ -199,20 +267,37 @@ def write_doc(config, lines, failures, notes, day):
 def main():
     config = tomllib.loads((ROOT / CONFIG).read_text())
     locked_names = {row["name"] for row in tomllib.loads(LOCKED.read_text())["spec"]}
-    selected = set(sys.argv[1:]) or {bench["name"] for bench in config["bench"]}
-    work = [job for job in jobs(config) if job[0] in selected]
-    OUT.mkdir(parents=True, exist_ok=True)
-    day = datetime.date.today().isoformat()
-    say(f"{len(work)} runs, {PARALLEL} at a time")
+    arguments = sys.argv[1:]
 
-    # run PARALLEL simulations at a time
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        done = list(pool.map(simulate, work))
+    # --report rewrites the record from the runs already in build/crossed, which run.json names
+    if arguments[:1] == ["--report"]:
+        if not RECORD.is_file():
+            say(f"no {RECORD.relative_to(ROOT)}, so there is no run to report")
+            return 1
+        record = json.loads(RECORD.read_text())
+        selected = set(record["selected"])
+        work = [job for job in jobs(config) if job[0] in selected]
+        done = [job for job in work if (OUT / job[0] / job[1]).is_dir()]
+        say(f"reporting {len(done)} runs of commit {record['commit']}")
+    else:
+        selected = set(arguments) or {bench["name"] for bench in config["bench"]}
+        work = [job for job in jobs(config) if job[0] in selected]
+        OUT.mkdir(parents=True, exist_ok=True)
+        record = {"day": datetime.date.today().isoformat(), "commit": commit(), "parallel": PARALLEL,
+                  "selected": sorted(selected)}
+        RECORD.write_text(json.dumps(record, indent=1) + "\n")
+        say(f"{len(work)} runs, {PARALLEL} at a time")
+
+        # run PARALLEL simulations at a time
+        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            done = list(pool.map(simulate, work))
 
     # write the record, failures included
-    lines, failures = table(config, locked_names, done)
-    write_doc(config, lines, failures, skipped(config, set(done), selected), day)
-    say(f"wrote {DOC.relative_to(ROOT)} with {len(failures)} failures")
+    lines, failures, outside = table(config, locked_names, done)
+    search, ends = searches(config, done)
+    write_doc(config, lines, failures, outside, search, ends, skipped(config, set(done), selected), record)
+    say(f"wrote {DOC.relative_to(ROOT)} with {len(failures)} failures and {len(outside)} figures outside "
+        "limits of other corners")
     return 1 if failures else 0
 
 

@@ -19,7 +19,7 @@ module modulator_tb;
     logic       osc;
     logic [4:0] cal_code;
     logic [4:0] bank_code;
-    logic       eoc, cal_fail, osc_en, lf_reset, q_en;
+    logic       eoc, cal_fail, cal_limit, osc_en, lf_reset, q_en;
     logic       q, bs;
     real        vin = 0.0;
     real        x2_decided;
@@ -51,15 +51,16 @@ module modulator_tb;
     end
 
     cal_ctrl controller (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .osc     (osc),
-        .code    (cal_code),
-        .eoc     (eoc),
-        .cal_fail(cal_fail),
-        .osc_en  (osc_en),
-        .lf_reset(lf_reset),
-        .q_en    (q_en)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .osc      (osc),
+        .code     (cal_code),
+        .eoc      (eoc),
+        .cal_fail (cal_fail),
+        .cal_limit(cal_limit),
+        .osc_en   (osc_en),
+        .lf_reset (lf_reset),
+        .q_en     (q_en)
     );
 
     relax_osc oscillator (
@@ -87,10 +88,11 @@ module modulator_tb;
         int x2_handle;
         int ones;
         wait (eoc === 1'b1);
-        $display("model: calibration ended at %0.3f us with code %0d, cal_fail %0d",
-                 $realtime / 1.0e3, cal_code, cal_fail);
+        $display("model: calibration ended at %0.3f us with code %0d, cal_fail %0d, cal_limit %0d",
+                 $realtime / 1.0e3, cal_code, cal_fail, cal_limit);
         $display("cal_code = %0d", cal_code);
         $display("cal_fail = %0d", cal_fail);
+        $display("cal_limit = %0d", cal_limit);
         $display("model: converting at code %0d", bank_code);
         repeat (settle) @(posedge clk);
 

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -13,6 +14,7 @@ DATASHEET = ROOT / "doc" / "datasheet.md"
 LIMITS = ROOT / "signoff" / "modulator.limits.toml"
 OWN = ROOT / "signoff" / "modulator.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+BANDWIDTH = 250e3
 
 TRANSISTORS = "int1 extracted, other blocks schematic"
 NETLISTS = {
@@ -148,6 +150,46 @@ def model_table(run):
     return lines
 
 
+def spectrum_estimate(corner):
+    """Transistor SNDR with the model's noise, as make spectrum recorded it for a corner."""
+    record = ROOT / "doc" / f"spectrum_{corner}.md"
+    if not record.is_file():
+        raise SystemExit(f"datasheet_tables: missing {record}")
+    match = re.search(r"^\| SNDR with the model's noise \| (-?[0-9.]+) dB, estimate \|", record.read_text(), re.M)
+    if not match:
+        raise SystemExit(f"datasheet_tables: no transistor estimate with noise in {record}")
+    commit = re.search(r"^\| Commit \| (\w+) \|", record.read_text(), re.M)
+    return float(match.group(1)), commit.group(1) if commit else "unknown"
+
+
+def power_table(run):
+    """Supply current in each phase, power while converting, and the figure of merit at each corner."""
+    logs = {corner: read_figures(run / "modulator" / "spec" / "system" / corner / "command.log") for corner in CORNERS}
+    sndr = {corner: read_figures(run / "modulator" / "spec" / "sndr" / corner / "command.log") for corner in CORNERS}
+    estimates = {corner: spectrum_estimate(corner) for corner in CORNERS}
+    lines = ["| Figure | Unit | tt | ss_cold | ff_hot | Source |", "|---|---|---|---|---|---|"]
+    phases = [("supply_reset_ma", "Supply current in reset, bias settled"),
+              ("supply_search_ma", "Supply current during the search"),
+              ("supply_convert_ma", "Supply current while converting")]
+    for key, label in phases:
+        lines.append(f"| {label} | mA | " + " | ".join(f"{figure(logs[c], key):.3f}" for c in CORNERS)
+                     + f" | system bench, {TRANSISTORS} |")
+    power = {corner: figure(logs[corner], "power_mw") for corner in CORNERS}
+    lines.append("| Power while converting | mW | " + " | ".join(f"{power[c]:.3f}" for c in CORNERS)
+                 + f" | system bench, {TRANSISTORS} |")
+    model = {corner: figure(sndr[corner], "sndr_db") for corner in CORNERS}
+    lines.append("| FoM_S with the model's SNDR | dB | "
+                 + " | ".join(f"{model[c] + 10 * math.log10(BANDWIDTH / (power[c] * 1e-3)):.1f}" for c in CORNERS)
+                 + " | sndr bench (model) and system bench (transistors) |")
+    commits = sorted({commit for _, commit in estimates.values()})
+    lines.append("| FoM_S with the transistor SNDR estimate | dB | "
+                 + " | ".join(f"{estimates[c][0] + 10 * math.log10(BANDWIDTH / (power[c] * 1e-3)):.1f}"
+                              for c in CORNERS)
+                 + f" | make spectrum of commit {', '.join(commits)} (noiseless transistors with the model's noise) "
+                 "and system bench |")
+    return lines
+
+
 def replace_block(text, name, lines, source):
     begin = f"<!-- begin {name} -->"
     end = f"<!-- end {name} -->"
@@ -170,6 +212,7 @@ def main():
     text = replace_block(text, "rows", rows_table(arguments.run), arguments.source)
     text = replace_block(text, "calibration", calibration_table(arguments.run), arguments.source)
     text = replace_block(text, "model", model_table(arguments.run), arguments.source)
+    text = replace_block(text, "power", power_table(arguments.run), arguments.source)
     DATASHEET.write_text(text)
     say("wrote doc/datasheet.md")
     return 0

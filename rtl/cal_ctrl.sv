@@ -7,7 +7,8 @@ module cal_ctrl #(
     parameter int PERIODS = 8,
     parameter int TIMEOUT = 2048,
     parameter int SETTLE_CYCLES = 64,
-    parameter logic [4:0] FALLBACK = 5'd14
+    parameter logic [4:0] FALLBACK = 5'd14,
+    parameter int LIMIT_PERCENT = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,6 +16,7 @@ module cal_ctrl #(
     output logic [4:0] code,
     output logic       eoc,
     output logic       cal_fail,
+    output logic       cal_limit,
     output logic       osc_en,
     output logic       lf_reset,
     output logic       q_en
@@ -60,10 +62,18 @@ module cal_ctrl #(
         return (count > 12'(TARGET)) ? count - 12'(TARGET) : 12'(TARGET) - count;
     endfunction
 
+    // Flag a search that ends on a bank end with its count more than LIMIT_PERCENT from the target
+    localparam int LIMIT_DISTANCE = (LIMIT_PERCENT * TARGET) / 100;
+
+    function automatic logic beyond_bank(input logic [4:0] final_code, input logic [11:0] count);
+        return (final_code == 5'd0 || final_code == 5'd31) && distance(count) > 12'(LIMIT_DISTANCE);
+    endfunction
+
     // Search sequence
     always_ff @(posedge clk or negedge rst_n) begin : search
-        logic [4:0] kept;
-        logic [4:0] neighbour;
+        logic [4:0]  kept;
+        logic [4:0]  neighbour;
+        logic        nearer;
         if (!rst_n) begin
             state       <= WAIT_START;
             cycles      <= '0;
@@ -77,6 +87,7 @@ module cal_ctrl #(
             code        <= 5'd16;
             eoc         <= 1'b0;
             cal_fail    <= 1'b0;
+            cal_limit   <= 1'b0;
             osc_en      <= 1'b0;
             lf_reset    <= 1'b0;
             q_en        <= 1'b0;
@@ -126,9 +137,10 @@ module cal_ctrl #(
                             state     <= DISCARD;
                             idle      <= '0;
                         end else if (kept == 5'd31) begin
-                            code   <= kept;
-                            state  <= SETTLE;
-                            cycles <= '0;
+                            code      <= kept;
+                            cal_limit <= beyond_bank(kept, cycles);
+                            state     <= SETTLE;
+                            cycles    <= '0;
                         end else begin
                             // Count the neighbour of the last trial on the other side of the target
                             neighbour   = (kept == trial) ? trial + 5'd1 : trial - 5'd1;
@@ -141,9 +153,11 @@ module cal_ctrl #(
                             idle        <= '0;
                         end
                     end else begin
-                        code   <= (distance(cycles) < distance(last_count)) ? trial : last_trial;
-                        state  <= SETTLE;
-                        cycles <= '0;
+                        nearer = distance(cycles) < distance(last_count);
+                        code      <= nearer ? trial : last_trial;
+                        cal_limit <= nearer ? beyond_bank(trial, cycles) : beyond_bank(last_trial, last_count);
+                        state     <= SETTLE;
+                        cycles    <= '0;
                     end
                 end
 

@@ -4,14 +4,14 @@
 module cal_ctrl_reset_tb;
 
     localparam real CLOCK_NS = 31.25;
-    localparam int  OUTPUTS  = 10;
+    localparam int  OUTPUTS  = 11;
 
-    logic       clk;
-    logic       rst_n;
-    logic       osc;
-    logic [9:0] dout;
-    logic [9:0] unknown = '0;
-    int         samples = 0;
+    logic        clk;
+    logic        rst_n;
+    logic        osc;
+    logic [10:0] dout;
+    logic [10:0] unknown = '0;
+    int          samples = 0;
 
     // Controller through its co-simulation wrapper, as the system bench runs it
     cal_ctrl_cosim dut (

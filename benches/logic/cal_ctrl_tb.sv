@@ -13,6 +13,7 @@ module cal_ctrl_tb;
     localparam int  COUNT_TOP   = 4095;
     localparam logic [4:0] FALLBACK   = 5'd14;
     localparam logic [4:0] RESET_CODE = 5'd16;
+    localparam real LIMIT_FRACTION = 0.02;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -20,6 +21,7 @@ module cal_ctrl_tb;
     logic [4:0] code;
     logic       eoc;
     logic       cal_fail;
+    logic       cal_limit;
     logic       osc_en;
     logic       lf_reset;
     logic       q_en;
@@ -27,15 +29,16 @@ module cal_ctrl_tb;
 
     // Controller and oscillator model
     cal_ctrl dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .osc     (osc),
-        .code    (code),
-        .eoc     (eoc),
-        .cal_fail(cal_fail),
-        .osc_en  (osc_en),
-        .lf_reset(lf_reset),
-        .q_en    (q_en)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .osc      (osc),
+        .code     (code),
+        .eoc      (eoc),
+        .cal_fail (cal_fail),
+        .cal_limit(cal_limit),
+        .osc_en   (osc_en),
+        .lf_reset (lf_reset),
+        .q_en     (q_en)
     );
 
     relax_osc oscillator (
@@ -87,6 +90,8 @@ module cal_ctrl_tb;
     int  cases = 0;
     string case_name;
     int unsigned seed = 32'd20261220;
+    logic expected_limit = 1'b0;
+    int   limit_raised = 0;
 
     task automatic check(input bit ok, input string what);
         checks++;
@@ -262,12 +267,18 @@ module cal_ctrl_tb;
 
     // Outputs must hold once the calibration is over
     task automatic check_hold(input logic [4:0] expected_code, input logic expected_fail);
-        $display("%s: code %0d, cal_fail %b, eoc %.2f us after reset", case_name, code, cal_fail,
-                 (eoc_time - release_time) / 1000.0);
+        $display("%s: code %0d, cal_fail %b, cal_limit %b, eoc %.2f us after reset", case_name, code, cal_fail,
+                 cal_limit, (eoc_time - release_time) / 1000.0);
+        if (cal_limit === 1'b1) limit_raised++;
+        if (expected_limit !== 1'bx)
+            check(cal_limit === expected_limit, $sformatf("cal_limit is %b at code %0d, expected %b", cal_limit,
+                                                          code, expected_limit));
         #3000.0;
         check(code === expected_code, $sformatf("code moved to %0d after eoc", code));
         check(eoc === 1'b1, "eoc fell after the end");
         check(cal_fail === expected_fail, $sformatf("cal_fail is %b after the end", cal_fail));
+        check(cal_limit === expected_limit || expected_limit === 1'bx,
+              $sformatf("cal_limit is %b after the end", cal_limit));
         check(osc_en === 1'b0 && lf_reset === 1'b0, "osc_en or lf_reset still high after eoc");
         check(q_en === 1'b1, "q_en low after eoc");
         check(output_errors == 0, $sformatf("enables and eoc disagreed on %0d cycles", output_errors));
@@ -291,6 +302,18 @@ module cal_ctrl_tb;
 
         allowed = allowed_codes(scale, spread);
         trials = trials_before_eoc();
+
+        // The flag is expected at a bank end whose every possible count lies beyond the limit, and is
+        // left open where the count range straddles it
+        expected_limit = 1'b0;
+        if (code == 5'd0 || code == 5'(BANK_TOP)) begin
+            low  = count_low(scale, code, spread);
+            high = count_high(scale, code, spread);
+            if (real'(distance_bound(scale, code, spread, 1'b0)) > LIMIT_FRACTION * real'(TARGET))
+                expected_limit = 1'b1;
+            else if (real'(distance_bound(scale, code, spread, 1'b1)) > LIMIT_FRACTION * real'(TARGET))
+                expected_limit = 1'bx;
+        end
         check(eoc === 1'b1 && cal_fail === 1'b0, $sformatf("eoc %b, cal_fail %b", eoc, cal_fail));
         check(allowed[code] === 1'b1,
               $sformatf("rc_scale %.4f ended on code %0d, allowed %b", scale, code, allowed));
@@ -389,7 +412,15 @@ module cal_ctrl_tb;
         end
         finish(scale);
         check_timeout();
+        expected_limit = 1'b0;
         check_hold(FALLBACK, 1'b1);
+    endtask
+
+    // One calibration that must end on a bank end, with the flag given
+    task automatic bank_end_case(input string name, input real count, input int bank_code, input logic flag);
+        search_case(name, scale_for_count(count, bank_code), 0.0);
+        check(code == bank_code[4:0], $sformatf("ended on code %0d, not %0d", code, bank_code));
+        check(cal_limit === flag, $sformatf("cal_limit %b, expected %b", cal_limit, flag));
     endtask
 
     // Reset once in the middle of a search, then let the search run again
@@ -401,10 +432,10 @@ module cal_ctrl_tb;
         seed = seed + 1;
         rst_n = 1'b0;
         #1.0;
-        check(code === RESET_CODE && eoc === 1'b0 && cal_fail === 1'b0 && osc_en === 1'b0 && lf_reset === 1'b0
-              && q_en === 1'b0,
-              $sformatf("outputs in reset: code %0d, eoc %b, cal_fail %b, osc_en %b, lf_reset %b, q_en %b",
-                        code, eoc, cal_fail, osc_en, lf_reset, q_en));
+        check(code === RESET_CODE && eoc === 1'b0 && cal_fail === 1'b0 && cal_limit === 1'b0 && osc_en === 1'b0
+              && lf_reset === 1'b0 && q_en === 1'b0,
+              $sformatf("outputs in reset: code %0d, eoc %b, cal_fail %b, cal_limit %b, osc_en %b, lf_reset %b, q_en %b",
+                        code, eoc, cal_fail, cal_limit, osc_en, lf_reset, q_en));
         #(hold_ns);
         rst_n = 1'b1;
         finish(scale);
@@ -443,6 +474,18 @@ module cal_ctrl_tb;
             check(code == c[4:0], $sformatf("exact count at code %0d gave code %0d", c, code));
         end
         $display("exact count: %0d cases, %0d failures so far", cases, failures);
+
+        // Put the count at each bank end just inside and just beyond 2% of the target
+        $display("bank ends: counts either side of the flag's limit");
+        bank_end_case("top end, 126 to 127 counts", 126.4, BANK_TOP, 1'b0);
+        bank_end_case("top end, 124 to 125 counts", 124.6, BANK_TOP, 1'b1);
+        bank_end_case("bottom end, 129 to 130 counts", 129.6, 0, 1'b0);
+        bank_end_case("bottom end, 131 to 132 counts", 131.4, 0, 1'b1);
+        bank_end_case("top end far beyond the bank", 100.0, BANK_TOP, 1'b1);
+        bank_end_case("bottom end far beyond the bank", 160.0, 0, 1'b1);
+        search_case("search after a flagged one", 1.0, 0.0);
+        check(cal_limit === 1'b0, "cal_limit still high after a new search");
+        $display("bank ends: %0d cases, %0d failures so far", cases, failures);
 
         // Slow the oscillator far beyond the bank, between the counter's range and the timeout
         $display("slow oscillator");
@@ -506,7 +549,7 @@ module cal_ctrl_tb;
         end
         $display("glitching oscillator: %0d cases, %0d failures so far", cases, failures);
 
-        $display("cases: %0d, checks: %0d", cases, checks);
+        $display("cases: %0d, checks: %0d, cal_limit raised in %0d", cases, checks, limit_raised);
         $display("failures = %0d", failures);
         $finish;
     end

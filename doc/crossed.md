@@ -2,7 +2,7 @@
 
 This file is written by crossed/run.py, which `make crossed` runs. Do not edit it by hand.
 
-The locked corners pair slow transistors with cold and fast transistors with hot. The crossed corners below take the other pairings that the specification's ranges allow, and each block's shortest bench runs once at each of them through `signoff sim` with the configuration crossed/crossed.toml, which CI does not run. Every status below is signoff's own. A figure works when the bench printed it and, where the configuration holds it to a limit of the project's own (the comparator and the dac), when signoff found that row met. The specification's row is shown only at the corners where it applies. The psrr bench runs one sample without mismatch, so its figure only shows that int1 holds its operating point there, and the specification's row on it is judged under mismatch at tt.
+The locked corners pair slow transistors with cold and fast transistors with hot. The crossed corners below take the other pairings that the specification's ranges allow, and each block's shortest bench runs once at each of them through `signoff sim` with the configuration crossed/crossed.toml, which CI does not run. Every status below is signoff's own. A figure works when the bench printed it and, where the configuration holds it to a limit of the project's own (the comparator and the dac), when signoff found that row met. The specification's row is shown only at the corners where it applies. The psrr bench runs one sample without mismatch, so its figure only shows that int1 holds its operating point there, and the specification's row on it is judged under mismatch at tt. signoff names a run schematic when any block in it is a schematic. In every bench that holds int1 it is its extraction, folded as for the locked corners, and the other blocks are schematics.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -126,9 +126,32 @@ Run of 2026-12-21 on commit 95d2805 by `make crossed`, at most 6 simulations at 
 | dac | dac | ff_high_rc_198 | i2_spread_pct | 0.5155 | % | yes | none | schematic |
 | dac | dac | ff_high_rc_198 | ratio_error_pct | 0.4248 | % | yes | none | schematic |
 
+## Searches
+
+The calibration search of the system bench at each corner, as its counter saw it, and the checks of its conversion's quantizer decisions and bs edges. A search that ends on code 0 or 31 with its final count more than 2% from 128 raises cal_limit, because the RC product then lies beyond the bank.
+
+| Corner | Trials (code: count) | Final code | Final count | Off 128 | Bank end | cal_fail | Wrong decisions | bs faults |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold | 16: 100, 24: 117, 28: 125, 30: 130, 29: 127, 30: 129 | 29 | 127 | -0.78% | no | 0 | 0 | 0 |
+| ss_hot | 16: 185, 8: 154, 4: 140, 2: 133, 1: 129, 0: 125 | 1 | 129 | +0.78% | no | 0 | 0 | 0 |
+| ss_low_rc_162 | 16: 99, 24: 116, 28: 123, 30: 127, 31: 129, 30: 127 | 31 | 129 | +0.78% | yes | 0 | 0 | 0 |
+| ss_low_rc_198 | 16: 99, 24: 115, 28: 123, 30: 127, 31: 129, 30: 127 | 31 | 129 | +0.78% | yes | 0 | 0 | 0 |
+| ff_high_rc_162 | 16: 187, 8: 156, 4: 142, 2: 133, 1: 130, 0: 126 | 1 | 130 | +1.56% | no | 0 | 0 | 0 |
+| ff_high_rc_198 | 16: 186, 8: 157, 4: 141, 2: 134, 1: 130, 0: 126 | 1 | 130 | +1.56% | no | 0 | 0 | 0 |
+
+Searches that end on a bank end: ss_low_rc_162 on code 31 with a final count of 129, ss_low_rc_198 on code 31 with a final count of 129.
+
 ## Failures
 
 - stability at ff_cold: pm_cm_deg = 44.65 to 115.5 (6 values) deg, works yes, stability_cm: missed on the schematic
+
+## Outside a limit that applies at other corners
+
+These figures lie outside a limit of the specification that is locked to other corners, so no row fails on them here.
+
+- opamp at ff_high_rc_162: gain_db = 56.6 to 56.63 (2 values) dB, outside int1_gain (at least 60 dB), which applies at ss_low_rc_162 only
+- opamp at ff_high_rc_162: ugb_mhz = 63.12 to 66.86 (2 values) MHz, outside int1_ugb (at least 64 MHz), which applies at ss_low_rc_162 only
+- opamp at ff_high_rc_198: gain_db = 56.71 to 56.74 (2 values) dB, outside int1_gain (at least 60 dB), which applies at ss_low_rc_162 only
 
 ## Not run
 

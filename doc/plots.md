@@ -9,7 +9,7 @@ Every plot of the datasheet is a small PNG in doc/, drawn by a script in plots/.
 | spectrum_tt.png, spectrum_ss_cold.png, spectrum_ff_hot.png | spectrum of the loop at each corner, on transistors and in the noiseless model | plots/spectrum.py | spectrum_tt.md, spectrum_ss_cold.md, spectrum_ff_hot.md | `make spectrum` | int1 extracted, other blocks schematic; model |
 | model_spectrum.png | spectrum of the model at -6 dBFS | plots/model.py | none | `make modelplots` | model |
 | model_sndr.png | SNDR of the model against input level | plots/model.py | model_sndr.csv | `make modelplots` | model |
-| int1_layout.png | the drawn int1 | layout/int1_png.py | build/layout/int1.gds | see the layout of int1 | layout |
+| int1_layout.png | the drawn int1 with its regions labelled and its size | layout/int1_png.py | build/layout/int1.gds | see the layout of int1 | layout |
 
 Each recorded file names the run that wrote it (command, corner, date and commit). Bitstreams are written to build/plots as hex, most significant bit first, under two comment lines.
 
@@ -71,4 +71,4 @@ Every corner lies within 2 dB of the model's mean (tt 0.8 dB and ff_hot 3.8 dB a
 
 ## Layout of int1
 
-int1_layout.png was checked on 2026-12-20 against a picture made again from build/layout/int1.gds of the present layout script, and the two are identical pixel for pixel.
+int1_layout.png is drawn by `python3 layout/int1_png.py build/layout/int1.gds doc/int1_layout.png` after `make layout`. KLayout renders the drawn layers, and the script then marks the regions in micrometres (the bank, the switch rows, the opamp, each group of resistors and capacitors), found from the kit devices that the layout places, and gives the cell's size in the title. The picture was last drawn on 2026-12-21 from the layout of the present script.
