@@ -115,7 +115,7 @@ The first transistor-level cut was then read as a design review reads it: its ne
      - The reset gate reaches the output through ten R_u, so the virtual ground stays with the sensor and the reset cannot latch.
      - ``reset_dip`` (dip bench) at ss_cold, where the reset latched
 
-The design after the corners, layout and model work was read again in the same way: its netlists, benches, sign-off configurations, pending list, design notes and the logs of one complete CI run on a clean clone. The transistor loop was run at each corner's calibrated code over 4096 and 1024 cycles, and the comparator and the DAC alone. Cases E1 to E4 come from that reading. Case E5 of the same reading, on the documents that a user relies on, is not yet answered and stands in ``signoff/pending``.
+The design after the corners, layout and model work was read again in the same way: its netlists, benches, sign-off configurations, pending list, design notes and the logs of one complete CI run on a clean clone. The transistor loop was run at each corner's calibrated code over 4096 and 1024 cycles, and the comparator and the DAC alone. Cases E1 to E5 come from that reading.
 
 .. list-table::
    :header-rows: 1
@@ -146,3 +146,8 @@ The design after the corners, layout and model work was read again in the same w
      - low
      - The model's parameter decks ramp the comparator up and down and report the hysteresis beside the offset, and take the charge-equivalent delay of rising and falling bits of I1 and I2. The model now switches each DAC at its own rising and falling delay, which costs 0.3 to 0.6 dB of model SNDR.
      - ``cmp_hysteresis_mv`` and the four DAC delays, printed by the sndr bench at every corner
+   * - E5
+     - Read as an integrator would, the datasheet gave FoM_S as 116.7 dB where SNDR + 10·log10(BW/P) with P in watts gives about 146 dB. Its crossed-corner summary quoted figures that doc/crossed.md did not hold and called code 29 the nearest to a bank end while two corners ended on code 31. ``make typ`` printed nothing for its whole run, and the README gave neither its run time nor where its table is written, nor a setup step. The datasheet gave no clock accuracy (the search counts clock cycles, so a clock error moves the RC product one for one), no logic levels or bs timing, and no current at other corners or during calibration. cal_fail covered a stopped oscillator only, not a search that ends on a bank end with its count still off.
+     - medium
+     - The controller raises cal_limit when the search ends on code 0 or 31 with its final count more than 2% from 128, and the datasheet says what to do after it and after cal_fail. The datasheet gives FoM_S and the supply current in reset, during the search and while converting at every corner, the clock's accuracy, high time, edges and jitter, every digital pin's levels and timing with the edge to sample bs on, and the code pins in reset and during the search. Its crossed-corner section quotes only what doc/crossed.md holds, which now lists each search with its final count and every figure outside a limit of another corner. ``make typ`` prints the search as the controller decides it, and the README has a setup step, the typical run's time and table, and the terms of its results table.
+     - The logic bench's bank-end cases (counts either side of 2% at codes 0 and 31); the supply-current figures of the system bench at every corner; ``python3 crossed/run.py --report`` on the crossed run of commit 95d2805; a reading of the README and the datasheet from a clean clone

@@ -19,6 +19,8 @@ At every power-up the modulator tunes its own RC time constant. A relaxation osc
 
 The table below is the `spec/table.md` of `signoff run signoff/modulator.toml` from the CI run of 2026-12-21 on a clean clone of commit bcdb096, which ended SIGNOFF OPEN. The last column, added here, names the netlists. In every transistor bench the first integrator (int1) is its extraction from the Magic layout, folded for simulation as the description of int1's layout explains. Every other block (int2, dac, comparator, relax, bias, clock buffer) is a schematic netlist with junction areas and estimated wire loads, which is why signoff words each status "on the schematic". The SNDR rows are judged on the real-number model, whose parameters the sndr bench takes from block simulations of those netlists at each corner. The logic rows run the controller's RTL in Icarus, and the flow rows the routed controller.
 
+Each row is judged at three corners: tt (typical transistors and passives, 1.8 V, 27 C), ss_cold (slow transistors, 1.62 V, -40 C, resistors and capacitors at their high ends) and ff_hot (fast transistors, 1.98 V, 85 C, passives at their low ends). A row locked to fewer corners, or to mismatch samples at tt, says so in Where. Worst is the value nearest to its limit, or farthest beyond it, over every corner and sample that the row judges, and Where names the corner of that value ("tt sample 6" is the sixth fixed-seed mismatch sample, and "sigma of 10 samples" or "3sigma of 10 samples" the statistic taken over them). Least and Greatest span the values. %FS is a percentage of full scale (1 Vpp differential). A stretch row is a goal that gates nothing. The Status words are signoff's: met, missed or measured (a row with no limit), followed by "on the schematic" when any block in the run is a schematic.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
 | Calibrated oscillator frequency error from 2 MHz, transistors | at least -4, at most 4 | -0.6019 | % | ss_cold | -0.6019 | 0.587 | met on the schematic | int1 extracted, other blocks schematic |
@@ -60,17 +62,44 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide. It gives
 
 ## Using it
 
-You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d_cosim), xschem, Magic, KLayout, Netgen, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), Python 3 with numpy and scipy, and `signoff`, the project's sign-off tool. `signoff run signoff/modulator.toml` judges every row of the specification, and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS, extraction and its unity-gain bandwidth on the extraction). The last line of each run is its verdict, and only SIGNOFF PASS is signed off. Items that are not met are listed in `signoff/pending` with their reasons, and the run then ends SIGNOFF OPEN.
+### Setup
+
+You need these on your PATH, at the versions that CI runs:
+
+| Item | Version in CI | Used for |
+|---|---|---|
+| SKY130 PDK (sky130A) under $PDK_ROOT, default /opt/pdk | as installed | models, xschem symbols, Magic and KLayout rules, Netgen setup |
+| ngspice with XSPICE and the Icarus co-simulation (d_cosim, ivlng) | 45 | every transistor bench |
+| xschem | 3.4.7 | netlisting the leaf cells |
+| Magic, KLayout (with its Python module), Netgen | 8.3.629, 0.30.8, 1.5.321 | drawing, checking and extracting int1, and its picture |
+| Icarus Verilog, Verilator | 13.0, 5.046 | the controller's testbenches and co-simulation, and the model |
+| OpenROAD and OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), Yosys, tclsh | 26Q2, 0.69, 8.6 | the controller's stock sky130hd flow |
+| Python 3 | 3.11 | benches, measurements and tests |
+| `signoff` | as installed under /opt/signoff | the project's sign-off; `signoff help` describes it |
+
+Install the Python packages with `python3 -m pip install -r requirements.txt` (numpy, scipy, pytest, and matplotlib for the plots and the layout picture). `signoff` is not part of this repository. It is the project's sign-off command, installed on the project's machines under /opt/signoff with a link in /usr/local/bin. `.ci/run` checks that every tool above is present and stops if one is missing.
+
+### Signing off
+
+`signoff run signoff/modulator.toml` judges every row of the specification, and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS, extraction and its unity-gain bandwidth on the extraction). Each takes its inputs from `make all`. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. Items that are not met are listed in `signoff/pending` with their reasons, and the run then ends SIGNOFF OPEN. A whole run writes its table to build/signoff/modulator/spec/table.md.
+
+### Commands
 
 | Command | What it does |
 |---|---|
 | `make all` | netlists every schematic, compiles the controller for co-simulation, builds the model in Verilator and Icarus, draws int1 in Magic and extracts it |
 | `make test` | builds, then runs the tests of the measurements and of the folding of the extraction |
-| `make typ` | builds, then calibrates and converts the whole circuit at tt through `signoff sim` |
+| `make typ` | builds, then calibrates and converts the whole circuit at tt through `signoff sim` (see below) |
 | `make model-step` | converts on the model with its 0.5 ns step and with half of it, and fails if the SNDR moves by 0.5 dB or more |
-| `make crossed` | runs each block's shortest bench and the system bench at the six crossed corners, outside CI, and rewrites doc/crossed.md |
+| `make crossed` | runs each block's shortest bench and the system bench at the six crossed corners, outside CI, and rewrites doc/crossed.md (`python3 crossed/run.py --report` rewrites it from the runs already in build/crossed) |
 | `make spectrum` | converts a -6 dBFS sine on the transistor loop and on the model at tt, ss_cold and ff_hot side by side, outside CI, and rewrites doc/spectrum_CORNER.md (about 40 CPU-minutes a corner for 4096 cycles, `SPECTRUM_CYCLES` sets the record) |
 | `make oscsweep`, `make modelplots`, `make plots` | the datasheet's other runs and plots, outside CI (doc/plots.md) |
+
+### The typical run
+
+`make typ` runs the system bench at tt: the supply ramps, rst_n is released at 11 us, the controller searches the bank code, and the modulator converts a DC input of a quarter of full scale for 547 cycles after eoc. A separate deck then times the oscillator at the nominal code 14, and another the integrators' time constants at the calibrated and the nominal code. It takes 35 to 55 minutes of one core. As it runs it prints each trial's code and count as the controller decides it, the end of the search, eoc, and then each figure. It ends with signoff's verdict on each row that the system bench feeds, and the same table is written to build/signoff/modulator.sim.system/spec/table.md. The bench's own log, with every figure, is build/signoff/modulator.sim.system/spec/system/tt/command.log.
+
+Read the table as the results table below. The typical run gives the tt column of the transistor rows of the system bench (frequency, RC, density and power errors, decisions and bs edges). The figures come out the same as in CI to the last digit when nothing in the circuit has changed.
 
 ## Layout of the repository
 

@@ -23,11 +23,13 @@ The loop filter is active-RC, so its coefficients are ratios of R·C products to
 | inp, inn | input | sensor, 1 Vpp differential full scale, common mode vdd/2 ± 50 mV |
 | vref | input | 0.5 V reference, equal to the full-scale differential peak |
 | clk | input | 32 MHz sampling clock |
-| rst_n | input | power-up reset, low until 10 us after vdd and vref are valid |
+| rst_n | input | power-up reset, active low, low until 10 us after vdd and vref are valid |
+| vcm | output | vdd/2 for the sensor's common mode, buffered |
 | bs | output | bitstream, 1 for a positive input, valid while eoc is high |
 | eoc | output | calibration finished, high until the next reset |
 | cal_fail | output | the oscillator gave no edge for 2048 cycles in a trial, and the nominal code 14 is loaded |
-| code[4:0] | output | calibrated bank code, held until the next reset |
+| cal_limit | output | the search ended on code 0 or 31 with its final count more than 2% from 128, so the RC product lies beyond the bank |
+| code[4:0] | output | bank code, 16 in reset, the code under trial during the search, then the calibrated code held until the next reset |
 
 ## Operating conditions
 
@@ -35,19 +37,42 @@ The loop filter is active-RC, so its coefficients are ratios of R·C products to
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Clock | 32 MHz, driven through 50 Ohm with 200 ps edges in every testbench |
+| Clock | 32 MHz within ±1%, high time 15.6 ± 2.8 ns, edges of 200 ps, jitter below 16 ps rms (see Clock) |
 | Reference | 0.5 V, tracked by every bias current, so full scale follows vref |
 | Sensor | differential, source impedance of 500 Ohm a side in every testbench, common mode vdd/2 ± 50 mV |
-| Output load | 100 fF on bs, eoc, cal_fail and each code pin |
+| Output load | 100 fF on bs, eoc, cal_fail, cal_limit and each code pin |
 | Reset | rst_n low while the supply ramps and for 10 us after it is valid |
+
+### Clock
+
+The search counts clk cycles over eight oscillator periods, so it tunes the RC product to a fixed number of clock periods. A clock that is 1% fast therefore leaves every RC product 1% short of its nominal value in seconds. The loop's coefficients are ratios of RC products to the clock period, so they hold, and the signal band scales with the clock as in any sampled modulator. The specification's RC row is taken in seconds, however, and the RC budget (see RC accuracy) leaves 1.06% of its ±5% for the clock, so keep the clock within ±1% of 32 MHz. A clock error also moves the point where the search meets a bank end. The crossed corners that end on code 31 counted 129 there and 127 at code 30 (doc/crossed.md), so a clock 3.1% slower than 32 MHz would leave a count of 125 at code 31 and raise cal_limit.
+
+The comparator samples on the rising edge and the DAC switches on the falling edge, so the high time of the clock sets the loop delay, which the coefficients assume to be half a period. The model keeps 62 dB at every locked corner with the loop delay 3 ns longer or shorter (see SNDR on the model), so keep the high time within 15.6 ± 2.8 ns, a duty cycle of 41 to 59%. Every testbench drives clk through 50 Ohm with 200 ps edges, and slower edges were not simulated. Clock jitter moves the DAC's switching instant, and with about one transition every two cycles the jitter noise in band lies at 4·(T/σ)² below a -6 dBFS sine (T = 31.25 ns). That is 72 dB at 16 ps rms, 10 dB under the specified SNDR. This figure is an estimate; neither the model nor the transistor benches add jitter.
+
+### Digital pins
+
+Every digital pin swings from vss to vdd. The inputs clk and rst_n each drive one CMOS inverter, whose threshold lies near vdd/2, so drive them rail to rail from logic on the same supply. Every testbench does so. The outputs are CMOS inverters, each loaded by 100 fF in the testbenches. The times below are measured in the system bench from the pin's crossing of vdd/2 to the crossing of the clock edge that caused it (CI run of commit 9b6b01a, int1 extracted, other blocks schematic).
+
+| Pin | Changes | tt | ss_cold | ff_hot | Sample it |
+|---|---|---|---|---|---|
+| bs | after the falling edge of clk | 0.75 to 0.79 ns | 1.06 to 1.16 ns | 0.59 to 0.61 ns | on the rising edge of clk, while eoc is high |
+| eoc, cal_fail, cal_limit, code[4:0] | after the rising edge of clk | 1.72 to 2.23 ns | 2.04 to 2.85 ns | 1.58 to 2.04 ns | on the falling edge of clk, or at any time once eoc is high |
+
+rst_n can be asserted at any time, and it clears the controller at once. Its release is timed by the controller's flow as an input that arrives 6.25 ns after the rising clock edge, so release it from a flip-flop clocked on the rising edge of clk. The controller's testbench releases it at random phases, and every search then completed.
+
+While rst_n is low the code pins read 16 and eoc, cal_fail and cal_limit are low. During the search the code pins show each trial's code for about 4.4 us, and the final decision moves them once more 64 cycles before eoc. Read the code only while eoc is high. cal_fail and cal_limit are set with that final decision and are valid from eoc.
 
 ## Operation
 
 When rst_n is released the controller enables the oscillator, closes the integrators' reset switches and waits 128 clock cycles (4 us). It then tries bits 4 to 0 of the code, starting from code 16. Each trial skips one oscillator period, counts clock cycles over the next eight and keeps the bit when the count is below 128, because a fast oscillator means a small RC product and needs more bank capacitance. A sixth trial counts the neighbouring code and keeps whichever count lies nearer 128, so the quantization error is half a code. Through the wait and the search the quantizer is stopped (the controller's q_en is low), so q and bs hold and the comparator and the DAC draw no switching current. When the search ends the oscillator is disabled and the quantizer starts, while the integrators' reset stays closed for 64 cycles (2 us) so that the loop leaves the rails where the held bit drove it. eoc then rises, the reset switches open and the modulator converts. A calibration takes the time to eoc in the calibration table below, 32.3 us at tt and 34.8 us at ss_cold after rst_n rises. Ignore bs until eoc is high.
 
-If a trial sees no oscillator edge for 2048 cycles, the search stops, the nominal code 14 is loaded and cal_fail rises, and eoc follows after the same 64 cycles. The modulator then converts with its uncalibrated coefficients, so treat its output as degraded.
+Each integrator bank holds 31 fixed units and binary groups of 1 to 16 units of 87.1 fF, and nominal RC lies at 44.7 units (between codes 13 and 14). The bank therefore corrects an RC product from 28% low to 45% high. Beyond these ends the search stops on code 31 or 0 and the error that remains is not corrected. The three locked corners settle on codes 3 to 26 and the six crossed corners below on codes 1 to 31, and each of them ends with its final count within 2 of 128, so no simulated corner lies beyond the bank.
 
-Each integrator bank holds 31 fixed units and binary groups of 1 to 16 units of 87.1 fF, and nominal RC lies at 44.7 units (between codes 13 and 14). The bank therefore corrects an RC product from 28% low to 45% high. Beyond these ends the search stops on code 31 or 0 and the error that remains is not corrected. The three locked corners settle on codes 3 to 26, and the six crossed corners below on codes 1 to 31, and every one of them ends within the RC rows, so no simulated corner lies beyond the bank.
+### Flags
+
+If a trial sees no oscillator edge for 2048 cycles, the search stops, the nominal code 14 is loaded and cal_fail rises, and eoc follows after the same 64 cycles. The modulator then converts with its uncalibrated coefficients, whose RC products lie up to 31% from nominal at the locked corners. Pulse rst_n low to calibrate again. If cal_fail rises again, treat the channel as failed, because the oscillator or its bias does not run.
+
+If the search ends on code 0 or 31 with its final count more than 2% from 128 (a count below 126 or above 130), cal_limit rises with the final decision. The RC product then lies beyond the bank's reach, by about the count's distance from 128, and the loop converts with coefficients that are off by as much. No run has converted in that state, so no SNDR is given for it. Check first that clk is within its ±1%, because a clock error moves every count one for one. Then calibrate again with a pulse on rst_n, which helps when the temperature has moved since the last calibration. If cal_limit stays high, the die lies outside the process and temperature range of this datasheet, and you should treat its output as out of specification. cal_fail and cal_limit are cleared by the next reset.
 
 ## Performance
 
@@ -113,9 +138,11 @@ The plot is drawn by plots/calibration.py from the system bench's logs (data in 
 
 ### Crossed corners
 
-The locked corners pair slow transistors with cold and fast with hot. `make crossed` runs the whole system bench at six crossed corners as well, outside CI, and records the results in doc/crossed.md. In its run of 2026-12-21 on commit 95d2805 (int1 extracted, other blocks schematic, at the simulator settings of the locked corners) the calibration settled at every one of them, with frequency errors of -1.59 to +0.57%, RC errors of -2.33 to +2.34% and density errors of -0.13 to +0.07 %FS, and every quantizer decision of the conversion was right. Five corners end at or next to a bank end. Slow transistors at -40 C with low passives end on code 31, the end of the bank, at both supplies. Slow transistors at 85 C with high passives, and fast transistors at 85 C with high passives at both supplies, end on code 1, next to the other end. At each of them the final count lay within 2 of 128 (1.6%), so the RC product still lies inside the bank's reach, with little margin. Fast transistors at -40 C with low passives end on code 29.
+The locked corners pair slow transistors with cold and fast with hot. `make crossed` runs each block's shortest bench and the whole system bench at the six crossed corners as well, outside CI, and doc/crossed.md records every figure quoted here. Its run of 2026-12-21 on commit 95d2805 used int1 extracted, the other blocks schematic, and the simulator settings of the locked corners. The calibration settled at every crossed corner, with frequency errors of -1.59 to +0.57%, RC errors of -2.33 to +2.34% and density errors of -0.13 to +0.07 %FS, and every quantizer decision and bs edge of the conversions was right.
 
-Two figures at the crossed corners lie outside limits that the specification sets at a locked corner only. int1's opamp has 56.6 to 56.7 dB of DC gain and 63.1 to 70.0 MHz of unity-gain bandwidth at fast transistors, 85 C and high passives, against the 60 dB and 64 MHz that the specification requires at ss_cold alone. int1's common-mode loop at code 0 has 44.65 degrees of phase margin at fast transistors, -40 C, 1.62 V and low passives, against 45 degrees; this is listed in signoff/pending.
+Two crossed corners end on a bank end, slow transistors at -40 C with low passives at 1.62 V and at 1.98 V (ss_low_rc_162 and ss_low_rc_198). Each ends on code 31 with a final count of 129, where code 30 counted 127, so the RC product lies between codes 30 and 31 and inside the bank's reach. Three corners end next to the other end on code 1, slow transistors at 85 C with high passives (ss_hot, count 129) and fast transistors at 85 C with high passives at both supplies (ff_high_rc_162 and ff_high_rc_198, count 130), where code 0 counted 125 or 126. Fast transistors at -40 C with low passives (ff_cold) end on code 29. No search ends on code 0, and none would have raised cal_limit.
+
+Three figures at the crossed corners lie outside limits that the specification sets at a locked corner only, and one misses a limit that applies there. At fast transistors, 85 C and high passives, int1's opamp has 56.6 dB of DC gain at 1.62 V and 56.7 dB at 1.98 V, and 63.1 to 66.9 MHz of unity-gain bandwidth at 1.62 V, against the 60 dB and 64 MHz that the specification requires at ss_cold alone (crossed/crossed.toml holds those rows at ss_low_rc_162, the crossed corner nearest to ss_cold). int1's common-mode loop at code 0 has 44.65 degrees of phase margin at fast transistors, -40 C, 1.62 V and low passives (ff_cold), against 45 degrees. This is listed in signoff/pending.
 
 ### RC accuracy
 
@@ -180,13 +207,18 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 ## Power
 
-The whole circuit draws 1.96 mW at tt, 1.8 V and 27 C while it converts, against the specification's 7 mW. With the model's SNDR at tt (64.81 dB) this gives a Schreier figure of merit, FoM_S = SNDR + 10 log10(BW/P) with BW in Hz and P in W, of 145.9 dB, and 148.4 dB with the transistor estimate of 67.3 dB. The first combines a model SNDR with a transistor-level power, the second a noiseless transistor SNDR with the model's noise. The transistor spectra above lie within the model's spread at every corner.
+The whole circuit draws 1.96 mW at tt, 1.8 V and 27 C while it converts, against the specification's 7 mW. The table gives the supply current at each corner in reset (once the bias has settled), during the search (oscillator running, quantizer stopped) and while converting, each the mean over that phase of the system bench's run. The current in reset and during the search includes the common-mode buffer for the sensor, which runs whenever the bias does. The figure of merit is Schreier's, FoM_S = SNDR + 10 log10(BW/P) with BW = 250 kHz and P in W, taken once with the model's SNDR and once with the transistor estimate (noiseless transistor spectrum with the model's noise added, see SNDR on the transistors). Both combine an SNDR with the transistor-level power of the same corner.
+
+<!-- begin power -->
+<!-- end power -->
 
 ## Layout
 
-The first integrator is drawn in Magic by layout/int1.tcl, with a common-centroid bank, interdigitated input resistors with dummies and a common-centroid input pair. It is 45110 um2. It passes DRC (Magic's full rules and the KLayout deck) and LVS, and every bench of the modulator simulates its extraction. The other blocks are not drawn yet. The calibration controller routes to 5249 um2 of sky130_fd_sc_hd cells (doc/blocks/cal_ctrl.md).
+The first integrator is drawn in Magic by layout/int1.tcl, with a common-centroid bank, interdigitated input resistors with dummies and a common-centroid input pair. It passes DRC (Magic's full rules and the KLayout deck) and LVS, and every bench of the modulator simulates its extraction. The other blocks are not drawn yet. The calibration controller routes to 5710 um2 of sky130_fd_sc_hd cells (doc/blocks/cal_ctrl.md).
 
-![int1 layout](int1_layout.png)
+![int1 layout, 207.1 um by 217.8 um, with its bank, switches, opamp, resistors and capacitors labelled](int1_layout.png)
+
+The picture is drawn by layout/int1_png.py from the layout that layout/int1.tcl writes. int1 measures 207.1 um by 217.8 um (45110 um2). The capacitor bank fills the lower half, with the reset leak resistors beside it. Above it lie the bank and reset switches with the code inverters, then the opamp, and at the top the opamp's passives and the interdigitated input resistors.
 
 ## How the figures were made
 
