@@ -8,8 +8,8 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) $(COMPOSITES:%=build/netlist/%.spi
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/modulator.toml
 
-.PHONY: all netlist rtl model model-step layout extract typ test crossed plots oscsweep spectrum $(SPECTRUM_CORNERS:%=spectrum-%) modelplots clean
-all: netlist rtl model layout extract
+.PHONY: all netlist testbench pins rtl model model-step layout extract typ test crossed plots oscsweep spectrum $(SPECTRUM_CORNERS:%=spectrum-%) modelplots clean
+all: netlist testbench pins rtl model layout extract
 
 netlist: $(NETLISTS)
 
@@ -20,12 +20,31 @@ build/netlist/%.spice: cir/%.sch
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
 
+# A leaf's symbol sets the port order of its netlisted .subckt line
+LEAF_SYMBOLS := $(wildcard $(LEAVES:%=cir/%.sym))
+$(LEAF_SYMBOLS:cir/%.sym=build/netlist/%.spice): build/netlist/%.spice: cir/%.sym
+
 # The integrators carry their own copy of the ota subcircuit
 build/netlist/int1.spice build/netlist/int2.spice: cir/ota.sch cir/ota.sym
 
 build/netlist/%.spice: cir/%.spice
 	@mkdir -p build/netlist
 	cp $< $@
+
+# Netlist the testbench that places rcdsm from its symbol, after the leaf cells
+TESTBENCH := build/testbench/rcdsm_tb.spice
+
+testbench: $(TESTBENCH)
+
+$(TESTBENCH): benches/rcdsm_tb.sch cir/rcdsm.sym | $(NETLISTS)
+	@mkdir -p build/testbench $(HOME)/.xschem
+	@echo "netlisting rcdsm_tb"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/testbench $< >build/testbench/rcdsm_tb.log 2>&1
+	@test -s $@ || { cat build/testbench/rcdsm_tb.log; exit 1; }
+
+# Check the symbols' pins and the testbench's rcdsm instance against the netlisted ports
+pins: $(NETLISTS) $(TESTBENCH)
+	python3 integration/check_pins.py cir build/netlist $(TESTBENCH)
 
 # Compile the controller for co-simulation
 rtl: build/rtl/cal_ctrl.vvp

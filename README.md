@@ -64,8 +64,8 @@ You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d
 
 | Command | What it does |
 |---|---|
-| `make all` | netlists every schematic, compiles the controller for co-simulation, builds the model in Verilator and Icarus, draws int1 in Magic and extracts it |
-| `make test` | builds, then runs the tests of the measurements and of the folding of the extraction |
+| `make all` | netlists every schematic and the rcdsm testbench, checks the symbols' pins, compiles the controller for co-simulation, builds the model in Verilator and Icarus, draws int1 in Magic and extracts it |
+| `make test` | builds, then runs the tests of the measurements, of the folding of the extraction and of the pin check |
 | `make typ` | builds, then calibrates and converts the whole circuit at tt through `signoff sim` |
 | `make model-step` | converts on the model with its 0.5 ns step and with half of it, and fails if the SNDR moves by 0.5 dB or more |
 | `make crossed` | runs each block's shortest bench and the system bench at the six crossed corners, outside CI, and rewrites doc/crossed.md |
@@ -76,14 +76,15 @@ You need the SKY130 PDK under $PDK_ROOT, ngspice 45 with Icarus co-simulation (d
 
 | Folder | Contents |
 |---|---|
-| cir | xschem leaf cells (ota, int1, int2, comparator, dac, relax, bias, ctrlbuf) and the composite SPICE cells oscillator and rcdsm |
+| cir | xschem leaf cells (ota, int1, int2, comparator, dac, relax, bias, ctrlbuf) with their symbols, the composite SPICE cells oscillator and rcdsm, and the symbol of rcdsm |
 | layout | the Magic script that draws int1, the script of its picture, and the script that folds its extraction for simulation |
 | rtl | the calibration controller cal_ctrl and its co-simulation wrapper |
 | model | the real-number SystemVerilog model of the modulator and its oscillator, and the check of its integration step |
-| benches | ngspice testbenches, the system, sndr and agreement bench scripts, the model's block decks, and the controller's testbenches |
+| benches | ngspice testbenches, the system, sndr and agreement bench scripts, the model's block decks, the controller's testbenches, and the xschem testbench rcdsm_tb that places rcdsm from its symbol |
 | flow | the Tcl script, config.mk and constraints of the controller's stock sky130hd flow |
 | measure | frequency, slope, bitstream and spectral measurements used by the benches |
-| tests | tests of the measurements and of the folding of the extraction, and the planted faults that signoff applies to a copy |
+| integration | the check of the symbols' pins and of the testbench's rcdsm instance against the netlisted ports |
+| tests | tests of the measurements, of the folding of the extraction and of the pin check, and the planted faults that signoff applies to a copy |
 | signoff | the sign-off configuration, the copy of the locked limits and the pending list |
 | crossed | the configuration, benches and script of the crossed-corner runs, outside CI |
 | plots | the configuration, benches and scripts of the datasheet's runs and plots, outside CI |
