@@ -101,6 +101,10 @@ Install the Python packages with `python3 -m pip install -r requirements.txt` (n
 
 Read the table as the results table below. The typical run gives the tt column of the transistor rows of the system bench (frequency, RC, density and power errors, decisions and bs edges). The figures come out the same as in CI to the last digit when nothing in the circuit has changed.
 
+### Placing the modulator in xschem
+
+Every cell in cir/ has a symbol. The leaf symbols descend into their schematics, and cir/rcdsm.sym takes its netlist from cir/rcdsm.spice. To place the modulator in your own schematic, add the repository's root folder to XSCHEM_LIBRARY_PATH in your xschemrc and place cir/rcdsm.sym. Run `make netlist` first, because rcdsm instantiates the leaf cells and the oscillator. Your deck must include the leaf netlists in build/netlist and cir/oscillator.spice, together with the kit's models and a `vdd` parameter, as benches/rcdsm_tb.sch does. The controller is co-simulated from build/rtl/cal_ctrl.vvp, so that file must be in the folder where you run ngspice. xschem netlists a cell in the pin order of the symbol beside it, so keep each symbol's pins in the order of its schematic. `make all` checks every symbol against its netlist, and the testbench's rcdsm instance against the ports of cir/rcdsm.spice, and stops on any difference.
+
 ## Layout of the repository
 
 | Folder | Contents |

@@ -47,7 +47,7 @@ The loop filter is active-RC, so its coefficients are ratios of R·C products to
 
 The search counts clk cycles over eight oscillator periods, so it tunes the RC product to a fixed number of clock periods. A clock that is 1% fast therefore leaves every RC product 1% short of its nominal value in seconds. The loop's coefficients are ratios of RC products to the clock period, so they hold, and the signal band scales with the clock as in any sampled modulator. The specification's RC row is taken in seconds, however, and the RC budget (see RC accuracy) leaves 1.06% of its ±5% for the clock, so keep the clock within ±1% of 32 MHz. A clock error also moves the point where the search meets a bank end. The crossed corners that end on code 31 counted 129 there and 127 at code 30 (doc/crossed.md), so a clock 3.1% slower than 32 MHz would leave a count of 125 at code 31 and raise cal_limit.
 
-The comparator samples on the rising edge and the DAC switches on the falling edge, so the high time of the clock sets the loop delay, which the coefficients assume to be half a period. The model keeps 62 dB at every locked corner with the loop delay 3 ns longer or shorter (see SNDR on the model), so keep the high time within 15.6 ± 2.8 ns, a duty cycle of 41 to 59%. Every testbench drives clk through 50 Ohm with 200 ps edges, and slower edges were not simulated. Clock jitter moves the DAC's switching instant, and with about one transition every two cycles the jitter noise in band lies at 4·(T/σ)² below a -6 dBFS sine (T = 31.25 ns). That is 72 dB at 16 ps rms, 10 dB under the specified SNDR. This figure is an estimate; neither the model nor the transistor benches add jitter.
+The comparator samples on the rising edge and the DAC switches on the falling edge, so the high time of the clock sets the loop delay, which the coefficients assume to be half a period. The model keeps 62 dB at every locked corner with the loop delay 3 ns longer or shorter (see SNDR on the model), so keep the high time within 15.6 ± 2.8 ns, a duty cycle of 41 to 59%. Every testbench drives clk through 50 Ohm with 200 ps edges, and slower edges were not simulated. Clock jitter moves the DAC's switching instant, and with about one transition every two cycles the jitter noise in band lies at 4·(T/σ)² below a -6 dBFS sine (T = 31.25 ns). That is 72 dB at 16 ps rms, 10 dB under the specified SNDR. This figure is an estimate, because neither the model nor the transistor benches add jitter.
 
 ### Digital pins
 
