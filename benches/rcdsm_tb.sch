@@ -12,6 +12,7 @@ C {lab_pin.sym} 0 -120 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 140 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -120 -80 0 0 {name=l3 lab=inp}
 C {lab_pin.sym} -120 -60 0 0 {name=l4 lab=inn}
+C {lab_pin.sym} -120 -40 0 0 {name=l53 lab=vcm}
 C {lab_pin.sym} -120 -20 0 0 {name=l5 lab=vref}
 C {lab_pin.sym} -120 20 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} -120 40 0 0 {name=l7 lab=rst_n}
@@ -34,16 +35,16 @@ C {gnd.sym} -800 -170 0 0 {name=l19 lab=GND}
 C {vsource.sym} -600 -200 0 0 {name=vreference value="pwl(0 0 1u 0.5)"}
 C {lab_pin.sym} -600 -230 0 1 {name=l20 lab=vref}
 C {gnd.sym} -600 -170 0 0 {name=l21 lab=GND}
-T {sensor at a quarter of full scale, 500 Ohm a side} -1000 -80 0 0 0.3 0.3 {}
-C {vsource.sym} -1000 0 0 0 {name=vsensor_p value="\{vdd/2 + 0.0625\}"}
+T {sensor at a quarter of full scale, 500 Ohm a side, its common mode on vcm} -1000 -80 0 0 0.3 0.3 {}
+C {vsource.sym} -1000 0 0 0 {name=vsensor_p value=0.0625}
 C {lab_pin.sym} -1000 -30 0 1 {name=l22 lab=sensor_p}
-C {gnd.sym} -1000 30 0 0 {name=l23 lab=GND}
+C {lab_pin.sym} -1000 30 0 1 {name=l23 lab=vcm}
 C {res.sym} -800 0 0 0 {name=rsensor_p value=500 m=1}
 C {lab_pin.sym} -800 -30 0 1 {name=l24 lab=sensor_p}
 C {lab_pin.sym} -800 30 0 1 {name=l25 lab=inp}
-C {vsource.sym} -600 0 0 0 {name=vsensor_n value="\{vdd/2 - 0.0625\}"}
-C {lab_pin.sym} -600 -30 0 1 {name=l26 lab=sensor_n}
-C {gnd.sym} -600 30 0 0 {name=l27 lab=GND}
+C {vsource.sym} -600 0 0 0 {name=vsensor_n value=0.0625}
+C {lab_pin.sym} -600 -30 0 1 {name=l26 lab=vcm}
+C {lab_pin.sym} -600 30 0 1 {name=l27 lab=sensor_n}
 C {res.sym} -400 0 0 0 {name=rsensor_n value=500 m=1}
 C {lab_pin.sym} -400 -30 0 1 {name=l28 lab=sensor_n}
 C {lab_pin.sym} -400 30 0 1 {name=l29 lab=inn}
@@ -98,7 +99,8 @@ value=".lib $::SKYWATER_MODELS/sky130.lib.spice tt
 .include [abs_sym_path build/netlist/dac.spice]
 .include [abs_sym_path build/netlist/int1.spice]
 .include [abs_sym_path build/netlist/int2.spice]
-.include [abs_sym_path build/netlist/relax.spice]"}
+.include [abs_sym_path build/netlist/relax.spice]
+.include [abs_sym_path build/netlist/vcmbuf.spice]"}
 C {code_shown.sym} -300 360 0 0 {name=run only_toplevel=true
 value=".control
 set num_threads=1

@@ -74,9 +74,9 @@ CONVERT = """system calibrate and convert
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vreference vref 0 pwl(0 0 1u 0.5)
 
-* Sensor at a quarter of full scale, 500 Ohm a side
-vsensor_p sensor_p 0 {{vdd/2 + {half}}}
-vsensor_n sensor_n 0 {{vdd/2 - {half}}}
+* Sensor at a quarter of full scale, 500 Ohm a side, its common mode on the vcm pin
+vsensor_p sensor_p vcm {half}
+vsensor_n vcm sensor_n {half}
 rsensor_p sensor_p inp 500
 rsensor_n sensor_n inn 500
 
@@ -87,7 +87,7 @@ rclock clock_source clk 50
 * Reset held 10 us after the supply is valid
 vreset rst_n 0 pwl(0 0 {release} 0 {release_end} {vdd})
 
-xdut vdd 0 inp inn vref clk rst_n bs eoc cal_fail cal_limit code0 code1 code2 code3 code4 rcdsm
+xdut vdd 0 inp inn vref clk rst_n bs eoc cal_fail cal_limit code0 code1 code2 code3 code4 vcm rcdsm
 
 * Pin loads
 cbs bs 0 100f
@@ -120,7 +120,7 @@ wrdata convert.txt {saves}
 """
 
 CONVERT_SAVES = ("v(clk) v(xdut.clkb) v(xdut.osc) v(bs) v(inp) v(inn) v(eoc) v(cal_fail) v(cal_limit) "
-                 "v(code0) v(code1) v(code2) v(code3) v(code4) i(vsupply) v(xdut.x2p) v(xdut.x2n) v(xdut.q)")
+                 "v(code0) v(code1) v(code2) v(code3) v(code4) i(vsupply) v(xdut.x2p) v(xdut.x2n) v(xdut.q) v(vcm)")
 
 MEASURE = """system {title}
 .include {header}
@@ -311,6 +311,15 @@ def convert(work):
     say(f"density {ones:.4f} over {CYCLES} cycles from {edges[0] * 1e6:.2f} us, {pins * 1e3:.2f} mV at the pins")
     print(f"density_error_pct = {density_error_pct(ones, pins, SPAN):.4f}")
     print(f"power_mw = {supply_current * vdd * 1e3:.4f}")
+
+    # Common-mode pin under the sensor and the converting loop
+    pin = data["v(vcm)"]
+    inside = (time >= edges[0]) & (time <= stop)
+    pin_error = mean_in_window(time, pin, edges[0], stop) - vdd / 2
+    ripple = pin[inside].max() - pin[inside].min()
+    say(f"vcm pin {pin_error * 1e3:+.2f} mV from vdd/2 while converting, {ripple * 1e3:.2f} mV peak to peak")
+    print(f"vcm_pin_error_mv = {pin_error * 1e3:.3f}")
+    print(f"vcm_pin_ripple_mv = {ripple * 1e3:.3f}")
 
     # Supply current in reset once the bias has settled, during the search, and while converting
     phases = {"reset": (RESET_HELD_FROM, RESET_RELEASE - 0.2e-6),

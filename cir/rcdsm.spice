@@ -1,20 +1,23 @@
 * rcdsm modulator top
 
-.subckt rcdsm vdd vss inp inn vref clk rst_n bs eoc cal_fail cal_limit code0 code1 code2 code3 code4
+.subckt rcdsm vdd vss inp inn vref clk rst_n bs eoc cal_fail cal_limit code0 code1 code2 code3 code4 vcm
 
 * Bias and references
-xbias vdd vss vref rst_n osc_en vcm ib_ota1 ib_ota2 ib_osc ib_relax vbp vbpc vbn vbnc bias
+xbias vdd vss vref rst_n osc_en vcm_ref ib_ota1 ib_ota2 ib_osc ib_relax vbp vbpc vbn vbnc bias
+
+* Common-mode pin for the sensor, sensed at the pin
+xvcmbuf vdd vss vcm_ref vcm vcm vbp vbpc vcmbuf
 
 * Loop filter
-xint1 vdd vss inp inn vg1p vg1n x1p x1n vcm ib_ota1 code0 code1 code2 code3 code4 lf_reset int1
-xint2 vdd vss x1p x1n vg2p vg2n x2p x2n vcm ib_ota2 code0 code1 code2 code3 code4 lf_reset int2
+xint1 vdd vss inp inn vg1p vg1n x1p x1n vcm_ref ib_ota1 code0 code1 code2 code3 code4 lf_reset int1
+xint2 vdd vss x1p x1n vg2p vg2n x2p x2n vcm_ref ib_ota2 code0 code1 code2 code3 code4 lf_reset int2
 
 * Quantizer and feedback
 xcomparator vdd vss x2p x2n clk clkb q q_en comparator
 xdac vdd vss q clkb vbp vbpc vbn vbnc vg1p vg1n vg2p vg2n bs dac
 
 * Calibration oscillator
-xoscillator vdd vss osc_en ib_osc ib_relax vcm code0 code1 code2 code3 code4 osc oscillator
+xoscillator vdd vss osc_en ib_osc ib_relax vcm_ref code0 code1 code2 code3 code4 osc oscillator
 
 * Calibration controller, co-simulated from its SystemVerilog source
 xctrlbuf vdd vss rst_n d_c0 d_c1 d_c2 d_c3 d_c4 d_eoc d_fail d_osc_en d_lf_reset d_q_en d_limit rst_n_logic

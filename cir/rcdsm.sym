@@ -60,5 +60,8 @@ T {code3} 95 74 0 1 0.2 0.2 {}
 L 4 100 100 120 100 {}
 B 5 117.5 97.5 122.5 102.5 {name=code4 dir=out}
 T {code4} 95 94 0 1 0.2 0.2 {}
+L 4 -120 -40 -100 -40 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=vcm dir=out}
+T {vcm} -95 -46 0 0 0.2 0.2 {}
 T {@symname} 0 -9 0 0 0.3 0.3 {hcenter=true}
 T {@name} -100 -122 0 0 0.2 0.2 {}

@@ -10,9 +10,9 @@ At every power-up the modulator tunes its own RC time constant. A relaxation osc
                     |                  |             NOR SR latch        clk fall
                     +------------------+----------------------------------+
  clk --> clock buffer (in the comparator) --> comparator, dac latch, cal_ctrl
- vref --> bias (V-to-I, filtered mirrors, vcm = vdd/2) --> every block
+ vref --> bias (V-to-I, filtered mirrors, vcm = vdd/2) --> every block, vcmbuf --> vcm pin
  oscillator (copy of int1 + relax) --osc--> cal_ctrl --code[4:0]--> int1, int2, oscillator, pins
-                                            cal_ctrl --> eoc, cal_fail, osc_en, lf_reset, q_en
+                                            cal_ctrl --> eoc, cal_fail, cal_limit, osc_en, lf_reset, q_en
 ```
 
 ## Results
@@ -109,7 +109,7 @@ Every cell in cir/ has a symbol. The leaf symbols descend into their schematics,
 
 | Folder | Contents |
 |---|---|
-| cir | xschem leaf cells (ota, int1, int2, comparator, dac, relax, bias, ctrlbuf) with their symbols, the composite SPICE cells oscillator and rcdsm, and the symbol of rcdsm |
+| cir | xschem leaf cells (ota, int1, int2, comparator, dac, relax, bias, ctrlbuf, vcmbuf) with their symbols, the composite SPICE cells oscillator and rcdsm, and the symbol of rcdsm |
 | layout | the Magic script that draws int1, the script of its picture, and the script that folds its extraction for simulation |
 | rtl | the calibration controller cal_ctrl and its co-simulation wrapper |
 | model | the real-number SystemVerilog model of the modulator and its oscillator, and the check of its integration step |

@@ -10,9 +10,9 @@ The loop filter is active-RC, so its coefficients are ratios of R·C products to
                     |                  |             NOR SR latch        clk fall
                     +------------------+----------------------------------+
  clk --> clock buffer (in the comparator) --> comparator, dac latch, cal_ctrl
- vref --> bias (V-to-I, filtered mirrors, vcm = vdd/2) --> every block
+ vref --> bias (V-to-I, filtered mirrors, vcm = vdd/2) --> every block, vcmbuf --> vcm pin
  oscillator (copy of int1 + relax) --osc--> cal_ctrl --code[4:0]--> int1, int2, oscillator, pins
-                                            cal_ctrl --> eoc, cal_fail, osc_en, lf_reset, q_en
+                                            cal_ctrl --> eoc, cal_fail, cal_limit, osc_en, lf_reset, q_en
 ```
 
 ## Ports
@@ -73,6 +73,23 @@ Each integrator bank holds 31 fixed units and binary groups of 1 to 16 units of 
 If a trial sees no oscillator edge for 2048 cycles, the search stops, the nominal code 14 is loaded and cal_fail rises, and eoc follows after the same 64 cycles. The modulator then converts with its uncalibrated coefficients, whose RC products lie up to 31% from nominal at the locked corners. Pulse rst_n low to calibrate again. If cal_fail rises again, treat the channel as failed, because the oscillator or its bias does not run.
 
 If the search ends on code 0 or 31 with its final count more than 2% from 128 (a count below 126 or above 130), cal_limit rises with the final decision. The RC product then lies beyond the bank's reach, by about the count's distance from 128, and the loop converts with coefficients that are off by as much. No run has converted in that state, so no SNDR is given for it. Check first that clk is within its ±1%, because a clock error moves every count one for one. Then calibrate again with a pulse on rst_n, which helps when the temperature has moved since the last calibration. If cal_limit stays high, the die lies outside the process and temperature range of this datasheet, and you should treat its output as out of specification. cal_fail and cal_limit are cleared by the next reset.
+
+## Common-mode output
+
+Connect your sensor's common-mode reference to the vcm pin. It is a buffered copy of the bias cell's vdd/2 divider, so the sensor can draw current from it without moving the modulator's own common mode, which moved by less than 1 uV when the pin's load changed by 100 uA. The buffer runs whenever vdd and vref are present, reset included, so the pin has settled before rst_n rises. The system bench takes its sensor's common mode from this pin. Do not decouple the pin, because its phase margin falls with load capacitance (48.7 degrees at 200 pF and 10.6 degrees at 10 nF at ss_cold, scratch deck, schematic). The description of the buffer (doc/blocks/vcmbuf.md) gives its design and testbench.
+
+| Figure | Value | Run |
+|---|---|---|
+| Voltage at no load | vdd/2 - 2.1 to - 0.4 mV over the corners, and at tt under mismatch vdd/2 - 2.08 mV with a sigma of 1.38 mV | vcm bench at each corner, vcm_offset bench with 10 samples at tt |
+| Range that the rows hold | vdd/2 ± 50 mV, of which ±35 mV at the corners with every load and ±15 mV for mismatch at 3 sigma | rows vcm_error and vcm_mismatch |
+| Load current | up to 100 uA out of or into the pin (10 kOhm or more to either rail), with the pin at vdd/2 - 3.3 to + 0.3 mV | vcm bench |
+| Output resistance at 1 Hz | 14 to 23 Ohm at no load, 2.7 to 6.4 Ohm at 100 uA | vcm bench |
+| Load capacitance | 0 to 100 pF, phase margin 62.7 to 66.0 degrees at 100 pF and 82.3 to 86.0 degrees at 0 pF | vcm bench |
+| Settling within 5 mV | 3.1 to 4.2 us from the start of a 1 us supply ramp, 1.6 to 2.7 us after a step of 100 or 200 uA | vcm bench |
+| Excursion in a load step with 10 ns edges | 106 to 156 mV for 100 uA, 194 to 210 mV for 200 uA | vcm bench |
+| Supply current | 34 uA at tt, 24 to 41 uA over the corners | vcm bench |
+
+These figures come from `signoff sim` of the vcm benches on commit 4a68a79 (int1 extracted, bias, vcmbuf and dac schematic). The rows of the CI run are in the table below.
 
 ## Performance
 
