@@ -99,7 +99,7 @@ Install the Python packages with `python3 -m pip install -r requirements.txt` (n
 
 `make typ` runs the system bench at tt: the supply ramps, rst_n is released at 11 us, the controller searches the bank code, and the modulator converts a DC input of a quarter of full scale for 547 cycles after eoc. A separate deck then times the oscillator at the nominal code 14, and another the integrators' time constants at the calibrated and the nominal code. It takes 35 to 55 minutes of one core. As it runs it prints each trial's code and count as the controller decides it, the end of the search, eoc, and then each figure. It ends with signoff's verdict on each row that the system bench feeds, and the same table is written to build/signoff/modulator.sim.system/spec/table.md. The bench's own log, with every figure, is build/signoff/modulator.sim.system/spec/system/tt/command.log.
 
-Read the table as the results table below. The typical run gives the tt column of the transistor rows of the system bench (frequency, RC, density and power errors, decisions and bs edges). The figures come out the same as in CI to the last digit when nothing in the circuit has changed.
+Read the table as the results table above. The typical run gives the tt column of the transistor rows that the system bench feeds (frequency and RC errors after calibration, density error, power, decisions and bs edges). On this machine it has given CI's tt figures to the last digit, but runs in other environments have moved a trial's count by one or two (the note on the system bench's run time), so expect figures within that spread.
 
 ### Placing the modulator in xschem
 
