@@ -176,8 +176,10 @@ cosc osc 0 10f
 {control}"""
 
 OSC_ENABLE = 0.1e-6
-OSC_SETTLED = 1.5e-6
-OSC_STOP = 3.6e-6
+# Time the periods from 2.5 us, because relax holds its state until the copy's common mode is back
+# from the low rail, 1.5 us after the enable at ss_cold, and the first period after that runs 4% short
+OSC_SETTLED = 2.5e-6
+OSC_STOP = 5.3e-6
 OSC_CODE = 14
 
 

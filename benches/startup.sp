@@ -77,8 +77,8 @@ if tcur > tbias
   let tbias = tcur
 end
 
-* Count the oscillator as running at the third edge of a run of clean periods,
-* because the comparator chatters near 700 MHz while the supply still ramps.
+* Count the oscillator as running at the third edge of a run of periods longer than 100 ns,
+* so that start-up chatter is never taken for the oscillation.
 let tosc = 0
 let tprev = 0
 let clean = 0

@@ -12,8 +12,8 @@ vref vref 0 0.5
 * reset release at 0.2 us and oscillator enable at 1 us
 * Hold the oscillator off through the operating point, because with it running the solver finds
 * no operating point at 1.8 V and falls back to a transient one. Enable it only once the bias
-* and the integrator copy have settled, because enabled with the reset release the comparator
-* chattered for 0.8 us at ss_cold, which took four fifths of the run's time points.
+* and the integrator copy have settled, so that the timed periods do not depend on how the
+* copy's common mode starts.
 vreset rst 0 pwl 0 0 0.2u 0 0.2002u {supply}
 venable en 0 pwl 0 0 1u 0 1.0002u {supply}
 

@@ -148,7 +148,7 @@ C {lab_pin.sym} 3520 400 0 1 {name=l96 lab=vss}
 T {state is the decision gated by en} 3560 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNN1b L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l97 lab=st}
-C {lab_pin.sym} -20 600 0 0 {name=l98 lab=enb}
+C {lab_pin.sym} -20 600 0 0 {name=l98 lab=stop}
 C {lab_pin.sym} 20 630 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l100 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MPN1a L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 520 570 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 520 600 0 1 {name=l104 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MPN1b L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 630 0 1 {name=l105 lab=st}
-C {lab_pin.sym} 980 600 0 0 {name=l106 lab=enb}
+C {lab_pin.sym} 980 600 0 0 {name=l106 lab=stop}
 C {lab_pin.sym} 1020 570 0 1 {name=l107 lab=N1_m}
 C {lab_pin.sym} 1020 600 0 1 {name=l108 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=MPI3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 2520 600 0 1 {name=l120 lab=vss}
 T {up drive only while enabled} 2560 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MNN2b L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 570 0 1 {name=l121 lab=upx}
-C {lab_pin.sym} 2980 600 0 0 {name=l122 lab=enb}
+C {lab_pin.sym} 2980 600 0 0 {name=l122 lab=stop}
 C {lab_pin.sym} 3020 630 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 3020 600 0 1 {name=l124 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 600 0 0 {name=MPN2a L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 3520 570 0 1 {name=l127 lab=vdd}
 C {lab_pin.sym} 3520 600 0 1 {name=l128 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPN2b L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l129 lab=upx}
-C {lab_pin.sym} -20 800 0 0 {name=l130 lab=enb}
+C {lab_pin.sym} -20 800 0 0 {name=l130 lab=stop}
 C {lab_pin.sym} 20 770 0 1 {name=l131 lab=N2_m}
 C {lab_pin.sym} 20 800 0 1 {name=l132 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=MPI4 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -398,23 +398,23 @@ C {lab_pin.sym} 20 1770 0 1 {name=l291 lab=dpos}
 C {lab_pin.sym} 20 1800 0 1 {name=l292 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1800 0 0 {name=MNZ1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1770 0 1 {name=l293 lab=drvp}
-C {lab_pin.sym} 480 1800 0 0 {name=l294 lab=enb}
+C {lab_pin.sym} 480 1800 0 0 {name=l294 lab=stop}
 C {lab_pin.sym} 520 1830 0 1 {name=l295 lab=mid}
 C {lab_pin.sym} 520 1800 0 1 {name=l296 lab=vss}
 T {neutral drive while disabled} 560 1790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1800 0 0 {name=MPZ1 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 1830 0 1 {name=l297 lab=drvp}
-C {lab_pin.sym} 980 1800 0 0 {name=l298 lab=en}
+C {lab_pin.sym} 980 1800 0 0 {name=l298 lab=run}
 C {lab_pin.sym} 1020 1770 0 1 {name=l299 lab=mid}
 C {lab_pin.sym} 1020 1800 0 1 {name=l300 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1800 0 0 {name=MNZ2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1770 0 1 {name=l301 lab=drvn}
-C {lab_pin.sym} 1480 1800 0 0 {name=l302 lab=enb}
+C {lab_pin.sym} 1480 1800 0 0 {name=l302 lab=stop}
 C {lab_pin.sym} 1520 1830 0 1 {name=l303 lab=mid}
 C {lab_pin.sym} 1520 1800 0 1 {name=l304 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1800 0 0 {name=MPZ2 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 1830 0 1 {name=l305 lab=drvn}
-C {lab_pin.sym} 1980 1800 0 0 {name=l306 lab=en}
+C {lab_pin.sym} 1980 1800 0 0 {name=l306 lab=run}
 C {lab_pin.sym} 2020 1770 0 1 {name=l307 lab=mid}
 C {lab_pin.sym} 2020 1800 0 1 {name=l308 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2500 1800 0 0 {name=RD1 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
@@ -592,3 +592,90 @@ C {devices/capa.sym} 0 3000 0 0 {name=CWosc m=1 value=20f}
 C {lab_pin.sym} 0 2970 0 1 {name=l430 lab=osc}
 C {lab_pin.sym} 0 3030 0 1 {name=l431 lab=vss}
 T {wire estimate} 60 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MPT L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3230 0 1 {name=l432 lab=tmr}
+C {lab_pin.sym} -20 3200 0 0 {name=l433 lab=pb}
+C {lab_pin.sym} 20 3170 0 1 {name=l434 lab=vdd}
+C {lab_pin.sym} 20 3200 0 1 {name=l435 lab=vdd}
+T {hold timer source, W/L 1/32 of the pmos reference} 60 3190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 3200 0 0 {name=CT W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 500 3170 0 1 {name=l436 lab=tmr}
+C {lab_pin.sym} 500 3230 0 1 {name=l437 lab=vss}
+T {trips 0.2 to 0.25 us after the integrator outputs leave the low rail} 560 3190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3200 0 0 {name=MNTR L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 3170 0 1 {name=l438 lab=tmr}
+C {lab_pin.sym} 980 3200 0 0 {name=l439 lab=enb}
+C {lab_pin.sym} 1020 3230 0 1 {name=l440 lab=vss}
+C {lab_pin.sym} 1020 3200 0 1 {name=l441 lab=vss}
+T {clears the timer while disabled, overrides the latch} 1060 3190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 3200 0 0 {name=MNTD L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3170 0 1 {name=l442 lab=tmr}
+C {lab_pin.sym} 1480 3200 0 0 {name=l443 lab=railed}
+C {lab_pin.sym} 1520 3230 0 1 {name=l444 lab=vss}
+C {lab_pin.sym} 1520 3200 0 1 {name=l445 lab=vss}
+T {clears the timer while the outputs sit at the low rail, weaker than the latch} 1560 3190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3200 0 0 {name=MPI9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3230 0 1 {name=l446 lab=tmrb}
+C {lab_pin.sym} 1980 3200 0 0 {name=l447 lab=tmr}
+C {lab_pin.sym} 2020 3170 0 1 {name=l448 lab=vdd}
+C {lab_pin.sym} 2020 3200 0 1 {name=l449 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 3200 0 0 {name=MNI9 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 3170 0 1 {name=l450 lab=tmrb}
+C {lab_pin.sym} 2480 3200 0 0 {name=l451 lab=tmr}
+C {lab_pin.sym} 2520 3230 0 1 {name=l452 lab=vss}
+C {lab_pin.sym} 2520 3200 0 1 {name=l453 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3200 0 0 {name=MPTL L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 3230 0 1 {name=l454 lab=tmr}
+C {lab_pin.sym} 2980 3200 0 0 {name=l455 lab=tmrb}
+C {lab_pin.sym} 3020 3170 0 1 {name=l456 lab=vdd}
+C {lab_pin.sym} 3020 3200 0 1 {name=l457 lab=vdd}
+T {latches the timer once it trips} 3060 3190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 3200 0 0 {name=MNCp L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 3170 0 1 {name=l458 lab=railed}
+C {lab_pin.sym} 3480 3200 0 0 {name=l459 lab=outp}
+C {lab_pin.sym} 3520 3230 0 1 {name=l460 lab=vss}
+C {lab_pin.sym} 3520 3200 0 1 {name=l461 lab=vss}
+T {rail sense, small gates on the integrator outputs} 3560 3190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3400 0 0 {name=MNCn L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 1 {name=l462 lab=railed}
+C {lab_pin.sym} -20 3400 0 0 {name=l463 lab=outn}
+C {lab_pin.sym} 20 3430 0 1 {name=l464 lab=vss}
+C {lab_pin.sym} 20 3400 0 1 {name=l465 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 3400 0 0 {name=MPCR L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 3430 0 1 {name=l466 lab=railed}
+C {lab_pin.sym} 480 3400 0 0 {name=l467 lab=pb}
+C {lab_pin.sym} 520 3370 0 1 {name=l468 lab=vdd}
+C {lab_pin.sym} 520 3400 0 1 {name=l469 lab=vdd}
+T {railed is high while both outputs sit below an lvt threshold} 560 3390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3400 0 0 {name=MPG1a L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 3430 0 1 {name=l470 lab=N3_m}
+C {lab_pin.sym} 980 3400 0 0 {name=l471 lab=enb}
+C {lab_pin.sym} 1020 3370 0 1 {name=l472 lab=vdd}
+C {lab_pin.sym} 1020 3400 0 1 {name=l473 lab=vdd}
+T {run once enabled and the timer has tripped} 1060 3390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3400 0 0 {name=MPG1b L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3430 0 1 {name=l474 lab=run}
+C {lab_pin.sym} 1480 3400 0 0 {name=l475 lab=tmrb}
+C {lab_pin.sym} 1520 3370 0 1 {name=l476 lab=N3_m}
+C {lab_pin.sym} 1520 3400 0 1 {name=l477 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3400 0 0 {name=MNG1a L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 3370 0 1 {name=l478 lab=run}
+C {lab_pin.sym} 1980 3400 0 0 {name=l479 lab=enb}
+C {lab_pin.sym} 2020 3430 0 1 {name=l480 lab=vss}
+C {lab_pin.sym} 2020 3400 0 1 {name=l481 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 3400 0 0 {name=MNG1b L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 3370 0 1 {name=l482 lab=run}
+C {lab_pin.sym} 2480 3400 0 0 {name=l483 lab=tmrb}
+C {lab_pin.sym} 2520 3430 0 1 {name=l484 lab=vss}
+C {lab_pin.sym} 2520 3400 0 1 {name=l485 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3400 0 0 {name=MPI10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 3430 0 1 {name=l486 lab=stop}
+C {lab_pin.sym} 2980 3400 0 0 {name=l487 lab=run}
+C {lab_pin.sym} 3020 3370 0 1 {name=l488 lab=vdd}
+C {lab_pin.sym} 3020 3400 0 1 {name=l489 lab=vdd}
+T {stop holds the state low and the drive neutral} 3060 3390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 3400 0 0 {name=MNI10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 3370 0 1 {name=l490 lab=stop}
+C {lab_pin.sym} 3480 3400 0 0 {name=l491 lab=run}
+C {lab_pin.sym} 3520 3430 0 1 {name=l492 lab=vss}
+C {lab_pin.sym} 3520 3400 0 1 {name=l493 lab=vss}

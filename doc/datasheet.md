@@ -43,7 +43,7 @@ The loop filter is active-RC, so its coefficients are ratios of R·C products to
 
 ## Operation
 
-When rst_n is released the controller enables the oscillator, closes the integrators' reset switches and waits 128 clock cycles (4 us). It then tries bits 4 to 0 of the code, starting from code 16. Each trial skips one oscillator period, counts clock cycles over the next eight and keeps the bit when the count is below 128, because a fast oscillator means a small RC product and needs more bank capacitance. A sixth trial counts the neighbouring code and keeps whichever count lies nearer 128, so the quantization error is half a code. Through the wait and the search the quantizer is stopped (the controller's q_en is low), so q and bs hold and the comparator and the DAC draw no switching current. When the search ends the oscillator is disabled and the quantizer starts, while the integrators' reset stays closed for 64 cycles (2 us) so that the loop leaves the rails where the held bit drove it. eoc then rises, the reset switches open and the modulator converts. A calibration takes the time to eoc in the calibration table below, 32.3 us at tt and 34.8 us at ss_cold after rst_n rises. Ignore bs until eoc is high.
+When rst_n is released the controller enables the oscillator, closes the integrators' reset switches and waits 128 clock cycles (4 us). The oscillator holds its state until the common mode of its integrator copy has settled and gives its first edge 0.8 to 1.6 us after the enable at the locked corners, well inside the wait. It then tries bits 4 to 0 of the code, starting from code 16. Each trial skips one oscillator period, counts clock cycles over the next eight and keeps the bit when the count is below 128, because a fast oscillator means a small RC product and needs more bank capacitance. A sixth trial counts the neighbouring code and keeps whichever count lies nearer 128, so the quantization error is half a code. Through the wait and the search the quantizer is stopped (the controller's q_en is low), so q and bs hold and the comparator and the DAC draw no switching current. When the search ends the oscillator is disabled and the quantizer starts, while the integrators' reset stays closed for 64 cycles (2 us) so that the loop leaves the rails where the held bit drove it. eoc then rises, the reset switches open and the modulator converts. A calibration takes the time to eoc in the calibration table below, 32.3 us at tt and 34.8 us at ss_cold after rst_n rises. Ignore bs until eoc is high.
 
 If a trial sees no oscillator edge for 2048 cycles, the search stops, the nominal code 14 is loaded and cal_fail rises, and eoc follows after the same 64 cycles. The modulator then converts with its uncalibrated coefficients, so treat its output as degraded.
 

@@ -47,4 +47,14 @@ The supply figures come from one run of `signoff sim signoff/modulator.toml supp
 
 ## Start-up behaviour
 
-The comparator chatters near 700 MHz while the integrator's output common mode is far from vcm. This happens during the supply ramp and for about 0.6 us after en rises at ss_cold, and it stops by itself. The calibration waits 128 clock cycles before its first count, so the chatter falls inside that wait.
+The integrator copy's ota has no bias while en is low, so its outputs sit at vdd. After en rises they fall, rest at the low rail while the virtual grounds recover, and return to the common mode. The relax cell holds its state and keeps the drive neutral until the outputs have been off the low rail for 0.2 to 0.25 us (see the start-up hold in the description of the relax cell), so the first edge is the end of a normal quarter period and every period after it is a normal one. Before the hold the comparator chattered at 250 to 750 MHz through that phase and during the supply ramp.
+
+In the sndr bench's oscillator deck at code 14 (en and the oscillator currents at 0.1 us, int1 extracted, relax and bias schematic), the first rising edge comes at these times, and the first period is short because vcm is still settling from the copy's common-mode excursion.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Hold released after en | 0.97 us | 1.46 us | 0.69 us |
+| First rising edge after en | 1.10 us | 1.61 us | 0.80 us |
+| First period against the settled one | -0.8% | -4.5% | -0.3% |
+
+The calibration waits 128 clock cycles (4 us) before it skips one period and counts, so the whole start-up lies inside that wait.

@@ -7,7 +7,7 @@ The relax cell turns a copy of int1 into a relaxation oscillator. It holds one c
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| en | input | high runs the oscillator, low stops it with osc low |
+| en | input | high runs the oscillator once the start-up hold has ended, low stops it at once with osc low |
 | ib | input | 12.5 uA from the bias cell (ib_relax), terminated in its own diode |
 | outp, outn | input | outputs of the integrator copy |
 | drvp, drvn | output | drive into the integrator's inp and inn |
@@ -22,6 +22,14 @@ The threshold ladder (27 R_u, built as 4 R_u + R_u/6 at each end and 3 R_u + R_u
 One comparator serves both thresholds. Each of its two tails and its second-stage sink carries 50 uA (four bias units), which keeps its delay from following the supply at slow, cold transistors (see the note on the oscillator supply shift at slow transistors with low passives). It sums two NMOS pairs into a PMOS mirror: the first pair compares the two upper signals and the second pair the two lower ones, lifted by lvt PMOS followers. The multiplexer feeds it (outp - tp) + (tn - outn) while vd rises and (tp - outn) + (outp - tn) while vd falls, which is vd - V_th and vd + V_th. The comparator output is the state, so a trip swings the input by 2 V_th in the same direction and the loop is regenerative without a separate latch. Because the same devices decide both trips, their offset moves the window but does not change its width.
 
 When en is low the state is forced low, osc is low, all four drive switches are open and drvp and drvn are tied to the mid tap, so the integrator receives no drive. Note that the ladders stay on and draw about 38 uA at 1.8 V.
+
+### Start-up hold
+
+The cell stays in this disabled state for a while after en rises, until the integrator copy's output common mode is back near vcm. The copy's ota has no bias while en is low, so its outputs sit at vdd. Once biased, its common-mode loop pulls them down so fast that the bank drags the virtual grounds below the input pair's range, and the outputs rest at the low rail until the virtual grounds recover through R_in (about 1 us at ss_cold and 0.5 us at tt). With both outputs far from vcm, one input pair compares the upper signals and the other the lower ones, and each is fully steered by the common-mode error in opposite directions. The multiplexer then reverses the sign of what is left, so the loop through the state is negative and rings at 250 to 750 MHz. The hold keeps the multiplexer still and the drive neutral until that phase is over.
+
+Two lvt NMOS devices with their gates on outp and outn pull the node railed low while either output is above their threshold, against a small PMOS source. While railed is high, a weak NMOS clears the timer node tmr, which a PMOS source of W/L 1/32 of the PMOS reference charges into a 10 x 10 um MIM capacitor. When tmr crosses the inverter's threshold, a PMOS latches it high and run (en and tmr) rises. Its complement, stop, drives the state NOR, the up-drive NOR and the neutral switches, which en and enb drove before. The timer trips 0.18 to 0.25 us after the outputs leave the low rail. That covers their fall from vdd, which takes less than 0.2 us from en at every corner, and their return to the common mode. A fall of en clears the timer through a strong NMOS that overrides the latch, so the oscillator stops at once. Once latched the hold ignores the outputs, and the devices on outp and outn add only their gate capacitance of about 1 fF to each output.
+
+Where en is high from the operating point, as in the tracking bench, the oscillator plot deck and the measurement deck of the system bench, the timer is charged at the operating point and the cell runs from the start.
 
 ## Results
 
@@ -39,6 +47,8 @@ All figures are from the schematic. The stand-in rows use an ideal integrator in
 | Static window width against 2 V_th, 10 mismatch samples, first cut (25 uA tails, narrower ladder) | tracking, tt | +0.48% mean, 0.24% sigma |
 | Static window width against 2 V_th, 10 mismatch samples, 50 uA tails and widened ladder | tracking, tt, CI run of 2026-12-20 | 0.318% sigma, missing the row's 0.267% |
 | The same, with the tracking bench's step held to 1 ns and its ramp at 40 uV/ns | tracking, tt, `signoff sim` of 2026-12-21 | 0.300% sigma, missing the row's 0.267% |
+| The same, with the start-up hold (a new draw of the relax devices' mismatch) | tracking, tt, `signoff sim` of 2026-12-22 | 0.309% sigma, missing the row's 0.267% |
+| Start-up hold, en to release | sndr bench's oscillator deck, int1 extracted, tt, ss_cold, ff_hot | 0.97, 1.46, 0.69 us |
 
 The delay is measured from the crossing of plus or minus V_th by vd to the crossing of drvp and drvn, so it includes the settling of the drive nodes through the 7.5 kOhm ladder tap. It misses the targets of 1.5 ns at tt and 2 ns at ss_cold.
 
