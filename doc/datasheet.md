@@ -64,7 +64,7 @@ While rst_n is low the code pins read 16 and eoc, cal_fail and cal_limit are low
 
 ## Operation
 
-When rst_n is released the controller enables the oscillator, closes the integrators' reset switches and waits 128 clock cycles (4 us). It then tries bits 4 to 0 of the code, starting from code 16. Each trial skips one oscillator period, counts clock cycles over the next eight and keeps the bit when the count is below 128, because a fast oscillator means a small RC product and needs more bank capacitance. A sixth trial counts the neighbouring code and keeps whichever count lies nearer 128, so the quantization error is half a code. Through the wait and the search the quantizer is stopped (the controller's q_en is low), so q and bs hold and the comparator and the DAC draw no switching current. When the search ends the oscillator is disabled and the quantizer starts, while the integrators' reset stays closed for 64 cycles (2 us) so that the loop leaves the rails where the held bit drove it. eoc then rises, the reset switches open and the modulator converts. A calibration takes the time to eoc in the calibration table below, 32.3 us at tt and 34.8 us at ss_cold after rst_n rises. Ignore bs until eoc is high.
+When rst_n is released the controller enables the oscillator, closes the integrators' reset switches and waits 128 clock cycles (4 us). The oscillator holds its state until the common mode of its integrator copy has settled and gives its first edge 0.8 to 1.6 us after the enable at the locked corners, well inside the wait. It then tries bits 4 to 0 of the code, starting from code 16. Each trial skips one oscillator period, counts clock cycles over the next eight and keeps the bit when the count is below 128, because a fast oscillator means a small RC product and needs more bank capacitance. A sixth trial counts the neighbouring code and keeps whichever count lies nearer 128, so the quantization error is half a code. Through the wait and the search the quantizer is stopped (the controller's q_en is low), so q and bs hold and the comparator and the DAC draw no switching current. When the search ends the oscillator is disabled and the quantizer starts, while the integrators' reset stays closed for 64 cycles (2 us) so that the loop leaves the rails where the held bit drove it. eoc then rises, the reset switches open and the modulator converts. A calibration takes the time to eoc in the calibration table below, 32.3 us at tt and 34.8 us at ss_cold after rst_n rises. Ignore bs until eoc is high.
 
 Each integrator bank holds 31 fixed units and binary groups of 1 to 16 units of 87.1 fF, and nominal RC lies at 44.7 units (between codes 13 and 14). The bank therefore corrects an RC product from 28% low to 45% high. Beyond these ends the search stops on code 31 or 0 and the error that remains is not corrected. The three locked corners settle on codes 3 to 26 and the six crossed corners below on codes 1 to 31, and each of them ends with its final count within 2 of 128, so no simulated corner lies beyond the bank.
 
