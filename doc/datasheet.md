@@ -64,7 +64,7 @@ While rst_n is low the code pins read 16 and eoc, cal_fail and cal_limit are low
 
 ## Operation
 
-When rst_n is released the controller enables the oscillator, closes the integrators' reset switches and waits 128 clock cycles (4 us). The oscillator holds its state until the common mode of its integrator copy has settled and gives its first edge 0.8 to 1.6 us after the enable at the locked corners, well inside the wait. It then tries bits 4 to 0 of the code, starting from code 16. Each trial skips one oscillator period, counts clock cycles over the next eight and keeps the bit when the count is below 128, because a fast oscillator means a small RC product and needs more bank capacitance. A sixth trial counts the neighbouring code and keeps whichever count lies nearer 128, so the quantization error is half a code. Through the wait and the search the quantizer is stopped (the controller's q_en is low), so q and bs hold and the comparator and the DAC draw no switching current. When the search ends the oscillator is disabled and the quantizer starts, while the integrators' reset stays closed for 64 cycles (2 us) so that the loop leaves the rails where the held bit drove it. eoc then rises, the reset switches open and the modulator converts. A calibration takes the time to eoc in the calibration table below, 32.3 us at tt and 34.8 us at ss_cold after rst_n rises. Ignore bs until eoc is high.
+When rst_n is released the controller enables the oscillator, closes the integrators' reset switches and waits 128 clock cycles (4 us). The oscillator holds still until its integrator's common mode has settled and gives its first edge 0.8 to 1.6 us after its enable (scratch runs of the sndr bench's oscillator deck at the three corners, recorded in the note on the relax chatter at start-up), inside the wait. The oscillator holds its state until the common mode of its integrator copy has settled and gives its first edge 0.8 to 1.6 us after the enable at the locked corners, well inside the wait. It then tries bits 4 to 0 of the code, starting from code 16. Each trial skips one oscillator period, counts clock cycles over the next eight and keeps the bit when the count is below 128, because a fast oscillator means a small RC product and needs more bank capacitance. A sixth trial counts the neighbouring code and keeps whichever count lies nearer 128, so the quantization error is half a code. Through the wait and the search the quantizer is stopped (the controller's q_en is low), so q and bs hold and the comparator and the DAC draw no switching current. When the search ends the oscillator is disabled and the quantizer starts, while the integrators' reset stays closed for 64 cycles (2 us) so that the loop leaves the rails where the held bit drove it. eoc then rises, the reset switches open and the modulator converts. A calibration takes the time to eoc in the calibration table below, 32.3 us at tt and 34.8 us at ss_cold after rst_n rises. Ignore bs until eoc is high.
 
 Each integrator bank holds 31 fixed units and binary groups of 1 to 16 units of 87.1 fF, and nominal RC lies at 44.7 units (between codes 13 and 14). The bank therefore corrects an RC product from 28% low to 45% high. Beyond these ends the search stops on code 31 or 0 and the error that remains is not corrected. The three locked corners settle on codes 3 to 26 and the six crossed corners below on codes 1 to 31, and each of them ends with its final count within 2 of 128, so no simulated corner lies beyond the bank.
 
@@ -155,7 +155,7 @@ The plot is drawn by plots/calibration.py from the system bench's logs (data in 
 
 ### Crossed corners
 
-The locked corners pair slow transistors with cold and fast with hot. `make crossed` runs each block's shortest bench and the whole system bench at the six crossed corners as well, outside CI, and doc/crossed.md records every figure quoted here. Its run of 2026-12-21 on commit 95d2805 used int1 extracted, the other blocks schematic, and the simulator settings of the locked corners. The calibration settled at every crossed corner, with frequency errors of -1.59 to +0.57%, RC errors of -2.33 to +2.34% and density errors of -0.13 to +0.07 %FS, and every quantizer decision and bs edge of the conversions was right.
+The locked corners pair slow transistors with cold and fast with hot. `make crossed` runs each block's shortest bench and the whole system bench at the six crossed corners as well, outside CI, and doc/crossed.md records every figure quoted here. Its run of 2026-12-21 on commit 95d2805 used int1 extracted, the other blocks schematic, and the simulator settings of the locked corners. That run predates the common-mode buffer on the vcm pin, the start-up hold of relax and cal_limit, and it has not been repeated since. The calibration settled at every crossed corner, with frequency errors of -1.59 to +0.57%, RC errors of -2.33 to +2.34% and density errors of -0.13 to +0.07 %FS, and every quantizer decision and bs edge of the conversions was right.
 
 Two crossed corners end on a bank end, slow transistors at -40 C with low passives at 1.62 V and at 1.98 V (ss_low_rc_162 and ss_low_rc_198). Each ends on code 31 with a final count of 129, where code 30 counted 127, so the RC product lies between codes 30 and 31 and inside the bank's reach. Three corners end next to the other end on code 1, slow transistors at 85 C with high passives (ss_hot, count 129) and fast transistors at 85 C with high passives at both supplies (ff_high_rc_162 and ff_high_rc_198, count 130), where code 0 counted 125 or 126. Fast transistors at -40 C with low passives (ff_cold) end on code 29. No search ends on code 0, and none would have raised cal_limit.
 
