@@ -10,9 +10,9 @@ With both outputs far from vcm, each input pair of the comparator is fully steer
 
 ## Fix
 
-relax now holds its disabled state (state low, osc low, drive switches open, drvp and drvn on the mid tap) after en rises, until both integrator outputs have been above an lvt threshold for 0.2 to 0.25 us. The integrator's common mode therefore settles with neutral drive before the comparator is released. Two small lvt NMOS devices on outp and outn clear a timer while both outputs sit at the low rail, the timer is a PMOS source of W/L 1/32 of the relax PMOS reference into a 10 x 10 um MIM capacitor, and a PMOS latches it once it trips. The new signals run and stop take the places of en and enb at the state NOR, the up-drive NOR and the neutral switches, and a fall of en clears the timer and stops the oscillator at once. The description of the relax cell gives the details.
+relax now holds its disabled state (state low, osc low, drive switches open, drvp and drvn on the mid tap) after en rises, until the integrator outputs have been off the low rail (one of them above an lvt threshold) for 0.2 to 0.25 us. The integrator's common mode therefore settles with neutral drive before the comparator is released. Two small lvt NMOS devices on outp and outn clear a timer while both outputs sit at the low rail, the timer is a PMOS source of W/L 1/32 of the relax PMOS reference into a 10 x 10 um MIM capacitor, and a PMOS latches it once it trips. The new signals run and stop take the places of en and enb at the state NOR, the up-drive NOR and the neutral switches, and a fall of en clears the timer and stops the oscillator at once. The description of the relax cell gives the details.
 
-Of the three ways considered, this one changes nothing in the comparator, the multiplexer, the drive switches or the ladders, and once latched it is static, so it cannot move the period. It adds about 1 fF of gate to each integrator output, which already carries 20 fF of wire and the multiplexer. Holding only the comparator's output would leave the drive running into a rail while the state is held, and a detector that gates the state path would add delay to every trip. Removing the opposed steering needs a different input stage, which moves the comparator's delay, its supply dependence and the window mismatch that the notes on the supply shift and on the window width under mismatch balance.
+Of the three ways considered, this one changes nothing in the comparator, the multiplexer, the drive switches or the ladders, and once latched it is static, so it cannot move the period. It adds about 1 fF of gate to each integrator output, which already carries 20 fF of wire and the multiplexer. Holding only the comparator's output would leave the drive running into a rail while the state is held, and a detector that gates the state path would add delay to every trip. Removing the opposed steering needs a different input stage, which moves the comparator's delay and its supply dependence, and with them the supply and window rows that the note on the window width under mismatch balances against each other.
 
 ## Results
 
@@ -29,6 +29,18 @@ Scratch runs of the sndr bench's oscillator deck with the relax nodes saved, to 
 
 The settled period in the same deck is 519.02 ns at tt and 401.08 ns at ff_hot before and after. The first period after the hold is short because vcm is still on its way back from the excursion.
 
+Scratch copies of the system bench's calibrate-and-convert deck at ss_cold (same netlists and settings, stopped early), with osc_en rising at 11.0 us:
+
+| Figure | Before, run to 13.2 us | After, run to 20 us |
+|---|---|---|
+| Periods of osc shorter than 100 ns | 359, from 11.01 to 11.98 us | none |
+| First rising edge of osc | 11.01 us | 12.63 us (hold released at 12.45 us) |
+| Accepted time points from 11 to 13 us | 24514 | 4312 |
+| Accepted time points from 9 to 11 us | 4224 | 4224 |
+| Accepted time points to 13.2 us | 47909 | 27678 |
+
+After the change the first periods at code 16 were 671, 678 and then 679.4 ns, and every 2 us from 13 to 19 us took 4374 to 4408 points.
+
 The benches that judge the oscillator, each run once per version by `signoff sim signoff/modulator.toml BENCH --corner CORNER` on 2026-12-22 on the same machine (int1 extracted, relax and bias schematic, and the other blocks schematic in the sndr bench). CPU is the user time of the whole `signoff sim` run.
 
 | Bench, corner | Figure | Before | After |
@@ -40,6 +52,7 @@ The benches that judge the oscillator, each run once per version by `signoff sim
 | startup, ss_cold | third edge of the clean periods | 3.306 us | 3.464 us |
 | startup, ss_cold | CPU | 203 s | 109 s |
 | sndr, ss_cold | CPU of the oscillator deck, as printed | 353.4 s | 33.5 s |
+| sndr, ss_cold | accepted time points of the oscillator deck | 46438, to 3.6 us | 6227, to 5.3 us |
 | sndr, ss_cold | CPU of the bench, as printed | 7.32 min | 1.91 min |
 | sndr, ss_cold | osc_period_ns | 652.98 | 652.82 |
 | sndr, ss_cold | relax_delay_ns | 4.054 | 4.012 |
