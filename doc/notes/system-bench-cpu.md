@@ -111,3 +111,7 @@ The controller now stops the quantizer in reset and during the search, and runs 
 ## CI run of commit bcdb096
 
 In the CI run of commit bcdb096, alone on the machine with the three corners side by side, the system bench took 46.1, 59.0 and 48.9 CPU-minutes at tt, ss_cold and ff_hot (154.0 in all, sampled from /proc every second), against 30.4, 34.9 and 28.3 in the CI run of commit 8d002c8 at the former settings. The whole run took 230 CPU-minutes, over the 200 that a machine with 2 cores allows, and is listed in signoff/pending. The calibrate-and-convert deck alone took 2473 s at tt and 3234 s at ss_cold in single `signoff sim` runs on a loaded machine, and side by side with the rest of CI it took 6% more (2626 and 3427 s, as the bench printed them; 2787 s at ff_hot).
+
+## CI run of commit 18186f8
+
+The relax comparator chattered at 250 to 750 MHz for up to 1 us after its enable at ss_cold, and in the calibrate-and-convert deck the 2 us after reset release took 24453 accepted time points against about 4400 for every other 2 us. relax now holds its state until the oscillator integrator's common mode has settled (note on the relax chatter at start-up). In the CI run of 2026-12-22 on commit 18186f8 (clean clone, empty HOME, one simulation outside CI beside it for part of the run) the system bench took 40.5, 43.6 and 42.9 CPU-minutes at tt, ss_cold and ff_hot, against 39.3, 51.4 and 40.7 in the run of commit 9b6b01a. The calibrate-and-convert deck alone took 2308, 2524 and 2463 s as the bench printed them. The deck now also carries the common-mode buffer, whose pin sets the sensor's common mode, and a scratch run at tt before the relax change took 2275 s against 2205 s without it, on a machine that ran other simulations. The whole CI run took 195.5 CPU-minutes (from /usr/bin/time) against 212, under the 200 that a machine with 2 cores allows, with a margin of 4.5 CPU-minutes that lies within the day-to-day spread of this machine.
