@@ -51,7 +51,7 @@ The comparator samples on the rising edge and the DAC switches on the falling ed
 
 ### Digital pins
 
-Every digital pin swings from vss to vdd. The inputs clk and rst_n each drive one CMOS inverter, whose threshold lies near vdd/2, so drive them rail to rail from logic on the same supply. Every testbench does so. The outputs are CMOS inverters, each loaded by 100 fF in the testbenches. The times below are measured in the system bench from the pin's crossing of vdd/2 to the crossing of the clock edge that caused it (CI run of commit 9b6b01a, int1 extracted, other blocks schematic).
+Every digital pin swings from vss to vdd. The inputs clk and rst_n each drive one CMOS inverter, whose threshold lies near vdd/2, so drive them rail to rail from logic on the same supply. Every testbench does so. The outputs are CMOS inverters, each loaded by 100 fF in the testbenches. The times below are measured in the system bench from the pin's crossing of vdd/2 to the crossing of the clock edge that caused it (CI runs of commits 9b6b01a and 18186f8, which gave the same spans, int1 extracted, other blocks schematic).
 
 | Pin | Changes | tt | ss_cold | ff_hot | Sample it |
 |---|---|---|---|---|---|

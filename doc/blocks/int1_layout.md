@@ -2,9 +2,9 @@
 
 int1 is drawn in Magic by the script layout/int1.tcl, which places every device from the kit's own generators (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po_1p41 and cap_mim_m3_1) and writes out each wire. `make layout` runs it in batch and writes build/layout/int1.gds, and `make all` includes it. The oscillator instantiates int1, so its integrator is the same layout.
 
-![int1 layout](../int1_layout.png)
+![int1 layout, 207.1 um by 217.8 um, with its regions labelled](../int1_layout.png)
 
-The picture is made from the GDS with `$PYTHON_EXE layout/int1_png.py build/layout/int1.gds doc/int1_layout.png`.
+The picture is made from the GDS with `python3 layout/int1_png.py build/layout/int1.gds doc/int1_layout.png`, which marks the bank, the switch rows, the opamp and each group of resistors and capacitors, and gives the cell's size (207.1 um by 217.8 um) in its title.
 
 ## Floorplan
 
