@@ -307,10 +307,18 @@ def convert(work):
     pins = (mean_in_window(time, data["v(inp)"], edges[0], stop)
             - mean_in_window(time, data["v(inn)"], edges[0], stop))
     ones = density(bits)
-    supply_current = -mean_in_window(time, data["i(vsupply)"], edges[0], stop)
     say(f"density {ones:.4f} over {CYCLES} cycles from {edges[0] * 1e6:.2f} us, {pins * 1e3:.2f} mV at the pins")
     print(f"density_error_pct = {density_error_pct(ones, pins, SPAN):.4f}")
-    print(f"power_mw = {supply_current * vdd * 1e3:.4f}")
+
+    # Supply current in reset once the bias has settled, during the search, and while converting
+    phases = {"reset": (RESET_HELD_FROM, RESET_RELEASE - 0.2e-6),
+              "search": (RESET_RELEASE + 0.5e-6, eoc_time - (QUANTIZER_SETTLE + 1) * PERIOD),
+              "convert": (edges[0], stop)}
+    currents = {phase: -mean_in_window(time, data["i(vsupply)"], begin, end) for phase, (begin, end) in phases.items()}
+    print(f"power_mw = {currents['convert'] * vdd * 1e3:.4f}")
+    for phase, (begin, end) in phases.items():
+        say(f"supply current {currents[phase] * 1e3:.3f} mA {phase} ({begin * 1e6:.2f} to {end * 1e6:.2f} us)")
+        print(f"supply_{phase}_ma = {currents[phase] * 1e3:.4f}")
 
     # Common-mode pin under the sensor and the converting loop
     pin = data["v(vcm)"]
@@ -320,15 +328,6 @@ def convert(work):
     say(f"vcm pin {pin_error * 1e3:+.2f} mV from vdd/2 while converting, {ripple * 1e3:.2f} mV peak to peak")
     print(f"vcm_pin_error_mv = {pin_error * 1e3:.3f}")
     print(f"vcm_pin_ripple_mv = {ripple * 1e3:.3f}")
-
-    # Supply current in reset once the bias has settled, during the search, and while converting
-    phases = {"reset": (RESET_HELD_FROM, RESET_RELEASE - 0.2e-6),
-              "search": (RESET_RELEASE + 0.5e-6, eoc_time - (QUANTIZER_SETTLE + 1) * PERIOD),
-              "convert": (edges[0], stop)}
-    for phase, (begin, end) in phases.items():
-        current = -mean_in_window(time, data["i(vsupply)"], begin, end)
-        say(f"supply current {current * 1e3:.3f} mA {phase} ({begin * 1e6:.2f} to {end * 1e6:.2f} us)")
-        print(f"supply_{phase}_ma = {current * 1e3:.4f}")
 
     # Every decision from eoc to the last sampled bit
     report_decisions("system", time, data["v(clk)"], data["v(xdut.x2p)"] - data["v(xdut.x2n)"], data["v(xdut.q)"],

@@ -155,11 +155,17 @@ def spectrum_estimate(corner):
     record = ROOT / "doc" / f"spectrum_{corner}.md"
     if not record.is_file():
         raise SystemExit(f"datasheet_tables: missing {record}")
-    match = re.search(r"^\| SNDR with the model's noise \| (-?[0-9.]+) dB, estimate \|", record.read_text(), re.M)
+    text = record.read_text()
+    match = re.search(r"^\| SNDR with the model's noise \| (-?[0-9.]+) dB, estimate \|", text, re.M)
     if not match:
         raise SystemExit(f"datasheet_tables: no transistor estimate with noise in {record}")
-    commit = re.search(r"^\| Commit \| (\w+) \|", record.read_text(), re.M)
+    commit = re.search(r"^\| Commit \| (\w+) \|", text, re.M)
     return float(match.group(1)), commit.group(1) if commit else "unknown"
+
+
+def fom_s(sndr_db, power_mw):
+    """Schreier's figure of merit, with the power in W."""
+    return sndr_db + 10 * math.log10(BANDWIDTH / (power_mw * 1e-3))
 
 
 def power_table(run):
@@ -179,12 +185,11 @@ def power_table(run):
                  + f" | system bench, {TRANSISTORS} |")
     model = {corner: figure(sndr[corner], "sndr_db") for corner in CORNERS}
     lines.append("| FoM_S with the model's SNDR | dB | "
-                 + " | ".join(f"{model[c] + 10 * math.log10(BANDWIDTH / (power[c] * 1e-3)):.1f}" for c in CORNERS)
+                 + " | ".join(f"{fom_s(model[c], power[c]):.1f}" for c in CORNERS)
                  + " | sndr bench (model) and system bench (transistors) |")
     commits = sorted({commit for _, commit in estimates.values()})
     lines.append("| FoM_S with the transistor SNDR estimate | dB | "
-                 + " | ".join(f"{estimates[c][0] + 10 * math.log10(BANDWIDTH / (power[c] * 1e-3)):.1f}"
-                              for c in CORNERS)
+                 + " | ".join(f"{fom_s(estimates[c][0], power[c]):.1f}" for c in CORNERS)
                  + f" | make spectrum of commit {', '.join(commits)} (noiseless transistors with the model's noise) "
                  "and system bench |")
     return lines
