@@ -151,3 +151,8 @@ The design after the corners, layout and model work was read again in the same w
      - medium
      - The controller raises cal_limit when the search ends on code 0 or 31 with its final count more than 2% from 128, and the datasheet says what to do after it and after cal_fail. The datasheet gives FoM_S and the supply current in reset, during the search and while converting at every corner, the clock's accuracy, high time, edges and jitter, every digital pin's levels and timing with the edge to sample bs on, and the code pins in reset and during the search. Its crossed-corner section quotes only what doc/crossed.md holds, which now lists each search with its final count and every figure outside a limit of another corner. ``make typ`` prints the search as the controller decides it, and the README has a setup step, the typical run's time and table, and the terms of its results table.
      - The logic bench's bank-end cases (counts either side of 2% at codes 0 and 31); the supply-current figures of the system bench at every corner; ``python3 crossed/run.py --report`` on the crossed run of commit 95d2805; a reading of the README and the datasheet from a clean clone
+   * - E6
+     - The PSRR row was silent on the dac's bit. An oscillator slower than 16 us at code 0 ended on code 1 with no flag.
+     - low
+     - The datasheet states both.
+     - Reading the psrr deck and the controller

@@ -32,6 +32,11 @@ NETLISTS = {
     "int1_ugb_layout": "int1, Magic's own extraction",
 }
 
+# Conditions of a row that its name leaves out
+CONDITIONS = {
+    "int1_psrr": "dac attached, its two bit states averaged (zero input)",
+}
+
 
 def say(message):
     print(f"datasheet_tables: {message}", flush=True)
@@ -104,7 +109,7 @@ def rows_table(run):
         name = row["name"]
         found = values.get(name, {})
         stretch = row.get("stretch") and "stretch" not in row["about"]
-        about = row["about"] + (" (stretch)" if stretch else "")
+        about = row["about"] + (f", {CONDITIONS[name]}" if name in CONDITIONS else "") + (" (stretch)" if stretch else "")
         corners = [cell(found.get(corner, [])) for corner in CORNERS]
         if not any(corners):
             corners = ["not measured"] + [""] * (len(CORNERS) - 1)

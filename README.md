@@ -17,7 +17,7 @@ At every power-up the modulator tunes its own RC time constant. A relaxation osc
 
 ## Results
 
-The table below is the `spec/table.md` of `signoff run signoff/modulator.toml` from the CI run of 2026-12-22 on a clean clone of commit 18186f8, which ended SIGNOFF OPEN. The last column, added here, names the netlists. In every transistor bench the first integrator (int1) is its extraction from the Magic layout, folded for simulation as the description of int1's layout explains. Every other block (int2, dac, comparator, relax, bias, vcmbuf, clock buffer) is a schematic netlist with junction areas and estimated wire loads, which is why signoff words each status "on the schematic". The SNDR rows are judged on the real-number model, whose parameters the sndr bench takes from block simulations of those netlists at each corner. The logic rows run the controller's RTL in Icarus, and the flow rows the routed controller.
+The table below is the `spec/table.md` of `signoff run signoff/modulator.toml` from the CI run of 2026-12-22 on a clean clone of commit 18186f8, which ended SIGNOFF OPEN. The last column, added here, names the netlists, and the PSRR row's condition after its name is added here too. In every transistor bench the first integrator (int1) is its extraction from the Magic layout, folded for simulation as the description of int1's layout explains. Every other block (int2, dac, comparator, relax, bias, vcmbuf, clock buffer) is a schematic netlist with junction areas and estimated wire loads, which is why signoff words each status "on the schematic". The SNDR rows are judged on the real-number model, whose parameters the sndr bench takes from block simulations of those netlists at each corner. The logic rows run the controller's RTL in Icarus, and the flow rows the routed controller.
 
 Each row is judged at three corners: tt (typical transistors and passives, 1.8 V, 27 C), ss_cold (slow transistors, 1.62 V, -40 C, resistors and capacitors at their high ends) and ff_hot (fast transistors, 1.98 V, 85 C, passives at their low ends). A row locked to fewer corners, or to mismatch samples at tt, says so in Where. Worst is the value nearest to its limit, or farthest beyond it, over every corner and sample that the row judges, and Where names the corner of that value ("tt sample 6" is the sixth fixed-seed mismatch sample, and "sigma of 10 samples" or "3sigma of 10 samples" the statistic taken over them). Least and Greatest span the values. %FS is a percentage of full scale (1 Vpp differential). A stretch row is a goal that gates nothing. The Status words are signoff's: met, missed or measured (a row with no limit), followed by "on the schematic" when any block in the run is a schematic.
 
@@ -32,7 +32,7 @@ Each row is judged at three corners: tt (typical transistors and passives, 1.8 V
 | Bitstream density error at a DC input of a quarter of full scale after calibration, every corner, transistors | at least -1, at most 1 | 0.2783 | %FS | ss_cold | -0.2439 | 0.2783 | met on the schematic | int1 extracted, other blocks schematic |
 | Power while modulating, typical, 1.8 V, 27 C, transistors | at most 7 | 2.0235 | mW | tt | 2.0235 | 2.0235 | met on the schematic | int1 extracted, other blocks schematic |
 | Oscillator frequency shift at a fixed code across 1.62 to 1.98 V, transistors | at most 1 | 0.80884 | % | ss_cold | 0.10348 | 0.80884 | met on the schematic | int1 extracted, other blocks schematic |
-| First-integrator differential PSRR at 100 kHz under mismatch, typical, extracted | at least 50 | 71.876 | dB | tt sample 6 | 71.876 | 92.675 | met on the schematic | int1 extracted, its loads schematic |
+| First-integrator differential PSRR at 100 kHz under mismatch, typical, extracted, dac attached, its two bit states averaged (zero input) | at least 50 | 71.876 | dB | tt sample 6 | 71.876 | 92.675 | met on the schematic | int1 extracted, its loads schematic |
 | First-integrator opamp DC gain, slow and cold at 1.62 V, extracted | at least 60 | 67.475 | dB | ss_cold | 67.475 | 67.656 | met on the schematic | int1 extracted, its loads schematic |
 | First-integrator opamp unity-gain bandwidth, slow and cold at 1.62 V, extracted | at least 64 | 97.319 | MHz | ss_cold | 97.319 | 97.545 | met on the schematic | int1 extracted, its loads schematic |
 | Phase margin of every differential feedback loop, transistors | at least 50 | 53.239 | deg | ff_hot | 53.239 | 79.029 | met on the schematic | int1 extracted, other blocks schematic |

@@ -43,6 +43,8 @@ The loop filter is active-RC, so its coefficients are ratios of R·C products to
 | Output load | 100 fF on bs, eoc, cal_fail, cal_limit and each code pin |
 | Reset | rst_n low while the supply ramps and for 10 us after it is valid |
 
+The dac's currents follow vdd, so the supply ripple that reaches int1 through the dac grows with the input's DC level.
+
 ### Clock
 
 The search counts clk cycles over eight oscillator periods, so it tunes the RC product to a fixed number of clock periods. A clock that is 1% fast therefore leaves every RC product 1% short of its nominal value in seconds. The loop's coefficients are ratios of RC products to the clock period, so they hold, and the signal band scales with the clock as in any sampled modulator. The specification's RC row is taken in seconds, however, and the RC budget (see RC accuracy) leaves 1.03% of its ±5% for the clock, so keep the clock within ±1% of 32 MHz. A clock error also moves the point where the search meets a bank end. The crossed corners that end on code 31 counted 129 there and 127 at code 30 (doc/crossed.md), so a clock 3.1% slower than 32 MHz would leave a count of 125 at code 31 and raise cal_limit.
@@ -70,7 +72,7 @@ Each integrator bank holds 31 fixed units and binary groups of 1 to 16 units of 
 
 ### Flags
 
-If a trial sees no oscillator edge for 2048 cycles, the search stops, the nominal code 14 is loaded and cal_fail rises, and eoc follows after the same 64 cycles. The modulator then converts with its uncalibrated coefficients, whose RC products lie up to 31% from nominal at the locked corners. Pulse rst_n low to calibrate again. If cal_fail rises again, treat the channel as failed, because the oscillator or its bias does not run.
+If a trial sees no oscillator edge for 2048 cycles, the search stops, the nominal code 14 is loaded and cal_fail rises, and eoc follows after the same 64 cycles. The modulator then converts with its uncalibrated coefficients, whose RC products lie up to 31% from nominal at the locked corners. Pulse rst_n low to calibrate again. If cal_fail rises again, treat the channel as failed, because the oscillator or its bias does not run. An oscillator that still runs, but with a period of 16 us or more at code 0 and under 64 us at code 16, raises neither flag and leaves code 1.
 
 If the search ends on code 0 or 31 with its final count more than 2% from 128 (a count below 126 or above 130), cal_limit rises with the final decision. The RC product then lies beyond the bank's reach, by about the count's distance from 128, and the loop converts with coefficients that are off by as much. No run has converted in that state, so no SNDR is given for it. Check first that clk is within its ±1%, because a clock error moves every count one for one. Then calibrate again with a pulse on rst_n, which helps when the temperature has moved since the last calibration. If cal_limit stays high, the die lies outside the process and temperature range of this datasheet, and you should treat its output as out of specification. cal_fail and cal_limit are cleared by the next reset.
 
@@ -108,7 +110,7 @@ Each row of the specification is listed below with its figure at each corner. Th
 | Bitstream density error at a DC input of a quarter of full scale after calibration, every corner, transistors | at least -1, at most 1 | %FS | 0.1095 | 0.2783 | -0.2439 | int1 extracted, other blocks schematic |
 | Power while modulating, typical, 1.8 V, 27 C, transistors | at most 7 | mW | 2.023 |  |  | int1 extracted, other blocks schematic |
 | Oscillator frequency shift at a fixed code across 1.62 to 1.98 V, transistors | at most 1 | % | 0.4417 | 0.8088 | 0.1035 | int1 extracted, other blocks schematic |
-| First-integrator differential PSRR at 100 kHz under mismatch, typical, extracted | at least 50 | dB | 71.88 to 92.67 (20 values) |  |  | int1 extracted, its loads schematic |
+| First-integrator differential PSRR at 100 kHz under mismatch, typical, extracted, dac attached, its two bit states averaged (zero input) | at least 50 | dB | 71.88 to 92.67 (20 values) |  |  | int1 extracted, its loads schematic |
 | First-integrator opamp DC gain, slow and cold at 1.62 V, extracted | at least 60 | dB |  | 67.47 to 67.66 (2 values) |  | int1 extracted, its loads schematic |
 | First-integrator opamp unity-gain bandwidth, slow and cold at 1.62 V, extracted | at least 64 | MHz |  | 97.32 to 97.55 (2 values) |  | int1 extracted, its loads schematic |
 | Phase margin of every differential feedback loop, transistors | at least 50 | deg | 60.84 to 69.34 (4 values) | 72.99 to 79.03 (4 values) | 53.24 to 61.27 (4 values) | int1 extracted, other blocks schematic |

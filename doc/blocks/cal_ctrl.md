@@ -44,7 +44,7 @@ The search starts from code 16 and tries bits 4 to 0 in turn. A bit is kept when
 
 The decision that ends the search also sets cal_limit, from the code it keeps and that code's own count. The flag rises when the code is 0 or 31 and the count lies more than LIMIT_PERCENT of TARGET from it, that is more than 2.56 counts, so at 125 or below and at 131 or above. The RC product then lies beyond the bank by about that much, and the SoC learns that the coefficients are not held. A timeout leaves cal_limit low, and reset clears it.
 
-The trial count holds at 4095 instead of wrapping, so an oscillator with a period between 512 and 2048 cycles drops every bit (see the note on the very slow oscillator). A trial in DISCARD or COUNT that sees no rising edge for 2048 cycles ends the search at once with code 14 and cal_fail high.
+The trial count holds at 4095 instead of wrapping, so an oscillator with a period between 512 and 2048 cycles drops every bit. Where the period is 512 cycles or more at code 0 as well, the fifth trial (code 1) and the sixth (code 0) both count 4095, and the tie of the two saturated counts keeps code 1, so the search ends on code 1 with neither cal_fail nor cal_limit raised (see the note on the very slow oscillator). A period under 512 cycles at code 0 leaves code 0 nearer 128, and cal_limit rises. A trial in DISCARD or COUNT that sees no rising edge for 2048 cycles ends the search at once with code 14 and cal_fail high.
 
 Every search ends in SETTLE, the timeout included. While the search runs, q_en is low, so the quantizer holds its last decision and the DAC does not switch, which saves the comparator's and the DAC's switching current and most of the transistor simulation's time. The held DAC bit then drives int1 and int2 to a rail through their reset leaks (ten R_u, a DC gain of five for int1). In SETTLE the oscillator is disabled and q_en rises, so the loop runs as a damped modulator with the reset still closed. At tt it left the rails within 0.8 us, and SETTLE gives it 2 us, so the integrators are in their normal state when DONE opens the reset and raises eoc one cycle later.
 

@@ -8,4 +8,4 @@ The cycle counter of a trial is 12 bits wide, so it wrapped past 4095. A count o
 
 ## Fix
 
-The counter now holds at 4095 during a trial. A slow oscillator then drops every bit, and when two saturated counts tie in the last comparison the controller keeps the earlier trial, so it ends on code 0 or 1. Counts below 4095 are unchanged, so a normal search gives the same trials and code as before. The slow-oscillator cases remain in the testbench, and the testbench treats 4095 as the highest count a trial can give.
+The counter now holds at 4095 during a trial. An oscillator with a period of 512 to 2048 cycles then drops every bit. Where the period is 512 cycles or more even at code 0, the counts of the fifth trial (code 1) and the sixth (code 0) both hold at 4095, and the tie keeps the fifth, so the search ends on code 1 with no flag raised. The 8250 and 12000 count cases end so. At 4160 and 6200 counts at code 16 the count at code 0 stays below 4095, so the search ends on code 0 with cal_limit high. Counts below 4095 are unchanged, so a normal search gives the same trials and code as before. The slow-oscillator cases remain in the testbench, and the testbench treats 4095 as the highest count a trial can give.
