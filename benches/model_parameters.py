@@ -25,7 +25,7 @@ BAND = 250e3
 NOISE_LOW = 500.0
 NOISE_HIGH = 10e6
 FLICKER_CORNERS = tuple(100.0 * 10 ** (index / 2) for index in range(11))
-TAP_RATIO = 1.55
+TAP_RATIO = 1.50
 
 HEAD = """.include {header}
 .include {netlist}

@@ -107,11 +107,11 @@ foreach index 2 1 3
     let period_14 = (last_14 - first_14)/8
     set period_14_$name = "$&period_14"
 
-    * At the nominal supply, estimate the calibrated code from code 14, taking 20 ns of each
+    * At the nominal supply, estimate the calibrated code from code 14, taking 40 ns of each
     * period as not scaling with the bank, and then check it on the line through both codes.
     * At the other supplies, take the code found at the nominal one.
     if $index = 2
-      let code = floor(45*(500n - 20n)/(period_14 - 20n) - 31 + 0.5)
+      let code = floor(45*(500n - 40n)/(period_14 - 40n) - 31 + 0.5)
       if code < 0
         let code = 0
       end

@@ -43,7 +43,7 @@ xcopy_load vdd 0 0 ib_load copy_outp copy_outn load_drvp load_drvn load_osc rela
 * is what relax sees in the product. It starts above the upper trip, where the
 * only operating point has the state high, and crosses a band of 12% of V_th
 * each side of either threshold at 40 uV/ns.
-.param threshold = {(3+1/4)/(8+1/3+3+1/4)*vdd}
+.param threshold = {(3+1/6)/(8+1/2+3+1/6)*vdd}
 .param start = {1.2*threshold}
 .param near = {0.88*threshold}
 .param far = {1.12*threshold}
@@ -117,7 +117,7 @@ meas tran copy_cm find v(xcopy.x1.cms) at=1u
 meas tran window_low find ramp at=$&trip_down
 meas tran window_high find ramp at=$&trip_up
 let window = window_high-window_low
-let window_nominal = 2*(3+1/4)/(8+1/3+3+1/4)*v(vdd)[0]
+let window_nominal = 2*(3+1/6)/(8+1/2+3+1/6)*v(vdd)[0]
 echo "tracking: trips in V and window against its nominal"
 print copy_cm window_low window_high window window_nominal
 let window_error_pct = (window/window_nominal-1)*100

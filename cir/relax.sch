@@ -20,13 +20,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {reference diode for ib, long for mirror accuracy} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MNT1 L=1 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MNT1 L=1 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=s1}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vss}
-T {tail of the direct pair, 50 uA so the delay holds at slow, cold and 1.62 V} 560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNT2 L=1 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail of the direct pair, 100 uA to slew the long load in a few ns} 560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNT2 L=1 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=s2}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
@@ -66,49 +66,50 @@ C {lab_pin.sym} 20 230 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=m2b}
 C {lab_pin.sym} 20 170 0 1 {name=l35 lab=fb}
 C {lab_pin.sym} 20 200 0 1 {name=l36 lab=fb}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MN1a L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MN1a L=0.5 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l37 lab=x}
 C {lab_pin.sym} 480 200 0 0 {name=l38 lab=m1a}
 C {lab_pin.sym} 520 230 0 1 {name=l39 lab=s1}
 C {lab_pin.sym} 520 200 0 1 {name=l40 lab=vss}
-T {offset cancels because one comparator serves both thresholds} 560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MN1b L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {long for gain, offset cancels because one comparator serves both thresholds} 560 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=MN1b L=0.5 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l41 lab=y}
 C {lab_pin.sym} 980 200 0 0 {name=l42 lab=m1b}
 C {lab_pin.sym} 1020 230 0 1 {name=l43 lab=s1}
 C {lab_pin.sym} 1020 200 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=MN2a L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=MN2a L=0.5 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=x}
 C {lab_pin.sym} 1480 200 0 0 {name=l46 lab=fa}
 C {lab_pin.sym} 1520 230 0 1 {name=l47 lab=s2}
 C {lab_pin.sym} 1520 200 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 200 0 0 {name=MN2b L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 200 0 0 {name=MN2b L=0.5 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l49 lab=y}
 C {lab_pin.sym} 1980 200 0 0 {name=l50 lab=fb}
 C {lab_pin.sym} 2020 230 0 1 {name=l51 lab=s2}
 C {lab_pin.sym} 2020 200 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 200 0 0 {name=MPLa L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 200 0 0 {name=MPLa L=0.7 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 230 0 1 {name=l53 lab=x}
 C {lab_pin.sym} 2480 200 0 0 {name=l54 lab=x}
 C {lab_pin.sym} 2520 170 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 2520 200 0 1 {name=l56 lab=vdd}
-T {short load for a fast mirror pole} 2560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 200 0 0 {name=MPLb L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {long lvt load for gain, leaves the follower-fed pair saturated at 1.62 V} 2560 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 200 0 0 {name=MPLb L=0.7 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3020 230 0 1 {name=l57 lab=y}
 C {lab_pin.sym} 2980 200 0 0 {name=l58 lab=x}
 C {lab_pin.sym} 3020 170 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 3020 200 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 200 0 0 {name=MPG L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 200 0 0 {name=MPG L=0.7 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3520 230 0 1 {name=l61 lab=z}
 C {lab_pin.sym} 3480 200 0 0 {name=l62 lab=y}
 C {lab_pin.sym} 3520 170 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 3520 200 0 1 {name=l64 lab=vdd}
 T {sized as the load pair so z sits mid-rail at balance} 3560 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNG L=1 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNG L=1 W=32 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l65 lab=z}
 C {lab_pin.sym} -20 400 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 20 430 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l68 lab=vss}
+T {second-stage sink, the load pair's 100 uA} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MPI1 L=0.15 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 430 0 1 {name=l69 lab=zb}
 C {lab_pin.sym} 480 400 0 0 {name=l70 lab=z}
@@ -454,7 +455,7 @@ C {sky130_fd_pr/res_high_po.sym} 2500 2000 0 0 {name=RT1 W=1.41 L=42.2 model=res
 C {lab_pin.sym} 2500 1970 0 1 {name=l333 lab=vdd}
 C {lab_pin.sym} 2500 2030 0 1 {name=l334 lab=T0}
 C {lab_pin.sym} 2480 2000 0 0 {name=l335 lab=vss}
-T {threshold ladder, 4 R_u + R_u/6 at each end and 3 R_u + R_u/4 between the taps, set for the drawn int1} 2560 1990 0 0 0.2 0.2 {}
+T {threshold ladder, 4 R_u + R_u/4 at each end and 3 R_u + R_u/6 between the taps, set for the drawn int1 and the comparator delay} 2560 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 2000 0 0 {name=RT2 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 1970 0 1 {name=l336 lab=T0}
 C {lab_pin.sym} 3000 2030 0 1 {name=l337 lab=T1}
@@ -484,12 +485,12 @@ C {lab_pin.sym} 2000 2170 0 1 {name=l354 lab=T3}
 C {lab_pin.sym} 2000 2230 0 1 {name=l355 lab=tp}
 C {lab_pin.sym} 1980 2200 0 0 {name=l356 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2500 2200 0 0 {name=RT9 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2500 2170 0 1 {name=l357 lab=T3}
-C {lab_pin.sym} 2500 2230 0 1 {name=l358 lab=tp}
+C {lab_pin.sym} 2500 2170 0 1 {name=l357 lab=T11}
+C {lab_pin.sym} 2500 2230 0 1 {name=l358 lab=tn}
 C {lab_pin.sym} 2480 2200 0 0 {name=l359 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3000 2200 0 0 {name=RT10 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3000 2170 0 1 {name=l360 lab=T3}
-C {lab_pin.sym} 3000 2230 0 1 {name=l361 lab=tp}
+C {lab_pin.sym} 3000 2170 0 1 {name=l360 lab=T11}
+C {lab_pin.sym} 3000 2230 0 1 {name=l361 lab=tn}
 C {lab_pin.sym} 2980 2200 0 0 {name=l362 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3500 2200 0 0 {name=RT11 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3500 2170 0 1 {name=l363 lab=tp}
@@ -535,27 +536,19 @@ C {sky130_fd_pr/res_high_po.sym} 500 2600 0 0 {name=RT21 W=1.41 L=42.2 model=res
 C {lab_pin.sym} 500 2570 0 1 {name=l393 lab=tn}
 C {lab_pin.sym} 500 2630 0 1 {name=l394 lab=T18}
 C {lab_pin.sym} 480 2600 0 0 {name=l395 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 2600 0 0 {name=RT22 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 2570 0 1 {name=l396 lab=tn}
-C {lab_pin.sym} 1000 2630 0 1 {name=l397 lab=T18}
-C {lab_pin.sym} 980 2600 0 0 {name=l398 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 2600 0 0 {name=RT23 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 2570 0 1 {name=l399 lab=tn}
-C {lab_pin.sym} 1500 2630 0 1 {name=l400 lab=T18}
-C {lab_pin.sym} 1480 2600 0 0 {name=l401 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 2600 0 0 {name=RT24 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 2600 0 0 {name=RT22 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 2570 0 1 {name=l402 lab=T18}
 C {lab_pin.sym} 2000 2630 0 1 {name=l403 lab=T23}
 C {lab_pin.sym} 1980 2600 0 0 {name=l404 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2500 2600 0 0 {name=RT25 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2500 2600 0 0 {name=RT23 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 2570 0 1 {name=l405 lab=T23}
 C {lab_pin.sym} 2500 2630 0 1 {name=l406 lab=T24}
 C {lab_pin.sym} 2480 2600 0 0 {name=l407 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3000 2600 0 0 {name=RT26 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 2600 0 0 {name=RT24 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 2570 0 1 {name=l408 lab=T24}
 C {lab_pin.sym} 3000 2630 0 1 {name=l409 lab=T25}
 C {lab_pin.sym} 2980 2600 0 0 {name=l410 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3500 2600 0 0 {name=RT27 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3500 2600 0 0 {name=RT25 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3500 2570 0 1 {name=l411 lab=T25}
 C {lab_pin.sym} 3500 2630 0 1 {name=l412 lab=vss}
 C {lab_pin.sym} 3480 2600 0 0 {name=l413 lab=vss}

@@ -156,3 +156,8 @@ The design after the corners, layout and model work was read again in the same w
      - low
      - The datasheet states both.
      - Reading the psrr deck and the controller
+   * - E7
+     - The supply bench held code 14. At ss_cold, calibrated on code 3, the oscillator shifted 1.30%.
+     - high
+     - The bench also times the calibrated code, and relax's comparator delay no longer follows the supply.
+     - ``osc_supply`` at every corner

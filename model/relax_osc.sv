@@ -9,8 +9,8 @@ module relax_osc (
 
     // Corner parameters, overridden by plusargs from the block runs
     real tau_unit_ns = 1.742;  // R_in C_u, two R_u of 10.0 kOhm on one 87.1 fF unit
-    real tap_ratio   = 1.55;   // V_th over the loaded drive at R_in
-    real delay_ns    = 2.55;   // relax delay t_d, mean of both trips
+    real tap_ratio   = 1.50;   // V_th over the loaded drive at R_in
+    real delay_ns    = 6.71;   // relax delay t_d, mean of both trips
     real ugb_mhz     = 97.0;   // opamp unity-gain frequency f_u
     real rc_scale    = 1.0;    // R C against the design value, for testbenches
 

@@ -100,8 +100,17 @@ def cell(entries):
     return f"{number(min(numbers))} to {number(max(numbers))} ({count})"
 
 
+def supply_codes(run):
+    """The codes at which the supply bench timed the oscillator, as a condition of its row."""
+    codes = [int(figure(read_figures(run / "modulator" / "spec" / "supply" / corner / "run.log"), "cal_code"))
+             for corner in CORNERS]
+    return (f"at code 14 and at the calibrated code ({codes[0]}, {codes[1]} and {codes[2]} at tt, ss_cold and ff_hot), "
+            "the worse of the two")
+
+
 def rows_table(run):
     limits = tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(OWN.read_text()).get("spec", [])
+    conditions = dict(CONDITIONS, osc_supply=supply_codes(run))
     values = read_values(run / "modulator" / "spec" / "values.csv")
     int1 = read_values(run / "int1" / "spec" / "values.csv")
     lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Netlists |", "|---|---|---|---|---|---|---|"]
@@ -109,7 +118,7 @@ def rows_table(run):
         name = row["name"]
         found = values.get(name, {})
         stretch = row.get("stretch") and "stretch" not in row["about"]
-        about = row["about"] + (f", {CONDITIONS[name]}" if name in CONDITIONS else "") + (" (stretch)" if stretch else "")
+        about = row["about"] + (f", {conditions[name]}" if name in conditions else "") + (" (stretch)" if stretch else "")
         corners = [cell(found.get(corner, [])) for corner in CORNERS]
         if not any(corners):
             corners = ["not measured"] + [""] * (len(CORNERS) - 1)

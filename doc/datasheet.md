@@ -164,7 +164,7 @@ The plot is drawn by plots/calibration.py from the system bench's logs (data in 
 
 ### Crossed corners
 
-The locked corners pair slow transistors with cold and fast with hot. `make crossed` runs each block's shortest bench and the whole system bench at the six crossed corners as well, outside CI, and doc/crossed.md records every figure quoted here. Its run of 2026-12-21 on commit 95d2805 used int1 extracted, the other blocks schematic, and the simulator settings of the locked corners. That run predates the common-mode buffer on the vcm pin, the start-up hold of relax and cal_limit, and it has not been repeated since. The calibration settled at every crossed corner, with frequency errors of -1.59 to +0.57%, RC errors of -2.33 to +2.34% and density errors of -0.13 to +0.07 %FS, and every quantizer decision and bs edge of the conversions was right.
+The locked corners pair slow transistors with cold and fast with hot. `make crossed` runs each block's shortest bench and the whole system bench at the six crossed corners as well, outside CI, and doc/crossed.md records every figure quoted here. Its run of 2026-12-21 on commit 95d2805 used int1 extracted, the other blocks schematic, and the simulator settings of the locked corners. That run predates the common-mode buffer on the vcm pin, the start-up hold of relax, cal_limit and the relax comparator whose delay holds across the supply, and it has not been repeated since. With that comparator, the supply bench alone gave a shift of at most 0.34% at the four crossed corners that it runs, at code 14 and at the code that it found there (note on the oscillator supply shift at the calibrated code). The calibration settled at every crossed corner, with frequency errors of -1.59 to +0.57%, RC errors of -2.33 to +2.34% and density errors of -0.13 to +0.07 %FS, and every quantizer decision and bs edge of the conversions was right.
 
 Two crossed corners end on a bank end, slow transistors at -40 C with low passives at 1.62 V and at 1.98 V (ss_low_rc_162 and ss_low_rc_198). Each ends on code 31 with a final count of 129, where code 30 counted 127, so the RC product lies between codes 30 and 31 and inside the bank's reach. Three corners end next to the other end on code 1, slow transistors at 85 C with high passives (ss_hot, count 129) and fast transistors at 85 C with high passives at both supplies (ff_high_rc_162 and ff_high_rc_198, count 130), where code 0 counted 125 or 126. Fast transistors at -40 C with low passives (ff_cold) end on code 29. No search ends on code 0, and none would have raised cal_limit.
 

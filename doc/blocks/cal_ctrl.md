@@ -48,7 +48,7 @@ The trial count holds at 4095 instead of wrapping, so an oscillator with a perio
 
 Every search ends in SETTLE, the timeout included. While the search runs, q_en is low, so the quantizer holds its last decision and the DAC does not switch, which saves the comparator's and the DAC's switching current and most of the transistor simulation's time. The held DAC bit then drives int1 and int2 to a rail through their reset leaks (ten R_u, a DC gain of five for int1). In SETTLE the oscillator is disabled and q_en rises, so the loop runs as a damped modulator with the reset still closed. At tt it left the rails within 0.8 us, and SETTLE gives it 2 us, so the integrators are in their normal state when DONE opens the reset and raises eoc one cycle later.
 
-A calibration takes 4 us of wait, about nine oscillator periods for each of the six trials and 2 us of SETTLE. On the oscillator model with its design parameters eoc comes with code 13 about 33 us after reset, and with codes 31 and 1 after 26 us and 37 us at 0.7 and 1.4 times the design RC. A stopped oscillator gives eoc 70 us after reset.
+A calibration takes 4 us of wait, about nine oscillator periods for each of the six trials and 2 us of SETTLE. On the oscillator model with its design parameters eoc comes with code 13 about 33 us after reset, and with codes 31 and 0 after 26 us and 37 us at 0.7 and 1.4 times the design RC. A stopped oscillator gives eoc 70 us after reset.
 
 ## Testbench
 

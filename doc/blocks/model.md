@@ -18,7 +18,7 @@ All voltages are differential and every element is the one of a single side. The
 
 The bank is C1 = C2 = (31 + code) C_u. R_in = 2 R_u, R2 = 3 R_u and R_z = 0.6 R_u are the built ratios, and C_z, the MIM capacitor across each R_z, is taken as 3.4 C_u. v_c1 and v_c2 are the voltages across the banks and v_z the voltage across R_z. While lf_reset is high every state is held at zero, so the model does not follow the rail that the held DAC bit drives the integrators to during the search, and starts each conversion from zero. Both inversions of the active-RC stages are kept, so DAC1 subtracts from the input current of int1 while DAC2 adds to that of int2, and the bitstream is 1 for a positive input, as on the pins.
 
-The oscillator model runs at T_osc = 4 r (τ1 + 1/ω_u) + 4 (t_d + 1/ω_u), with τ1 = R_in C_u (31 + code) and the tap ratio r = 1.55 of the relax cell's ladders.
+The oscillator model runs at T_osc = 4 r (τ1 + 1/ω_u) + 4 (t_d + 1/ω_u), with τ1 = R_in C_u (31 + code) and the tap ratio r = 1.50 of the relax cell's ladders.
 
 ## Integration
 
@@ -155,6 +155,8 @@ The figures below are model figures, with parameters from the extracted int1 and
 | t_d (ns) | 2.41 | 3.96 | 1.64 |
 | Input noise of the loop filter, 500 Hz to 250 kHz (uV) | 13.8 | 12.7 | 14.2 |
 | DAC noise with the bit held, 500 Hz to 250 kHz (uV) | 151 | 145 | 174 |
+
+The relax cell's comparator has since been made slower and nearly independent of the supply (see the note on the oscillator supply shift at the calibrated code). With it, `signoff sim signoff/modulator.toml sndr` on 2026-12-22 gave an oscillator period at code 14 of 520.0, 643.1 and 406.0 ns and t_d of 6.71, 6.68 and 5.99 ns at tt, ss_cold and ff_hot, and the model's calibration settled on codes 12, 3 and 25.
 
 The comparator offset and hysteresis are set by the ramp's levels, not measured. Both ramps decide high from 12.4 uV and low from -18.9 uV at every corner, so the schematic's offset and hysteresis both lie within one step of 31.25 uV.
 

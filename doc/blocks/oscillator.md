@@ -16,7 +16,7 @@ The oscillator is a composite of a copy of int1 and the relax cell. It is writte
 
 ## Period and tap ratio
 
-The integrator ramps vd at the loaded drive divided by (R_in + R_tap) C, where R_tap is the 7.5 kOhm tap resistance of the drive ladder, between thresholds of plus and minus 0.2806 vdd. Against the effective drive of about 0.327 V at the integrator input the tap ratio is r = 1.55. The threshold ladder was first chosen on the schematic from runs at codes 13 and 14, so that the period interpolated to 44.7 units is 500 ns (r = 1.51, thresholds of 0.2738 vdd). With int1 drawn, the calibrated int1 came out 2.5 to 5.5% and the schematic int2 0.1 to 2.8% above their design RC, so the window was widened by 2.5% to centre the two (see the note on the RC error of the drawn int1).
+The integrator ramps vd at the loaded drive divided by (R_in + R_tap) C, where R_tap is the 7.5 kOhm tap resistance of the drive ladder, between thresholds of plus and minus 0.2714 vdd. Against the effective drive of about 0.327 V at the integrator input the tap ratio is r = 1.50. The threshold ladder was first chosen on the schematic from runs at codes 13 and 14, so that the period interpolated to 44.7 units is 500 ns (r = 1.51, thresholds of 0.2738 vdd). With int1 drawn, the calibrated int1 came out 2.5 to 5.5% and the schematic int2 0.1 to 2.8% above their design RC, so the window was widened by 2.5% to centre the two (see the note on the RC error of the drawn int1). The comparator was later made slower and nearly independent of the supply, which added 11 to 17 ns to each period, and the window was narrowed by 3.3% (thresholds from 0.2806 to 0.2714 vdd) so that the calibration settles on the same codes as before (see the note on the oscillator supply shift at the calibrated code).
 
 | Code | Period | Frequency |
 |---|---|---|
@@ -27,23 +27,29 @@ The integrator ramps vd at the loaded drive divided by (R_in + R_tap) C, where R
 | 16 | 523.4 ns | 1.911 MHz |
 | 31 | 684.0 ns | 1.462 MHz |
 
-These are tt figures of the first cut on the schematic at 1.8 V, before int1 was drawn and the window widened. Code 16 comes from the supply testbench of that time (f_nom_mhz) and the other codes from a scratch deck with the bias cell, with the period averaged after the first two periods. The present circuit, with int1 extracted and the wider window, runs at 1.928 MHz at code 14 and tt (supply testbench, 1.8 V, table below).
+These are tt figures of the first cut on the schematic at 1.8 V, before int1 was drawn and the window changed. Code 16 comes from the supply testbench of that time (f_nom_mhz) and the other codes from a scratch deck with the bias cell, with the period averaged after the first two periods. The present circuit, with int1 extracted, runs at 1.923 MHz at code 14 and tt (supply testbench, 1.8 V, table below).
 
 ## Testbenches
 
-The supply testbench (benches/supply.sp) runs one oscillator at the nominal code 14 on its own bias cell three times, on vdd_min, vdd and vdd_max, and skips a run whose supply equals one already run (vdd is vdd_min at ss_cold and vdd_max at ff_hot). The oscillator is enabled at 1 us, after the bias and the integrator copy have settled, so it starts without chatter. The bench times eight periods, as the calibration counter does, from the first rising edge after 3.5 us, and prints the three frequencies (f_low_mhz, f_nom_mhz and f_high_mhz) and shift_pct, the spread of the three frequencies over the frequency at vdd. It runs at reltol 1e-4 with a 1 ns step and without device bypass, which kept every frequency within 0.01% of a reference run at reltol 1e-5 with a 0.25 ns step (note on the settings of the latch benches).
+The supply testbench (benches/supply.sp) runs one oscillator on its own bias cell three times, on vdd_min, vdd and vdd_max, and skips a run whose supply equals the nominal one (vdd is vdd_min at ss_cold and vdd_max at ff_hot). The oscillator is enabled at 1 us, after the bias and the integrator copy have settled, so it starts without chatter. Each run starts on the nominal code 14 and times eight periods, as the calibration counter does, from the first rising edge after 2.5 us. It then moves the running oscillator to the calibrated code and times eight more periods from the edge that ends the period of the change, as the controller does after each code change. The run at vdd finds the calibrated code: from the period at code 14 it estimates the code whose period lies nearest 500 ns, times that code, and moves to the code that the line through both codes puts nearest 500 ns if that is another one, keeping whichever of the two timed codes lies nearer. The bench prints the frequencies at code 14 (f_low_mhz, f_nom_mhz and f_high_mhz), the code found (cal_code), the frequencies there (f_cal_low_mhz, f_cal_nom_mhz and f_cal_high_mhz), the spread of each set over its frequency at vdd (shift_14_pct and shift_cal_pct), and shift_pct, the larger of the two, which the row judges. It runs at reltol 1e-4 with a 1 ns step and without device bypass, which kept every frequency within 0.01% of a reference run at reltol 1e-5 with a 0.25 ns step (note on the settings of the latch benches). A 2 ns step put the frequency 0.17% high at ff_hot. The frequencies at the calibrated code came within 0.01% of runs that started on that code.
 
 The startup testbench (benches/startup.sp) ramps the supply from 0 V to vdd in 1 us with vref following it and rst_n released at 10 us. It prints ready_us, the later of two times: the last time any bias output left 1% of its final value, and the third edge of a run of clean oscillator periods. The two oscillator bias currents are judged on 0.5 us averages, because every oscillator edge kicks them by about 15% for a few nanoseconds.
 
 | Figure | Run | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| f_low_mhz | supply | 1.9211 | 1.5318 | 2.4907 | |
-| f_nom_mhz | supply | 1.9267 | 1.5318 | 2.4932 | |
-| f_high_mhz | supply | 1.9296 | 1.5442 | 2.4932 | |
-| shift_pct | supply | 0.44% | 0.81% | 0.10% | at most 1% |
-| ready_us | startup | 2.61 us | 3.88 us | 2.40 us | at most 10 us |
+| f_low_mhz | supply | 1.9204 | 1.5549 | 2.4620 | |
+| f_nom_mhz | supply | 1.9230 | 1.5549 | 2.4632 | |
+| f_high_mhz | supply | 1.9246 | 1.5579 | 2.4632 | |
+| shift_14_pct | supply | 0.22% | 0.20% | 0.05% | |
+| cal_code | supply | 12 | 3 | 26 | |
+| f_cal_low_mhz | supply | 2.0022 | 2.0081 | 1.9859 | |
+| f_cal_nom_mhz | supply | 2.0052 | 2.0081 | 1.9850 | |
+| f_cal_high_mhz | supply | 2.0070 | 2.0187 | 1.9850 | |
+| shift_cal_pct | supply | 0.24% | 0.53% | 0.05% | |
+| shift_pct | supply | 0.24% | 0.53% | 0.05% | at most 1% |
+| ready_us | startup | 2.86 us | 3.88 us | 2.40 us | at most 10 us |
 
-The supply figures come from one run of `signoff sim signoff/modulator.toml supply --corner CORNER` at each corner on 2026-12-21 with the deck described above, and the startup figures from one run of `signoff sim signoff/modulator.toml opamp stability startup --corner CORNER` at each corner on 2026-12-20, with int1's extraction in the oscillator and relax and bias as schematics. One supply run took 1.4 to 2.2 minutes of CPU time beside other simulations, against 4.5 to 7.8 minutes for the former deck at the same load, which ran three oscillators in one matrix. One startup run took 1.1 to 3.3 minutes in the CI run of commit d8aecef.
+The figures come from one run of `signoff sim signoff/modulator.toml supply` and one of `signoff sim signoff/modulator.toml startup` on 2026-12-22, with int1's extraction in the oscillator and relax and bias as schematics. The supply bench found codes 12, 3 and 26. A run of the system bench on the same day settled on 12, 3 and 25, because at ff_hot codes 25 and 26 counted 127 and 129 and the tie kept the fifth trial, code 25. It took 219 s of CPU time for the three corners, beside a run of the system bench. One startup run took 1.1 to 3.3 minutes in the CI run of commit d8aecef.
 
 ## Start-up behaviour
 
