@@ -84,7 +84,7 @@ You need these on your PATH, at the versions that CI runs:
 | Python 3 | 3.11 | benches, measurements and tests |
 | `signoff` | as installed under /opt/signoff | the project's sign-off; `signoff help` describes it |
 
-Install the Python packages with `python3 -m pip install -r requirements.txt` (numpy, scipy, pytest, and matplotlib for the plots and the layout picture). `signoff` is not part of this repository. It is the project's sign-off command, installed on the project's machines under /opt/signoff with a link in /usr/local/bin. `.ci/run` checks that every tool above is present and stops if one is missing.
+Install the Python packages with `python3 -m pip install -r requirements.txt` (numpy, scipy and pytest), and with `python3 -m pip install -r plots/requirements.txt` the matplotlib that the plots and the layout picture need. `signoff` is not part of this repository. It is the project's sign-off command, installed on the project's machines under /opt/signoff with a link in /usr/local/bin. `.ci/run` checks that every tool above is present and stops if one is missing.
 
 ### Signing off
 

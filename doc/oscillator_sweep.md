@@ -4,22 +4,22 @@ This file and doc/oscillator_sweep.csv are written by plots/oscsweep.py, which `
 
 The oscillator runs alone on its own bias cell at a fixed code, starting from the operating point, and its frequency is timed over eight periods from the seventh rising edge, as in the supply testbench. The deck is plots/oscillator.sp, run through `signoff sim plots/plots.toml oscillator --corner CORNER`, which simulates the extracted int1 inside the oscillator and the relax and bias cells as schematics. The calibration counts 128 cycles of 32 MHz at 2 MHz.
 
-Run of 2026-12-20 at commit 958990d, one simulation per code and at most two at a time.
+Run of 2026-12-22 at commit f35a4d2, one simulation per code and at most two at a time.
 
 | Code | tt (MHz) | ss_cold (MHz) | ff_hot (MHz) |
 |---|---|---|---|
-| 0 | 2.7316 | 2.1682 | 3.5302 |
-| 4 | 2.4393 | 1.9369 | 3.1544 |
-| 8 | 2.2078 | 1.7543 | 2.8574 |
-| 12 | 2.0127 | 1.5993 | 2.6061 |
-| 16 | 1.8499 | 1.4718 | 2.3962 |
-| 20 | 1.7109 | 1.3613 | 2.2169 |
-| 24 | 1.5935 | 1.2681 | 2.0658 |
-| 28 | 1.4893 | 1.1851 | 1.9312 |
-| 31 | 1.4199 | 1.1300 | 1.8416 |
+| 0 | 2.6981 | 2.1871 | 3.4462 |
+| 4 | 2.4184 | 1.9584 | 3.0933 |
+| 8 | 2.1958 | 1.7767 | 2.8126 |
+| 12 | 2.0070 | 1.6223 | 2.5736 |
+| 16 | 1.8490 | 1.4943 | 2.3730 |
+| 20 | 1.7136 | 1.3835 | 2.2009 |
+| 24 | 1.5989 | 1.2899 | 2.0550 |
+| 28 | 1.4968 | 1.2065 | 1.9249 |
+| 31 | 1.4286 | 1.1510 | 1.8381 |
 
 | Corner | Exit | CPU minutes |
 |---|---|---|
-| tt | 0 | 8.5 |
-| ss_cold | 0 | 10.2 |
-| ff_hot | 0 | 11.2 |
+| tt | 0 | 4.6 |
+| ss_cold | 0 | 4.4 |
+| ff_hot | 0 | 6.0 |

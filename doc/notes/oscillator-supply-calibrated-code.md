@@ -24,7 +24,7 @@ Each change ran on scratch copies of the oscillator deck (extracted int1, schema
 | 7. as 6 with 100 uA tails and second stage | 0.53% | 0.24% | 0.06% | 1.9445 MHz |
 | 8. as 6 with 200 uA tails and second stage | 0.50% | 0.17% | 0.24% | 1.9629 MHz |
 
-Changes 1 and 2 lifted node x to 0.83 and 0.94 V at 1.62 V, but a faster or wider short-channel comparator kept most of its supply dependence. The long lvt load of changes 5 to 8 gives the first stage its gain, and its larger nodes then set a slew-limited delay whose swings are set by the devices and not by the supply. In the ramp deck, change 6 took 11.5 ns at 1.62 V and 11.8 ns at 1.98 V for the two trips. The longer delay slows the oscillator at every code, by 17 ns a period at tt and ff_hot and 11 ns at ss_cold.
+Changes 1 and 2 lifted node x to 0.83 and 0.94 V at 1.62 V, but a faster or wider short-channel comparator kept most of its supply dependence. The long lvt load of changes 5 to 8 gives the first stage its gain, and its larger nodes then set a slew-limited delay whose swings are set by the devices and not by the supply. In the ramp deck, change 6 took 11.5 ns at 1.62 V and 11.8 ns at 1.98 V for the two trips. Change 7 slows the oscillator at code 14 by 17 ns a period at tt and ff_hot and by 11 ns at ss_cold.
 
 ## Fix
 
