@@ -49,7 +49,7 @@ The dac's currents follow vdd, so the supply ripple that reaches int1 through th
 
 The search counts clk cycles over eight oscillator periods, so it tunes the RC product to a fixed number of clock periods. A clock that is 1% fast therefore leaves every RC product 1% short of its nominal value in seconds. The loop's coefficients are ratios of RC products to the clock period, so they hold, and the signal band scales with the clock as in any sampled modulator. The specification's RC row is taken in seconds, however, and the RC budget (see RC accuracy) leaves 1.03% of its ±5% for the clock, so keep the clock within ±1% of 32 MHz. A clock error also moves the point where the search meets a bank end. The crossed corners that end on code 31 counted 129 there and 127 at code 30 (doc/crossed.md), so a clock 3.1% slower than 32 MHz would leave a count of 125 at code 31 and raise cal_limit.
 
-The comparator samples on the rising edge and the DAC switches on the falling edge, so the high time of the clock sets the loop delay, which the coefficients assume to be half a period. The model keeps 62 dB at every locked corner with the loop delay 3 ns shorter, and with it 3 ns longer at tt and ff_hot, but gives 61.94 dB at ss_cold with 3 ns more (see SNDR on the model). Keep the high time between 12.6 and 17.6 ns, a duty cycle of 40 to 56%. The upper end is interpolated between the model's runs at the nominal delay and 3 ns more. Every testbench drives clk through 50 Ohm with 200 ps edges, and slower edges were not simulated. Clock jitter moves the DAC's switching instant, and with about one transition every two cycles the jitter noise in band lies at 4·(T/σ)² below a -6 dBFS sine (T = 31.25 ns). That is 72 dB at 16 ps rms, 10 dB under the specified SNDR. This figure is an estimate, because neither the model nor the transistor benches add jitter.
+The comparator samples on the rising edge and the DAC switches on the falling edge, so the high time of the clock sets the loop delay, which the coefficients assume to be half a period. The model keeps 62 dB at every locked corner with the loop delay 3 ns shorter, and with it 3 ns longer at tt and ff_hot, but gives 61.35 dB at ss_cold with 3 ns more (see SNDR on the model). Keep the high time between 12.6 and 17.6 ns, a duty cycle of 40 to 56%. The upper end is interpolated between the model's runs at the nominal delay and 3 ns more, which give 62.2 dB at ss_cold with 2 ns more. Every testbench drives clk through 50 Ohm with 200 ps edges, and slower edges were not simulated. Clock jitter moves the DAC's switching instant, and with about one transition every two cycles the jitter noise in band lies at 4·(T/σ)² below a -6 dBFS sine (T = 31.25 ns). That is 72 dB at 16 ps rms, 10 dB under the specified SNDR. This figure is an estimate, because neither the model nor the transistor benches add jitter.
 
 ### Digital pins
 
@@ -66,9 +66,9 @@ While rst_n is low the code pins read 16 and eoc, cal_fail and cal_limit are low
 
 ## Operation
 
-When rst_n is released the controller enables the oscillator, closes the integrators' reset switches and waits 128 clock cycles (4 us). The oscillator holds still until its integrator's common mode has settled and gives its first edge 0.8 to 1.6 us after its enable (scratch runs of the sndr bench's oscillator deck at the three corners, recorded in the note on the relax chatter at start-up), inside the wait. The oscillator holds its state until the common mode of its integrator copy has settled and gives its first edge 0.8 to 1.6 us after the enable at the locked corners, well inside the wait. It then tries bits 4 to 0 of the code, starting from code 16. Each trial skips one oscillator period, counts clock cycles over the next eight and keeps the bit when the count is below 128, because a fast oscillator means a small RC product and needs more bank capacitance. A sixth trial counts the neighbouring code and keeps whichever count lies nearer 128, so the quantization error is half a code. Through the wait and the search the quantizer is stopped (the controller's q_en is low), so q and bs hold and the comparator and the DAC draw no switching current. When the search ends the oscillator is disabled and the quantizer starts, while the integrators' reset stays closed for 64 cycles (2 us) so that the loop leaves the rails where the held bit drove it. eoc then rises, the reset switches open and the modulator converts. A calibration takes the time to eoc in the calibration table below, 32.5 us at tt and 35.0 us at ss_cold after rst_n rises. Ignore bs until eoc is high.
+When rst_n is released the controller enables the oscillator, closes the integrators' reset switches and waits 128 clock cycles (4 us). The oscillator holds still until its integrator's common mode has settled and gives its first edge 0.8 to 1.6 us after its enable (scratch runs of the sndr bench's oscillator deck at the three corners, recorded in the note on the relax chatter at start-up), inside the wait. The oscillator holds its state until the common mode of its integrator copy has settled and gives its first edge 0.8 to 1.6 us after the enable at the locked corners, well inside the wait. It then tries bits 4 to 0 of the code, starting from code 16. Each trial skips one oscillator period, counts clock cycles over the next eight and keeps the bit when the count is below 128, because a fast oscillator means a small RC product and needs more bank capacitance. A sixth trial counts the neighbouring code and keeps whichever count lies nearer 128, so the quantization error is half a code. Through the wait and the search the quantizer is stopped (the controller's q_en is low), so q and bs hold and the comparator and the DAC draw no switching current. When the search ends the oscillator is disabled and the quantizer starts, while the integrators' reset stays closed for 64 cycles (2 us) so that the loop leaves the rails where the held bit drove it. eoc then rises, the reset switches open and the modulator converts. A calibration takes the time to eoc in the calibration table below, 32.6 us at tt and 34.9 us at ss_cold after rst_n rises. Ignore bs until eoc is high.
 
-Each integrator bank holds 31 fixed units and binary groups of 1 to 16 units of 87.1 fF, and nominal RC lies at 44.7 units (between codes 13 and 14). The bank therefore corrects an RC product from 28% low to 45% high. Beyond these ends the search stops on code 31 or 0 and the error that remains is not corrected. The three locked corners settle on codes 3 to 26 and the six crossed corners below on codes 1 to 31, and each of them ends with its final count within 2 of 128, so no simulated corner lies beyond the bank.
+Each integrator bank holds 31 fixed units and binary groups of 1 to 16 units of 87.1 fF, and nominal RC lies at 44.7 units (between codes 13 and 14). The bank therefore corrects an RC product from 28% low to 45% high. Beyond these ends the search stops on code 31 or 0 and the error that remains is not corrected. The three locked corners settle on codes 3 to 25 and the six crossed corners below on codes 1 to 31, and each of them ends with its final count within 2 of 128, so no simulated corner lies beyond the bank.
 
 ### Flags
 
@@ -98,26 +98,26 @@ These figures come from `signoff sim` of the vcm benches on commit 4a68a79 (int1
 Each row of the specification is listed below with its figure at each corner. The netlists column says what was simulated. In the transistor rows int1 is the extraction of its Magic layout and every other block (int2, dac, comparator, relax, bias, vcmbuf, clock buffer) is a schematic with junction areas and estimated wire loads. The model rows run the real-number model with parameters that the same bench takes from block simulations of those netlists at that corner. Where a row holds several values at a corner (both integrators, every loop, both bank ends or mismatch samples) their span is given. Mismatch rows give the statistic that the row judges. The controller's rows come from one run that no analog corner bears on, and stand in the tt column.
 
 <!-- begin rows -->
-<!-- generated by plots/datasheet_tables.py from the CI run of 2026-12-22 on a clean clone of commit 18186f8 (.ci/run, SIGNOFF OPEN for the modulator, SIGNOFF PASS for int1); edit the script, not the table -->
+<!-- generated by plots/datasheet_tables.py from the CI run of 2026-12-22 on a clean clone of commit cab60d1 (.ci/run, SIGNOFF OPEN for the modulator, SIGNOFF PASS for int1); edit the script, not the table -->
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Netlists |
 |---|---|---|---|---|---|---|
-| Calibrated oscillator frequency error from 2 MHz, transistors | at least -4, at most 4 | % | 0.5932 | -0.6018 | -0.2723 | int1 extracted, other blocks schematic |
-| Calibrated oscillator frequency error, stretch | at least -2, at most 2 | % | 0.5932 | -0.6018 | -0.2723 | int1 extracted, other blocks schematic |
-| Oscillator frequency error at the mid code before calibration, reported beside the calibrated error (stretch) | no limit | % | -3.665 | -23.41 | 24.66 | int1 extracted, other blocks schematic |
-| Integrator RC product after calibration against nominal, each integrator, transistors | at least -5, at most 5 | % | -2.471 to -0.1428 (2 values) | -2.76 to -0.3988 (2 values) | -0.6516 to 2.015 (2 values) | int1 extracted, other blocks schematic |
+| Calibrated oscillator frequency error from 2 MHz, transistors | at least -4, at most 4 | % | 0.2765 | 0.4118 | 0.9261 | int1 extracted, other blocks schematic |
+| Calibrated oscillator frequency error, stretch | at least -2, at most 2 | % | 0.2765 | 0.4118 | 0.9261 | int1 extracted, other blocks schematic |
+| Oscillator frequency error at the mid code before calibration, reported beside the calibrated error (stretch) | no limit | % | -3.849 | -22.26 | 23.16 | int1 extracted, other blocks schematic |
+| Integrator RC product after calibration against nominal, each integrator, transistors | at least -5, at most 5 | % | -2.471 to -0.1428 (2 values) | -2.76 to -0.3988 (2 values) | -2.372 to 0.2449 (2 values) | int1 extracted, other blocks schematic |
 | Integrator RC product at the mid code before calibration, reported beside the calibrated error (stretch) | no limit | % | 2.006 to 4.42 (2 values) | 28.26 to 30.95 (2 values) | -21.3 to -18.97 (2 values) | int1 extracted, other blocks schematic |
 | Bitstream density error at a DC input of a quarter of full scale after calibration, typical, transistors | at least -1, at most 1 | %FS | 0.1095 |  |  | int1 extracted, other blocks schematic |
-| Bitstream density error at a DC input of a quarter of full scale after calibration, every corner, transistors | at least -1, at most 1 | %FS | 0.1095 | 0.2783 | -0.2439 | int1 extracted, other blocks schematic |
+| Bitstream density error at a DC input of a quarter of full scale after calibration, every corner, transistors | at least -1, at most 1 | %FS | 0.1095 | 0.0829 | 0.1469 | int1 extracted, other blocks schematic |
 | Power while modulating, typical, 1.8 V, 27 C, transistors | at most 7 | mW | 2.023 |  |  | int1 extracted, other blocks schematic |
-| Oscillator frequency shift at a fixed code across 1.62 to 1.98 V, transistors | at most 1 | % | 0.4417 | 0.8088 | 0.1035 | int1 extracted, other blocks schematic |
+| Oscillator frequency shift at a fixed code across 1.62 to 1.98 V, transistors, at code 14 and at the calibrated code (12, 3 and 26 at tt, ss_cold and ff_hot), the worse of the two | at most 1 | % | 0.2375 | 0.5299 | 0.04924 | int1 extracted, other blocks schematic |
 | First-integrator differential PSRR at 100 kHz under mismatch, typical, extracted, dac attached, its two bit states averaged (zero input) | at least 50 | dB | 71.88 to 92.67 (20 values) |  |  | int1 extracted, its loads schematic |
 | First-integrator opamp DC gain, slow and cold at 1.62 V, extracted | at least 60 | dB |  | 67.47 to 67.66 (2 values) |  | int1 extracted, its loads schematic |
 | First-integrator opamp unity-gain bandwidth, slow and cold at 1.62 V, extracted | at least 64 | MHz |  | 97.32 to 97.55 (2 values) |  | int1 extracted, its loads schematic |
 | Phase margin of every differential feedback loop, transistors | at least 50 | deg | 60.84 to 69.34 (4 values) | 72.99 to 79.03 (4 values) | 53.24 to 61.27 (4 values) | int1 extracted, other blocks schematic |
 | Phase margin of every common-mode and bias feedback loop, transistors | at least 45 | deg | 48.93 to 108.4 (6 values) | 57.56 to 95.33 (6 values) | 49.67 to 96.66 (6 values) | int1 extracted, other blocks schematic |
-| Time from the supply ramp to settled bias and a running oscillator, transistors | at most 10 | us | 2.786 | 3.877 | 2.4 | int1 extracted, other blocks schematic |
-| SNDR at -6 dBFS in 250 kHz after calibration, model with corner parameters | at least 62 | dB | 64.81 | 63.98 | 65.28 | model, parameters from block runs (int1 extracted, other blocks schematic) |
-| SNDR at -6 dBFS in 250 kHz after calibration, model, stretch | at least 68 | dB | 64.81 | 63.98 | 65.28 | model, parameters from block runs (int1 extracted, other blocks schematic) |
+| Time from the supply ramp to settled bias and a running oscillator, transistors | at most 10 | us | 2.858 | 3.877 | 2.4 | int1 extracted, other blocks schematic |
+| SNDR at -6 dBFS in 250 kHz after calibration, model with corner parameters | at least 62 | dB | 65.41 | 63.96 | 65.45 | model, parameters from block runs (int1 extracted, other blocks schematic) |
+| SNDR at -6 dBFS in 250 kHz after calibration, model, stretch | at least 68 | dB | 65.41 | 63.96 | 65.45 | model, parameters from block runs (int1 extracted, other blocks schematic) |
 | Model against transistors, bitstream density over 512 cycles at a quarter of full scale | at most 1 | %FS | 0 |  |  | model against transistors (int1 extracted, other blocks schematic) |
 | Failures of the self-checking controller bench around the model | at most 0 |  | 0 |  |  | RTL and oscillator model in Icarus |
 | Unknown outputs after reset in Icarus | at most 0 |  | 0 |  |  | RTL in Icarus |
@@ -125,8 +125,8 @@ Each row of the specification is listed below with its figure at each corner. Th
 | Routing violations of the controller after the stock flow | at most 0 |  | 0 |  |  | routed controller, sky130_fd_sc_hd |
 | Quantizer decisions against the sign of x2 beyond 3 mV, every clock edge from eoc to the last bit of the system run, transistors | at most 0 |  | 0 | 0 | 0 | int1 extracted, other blocks schematic |
 | bs edges later than 3 ns after the falling clock, and update windows that end away from their decision, system run, transistors | at most 0 |  | 0 | 0 | 0 | int1 extracted, other blocks schematic |
-| Relax window width against two V_th under mismatch, one sigma, transistors | at most 0.267 | % | 0.3091 (sigma of 10 samples) |  |  | int1 extracted, other blocks schematic |
-| Oscillator copy of int1 against int1, time constant under mismatch, 3 sigma, transistors | at least -0.75, at most 0.75 | % | -0.2755 to 0.09889 (2 values, each the 3sigma of 10 samples) |  |  | int1 extracted, other blocks schematic |
+| Relax window width against two V_th under mismatch, one sigma, transistors | at most 0.267 | % | 0.3124 (sigma of 10 samples) |  |  | int1 extracted, other blocks schematic |
+| Oscillator copy of int1 against int1, time constant under mismatch, 3 sigma, transistors | at least -0.75, at most 0.75 | % | -0.2754 to 0.09892 (2 values, each the 3sigma of 10 samples) |  |  | int1 extracted, other blocks schematic |
 | Common-mode pin against vdd/2 at no load, at 100 uA out of and into the pin, and after the supply ramp, transistors | at least -35, at most 35 | mV | -2.281 to -0.7828 (5 values) | -1.387 to 0.3324 (5 values) | -3.257 to -1.325 (4 values) | int1 extracted, other blocks schematic |
 | Common-mode pin against vdd/2 under mismatch at no load, 3 sigma, transistors | at least -15, at most 15 | mV | -6.226 to 2.069 (2 values, each the 3sigma of 10 samples) |  |  | int1 extracted, other blocks schematic |
 | Output resistance of the common-mode pin at 1 Hz, at no load and at 100 uA either way, transistors | at most 50 | Ohm | 2.687 to 14.2 (3 values) | 2.817 to 22.55 (3 values) | 3.129 to 18.5 (3 values) | int1 extracted, other blocks schematic |
@@ -141,19 +141,19 @@ Each row of the specification is listed below with its figure at each corner. Th
 | First-integrator opamp unity-gain bandwidth, slow and cold at 1.62 V, on Magic's own extraction (signoff/int1.toml) | at least 64 | MHz |  | 103.1 |  | int1, Magic's own extraction |
 <!-- end rows -->
 
-The relax window row is the only row not met, apart from the SNDR stretch row. Its best figure after twelve recorded changes of the comparator was 0.300% sigma against 0.267% (tracking bench at a 1 ns step and a 40 uV/ns ramp, note on the upper trip of the tracking bench). With the start-up hold of relax the 10 samples are a new draw of the kit's mismatch and give 0.309%, which is 0.93% at three sigma against the 0.8% that the RC budget gives it. The note on the relax chatter at start-up explains the new draw. The RC budget as a whole still closes (see RC accuracy below).
+The relax window row is the only row not met, apart from the SNDR stretch row. Its best figure after twelve recorded changes of the comparator was 0.300% sigma against 0.267% (tracking bench at a 1 ns step and a 40 uV/ns ramp, note on the upper trip of the tracking bench). With the start-up hold of relax the 10 samples are a new draw of the kit's mismatch and give 0.309%. The note on the relax chatter at start-up explains the new draw. The comparator whose delay holds across the supply gives 0.312% on the same draw, which is 0.94% at three sigma against the 0.8% that the RC budget gives it. The RC budget as a whole still closes (see RC accuracy below).
 
 ## Calibration
 
 The table gives the search at each corner, with the uncalibrated figures at the nominal code 14 beside the calibrated ones. The frequency error is taken from the eight periods that the counter timed at the final code in the whole-circuit run. The RC errors are the time constants of int1 and int2 from their step responses in a separate deck, with a bias cell for each integrator, against the design values of 77.9 ns and 116.8 ns.
 
 <!-- begin calibration -->
-<!-- generated by plots/datasheet_tables.py from the CI run of 2026-12-22 on a clean clone of commit 18186f8 (.ci/run, SIGNOFF OPEN for the modulator, SIGNOFF PASS for int1); edit the script, not the table -->
+<!-- generated by plots/datasheet_tables.py from the CI run of 2026-12-22 on a clean clone of commit cab60d1 (.ci/run, SIGNOFF OPEN for the modulator, SIGNOFF PASS for int1); edit the script, not the table -->
 | Corner | Code | Trials (code: count) | Time to eoc | Frequency error, code 14 | Frequency error, calibrated | RC error of int1 and int2, code 14 | RC error of int1 and int2, calibrated |
 |---|---|---|---|---|---|---|---|
-| tt | 12 | 16: 139, 8: 116, 12: 128, 10: 122, 11: 124, 12: 128 | 32.5 us | -3.66% | +0.59% | +4.42%, +2.01% | -0.14%, -2.47% |
-| ss_cold | 3 | 16: 174, 8: 146, 4: 132, 2: 125, 3: 129, 2: 126 | 35.0 us | -23.41% | -0.60% | +30.95%, +28.26% | -0.40%, -2.76% |
-| ff_hot | 26 | 16: 107, 24: 124, 28: 133, 26: 129, 25: 127, 26: 128 | 32.1 us | +24.66% | -0.27% | -18.97%, -21.30% | +2.02%, -0.65% |
+| tt | 12 | 16: 139, 8: 117, 12: 128, 10: 123, 11: 125, 12: 128 | 32.6 us | -3.85% | +0.28% | +4.42%, +2.01% | -0.14%, -2.47% |
+| ss_cold | 3 | 16: 172, 8: 145, 4: 131, 2: 124, 3: 127, 4: 131 | 34.9 us | -22.26% | +0.41% | +30.95%, +28.26% | -0.40%, -2.76% |
+| ff_hot | 25 | 16: 108, 24: 125, 28: 133, 26: 129, 25: 127, 26: 129 | 32.3 us | +23.16% | +0.93% | -18.97%, -21.30% | +0.24%, -2.37% |
 <!-- end calibration -->
 
 ![SAR search on the transistors](calibration.png)
@@ -175,10 +175,10 @@ Three figures at the crossed corners lie outside limits that the specification s
 | Part | Allocation | Measured | Run |
 |---|---|---|---|
 | Half a code and count quantization, corner spread of the loop delay and int2's share | 0.8 to 1.4%, 0.8%, 1.2% and 0.5% | see rc_error above, both integrators, three corners, no mismatch | system bench |
-| Relax window width under mismatch | 0.8% at three sigma | 0.93% at three sigma | tracking bench, 10 samples, tt |
+| Relax window width under mismatch | 0.8% at three sigma | 0.94% at three sigma | tracking bench, 10 samples, tt |
 | Oscillator copy of int1 against int1 under mismatch | 0.75% at three sigma | see replica_tracking above | tracking bench, 10 samples, tt |
 
-The worst calibrated corner and both mismatch terms at three sigma add to 3.97% of the ±5% (2.76% + 0.93% + 0.28%, CI run of commit 18186f8). Note that this adds the mismatch taken at tt to the worst corner without mismatch, and no run combines the two.
+The worst calibrated corner and both mismatch terms at three sigma add to 3.98% of the ±5% (2.76% + 0.94% + 0.28%, CI run of commit cab60d1). Note that this adds the mismatch taken at tt to the worst corner without mismatch, and no run combines the two.
 
 ## Signal path
 
@@ -191,19 +191,19 @@ The input current flows through R_in (20 kOhm a side) and the sensor's own sourc
 The SNDR is judged on the model, because a spectrum of 65536 cycles is far too long for the transistors in CI. The sndr bench first simulates the blocks at the corner (the unit R·C from int1's slope at codes 0 and 31, the opamp's DC gain and gain-bandwidth, I1 and I2, the comparator's offset and delay, the DAC's delay, the relax delay from the oscillator period, and the noise from .noise). The model then calibrates with the controller's RTL and converts a -6 dBFS sine of 50.29 kHz. The loop-delay rows show the margin to 3 ns of extra loop delay either way.
 
 <!-- begin model -->
-<!-- generated by plots/datasheet_tables.py from the CI run of 2026-12-22 on a clean clone of commit 18186f8 (.ci/run, SIGNOFF OPEN for the modulator, SIGNOFF PASS for int1); edit the script, not the table -->
+<!-- generated by plots/datasheet_tables.py from the CI run of 2026-12-22 on a clean clone of commit cab60d1 (.ci/run, SIGNOFF OPEN for the modulator, SIGNOFF PASS for int1); edit the script, not the table -->
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SNDR at -6 dBFS | dB | 64.81 | 63.98 | 65.28 |
-| SNDR with 3 ns more loop delay | dB | 63.08 | 61.94 | 63.59 |
-| SNDR with 3 ns less loop delay | dB | 65.97 | 64.92 | 65.78 |
-| SNDR at -3 dBFS | dB | 66.02 | 64.07 | 65.99 |
+| SNDR at -6 dBFS | dB | 65.41 | 63.96 | 65.45 |
+| SNDR with 3 ns more loop delay | dB | 63.18 | 61.35 | 63.38 |
+| SNDR with 3 ns less loop delay | dB | 66.18 | 64.47 | 65.67 |
+| SNDR at -3 dBFS | dB | 65.25 | 64.39 | 65.07 |
 | Code found by the model's own calibration |  | 12 | 3 | 25 |
 | Input-referred noise of the loop filter in band, estimate from .noise | uVrms | 13.78 | 12.72 | 14.24 |
 | DAC noise with the bit held, in band, estimate from .noise | uVrms | 151.1 | 145.2 | 174.3 |
 <!-- end model -->
 
-The stretch row of 68 dB is missed at every corner. The model's quantization noise alone sits near it: without noise the model gives 68.5 dB at tt as the mean of 32 records of 4096 cycles (the spectrum runs below). Its SNDR with noise lies 0.1 to 0.8 dB below the figures of the CI run of commit 8d002c8 (65.60, 64.78 and 65.36 dB then). Since then the model has taken the charge-equivalent delays of the DAC's rising and falling bits (the model's description, section DAC edges), which cost 0.5 to 0.6 dB in scratch runs, and its relax delay is timed without device bypass, and no run separates the two. The model's own calibration finds codes 12 and 3 at tt and ss_cold, as the search on the transistors does, and code 25 at ff_hot, one below the transistors' 26, whose search counted 127 at code 25 and 128 at code 26. The model_agreement row compares both at code 12.
+The stretch row of 68 dB is missed at every corner. The model's quantization noise alone sits near it: without noise the model gives 68.5 dB at tt as the mean of 32 records of 4096 cycles (the spectrum runs below). Its SNDR with noise lies 0.8 dB below to 0.1 dB above the figures of the CI run of commit 8d002c8 (65.60, 64.78 and 65.36 dB then). Since then the model has taken the charge-equivalent delays of the DAC's rising and falling bits (the model's description, section DAC edges), which cost 0.5 to 0.6 dB in scratch runs, and its relax delay is timed without device bypass, and no run separates the two. The model's own calibration finds codes 12, 3 and 25, as the search on the transistors does (at ff_hot the transistors' search counted 127 at code 25 and 129 at code 26, and the tie kept 25). The model_agreement row compares both at code 12.
 
 ![Spectrum of the model at -6 dBFS](model_spectrum.png)
 
@@ -223,7 +223,7 @@ A transistor-level spectrum is too long for CI, so `make spectrum` runs one outs
 | SNDR on transistors with the model's noise, estimate | 67.3 dB | 64.1 dB | 68.7 dB |
 | Quantizer decisions against x2, and bs edges outside the DAC's update window | 0 of 4231, 0 | 0 of 4231, 0 | 0 of 4231, 0 |
 
-The figures come from `make spectrum SPECTRUM_CYCLES=4096` at commit f271885 on 2026-12-21, recorded in doc/spectrum_tt.md, doc/spectrum_ss_cold.md and doc/spectrum_ff_hot.md. Every corner lies within 2 dB of the model's mean, and every estimate is above 62 dB. One record of 4096 cycles scatters by about 1.6 dB one sigma, so judge a corner against the model's spread and not against one figure.
+The figures come from `make spectrum SPECTRUM_CYCLES=4096` at commit f271885 on 2026-12-21, recorded in doc/spectrum_tt.md, doc/spectrum_ss_cold.md and doc/spectrum_ff_hot.md. The search of the CI run of commit cab60d1 ends on code 25 at ff_hot, one below the code of this run, and the spectra were not run again. Every corner lies within 2 dB of the model's mean, and every estimate is above 62 dB. One record of 4096 cycles scatters by about 1.6 dB one sigma, so judge a corner against the model's spread and not against one figure.
 
 ![Spectrum of the transistor loop and of the model at tt](spectrum_tt.png)
 
@@ -236,14 +236,14 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 The whole circuit draws 2.02 mW at tt, 1.8 V and 27 C while it converts, against the specification's 7 mW, of which the common-mode buffer takes 34 uA. The table gives the supply current at each corner in reset (once the bias has settled), during the search (oscillator running, quantizer stopped) and while converting, each the mean over that phase of the system bench's run. The current in reset and during the search includes the common-mode buffer for the sensor, which runs whenever the bias does. The figure of merit is Schreier's, FoM_S = SNDR + 10 log10(BW/P) with BW = 250 kHz and P in W, taken once with the model's SNDR and once with the transistor estimate (noiseless transistor spectrum with the model's noise added, see SNDR on the transistors). Both combine an SNDR with the transistor-level power of the same corner.
 
 <!-- begin power -->
-<!-- generated by plots/datasheet_tables.py from the CI run of 2026-12-22 on a clean clone of commit 18186f8 (.ci/run, SIGNOFF OPEN for the modulator, SIGNOFF PASS for int1); edit the script, not the table -->
+<!-- generated by plots/datasheet_tables.py from the CI run of 2026-12-22 on a clean clone of commit cab60d1 (.ci/run, SIGNOFF OPEN for the modulator, SIGNOFF PASS for int1); edit the script, not the table -->
 | Figure | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Supply current in reset, bias settled | mA | 0.811 | 0.694 | 1.082 | system bench, int1 extracted, other blocks schematic |
-| Supply current during the search | mA | 1.491 | 1.285 | 1.827 | system bench, int1 extracted, other blocks schematic |
+| Supply current during the search | mA | 1.625 | 1.411 | 1.971 | system bench, int1 extracted, other blocks schematic |
 | Supply current while converting | mA | 1.124 | 0.984 | 1.314 | system bench, int1 extracted, other blocks schematic |
-| Power while converting | mW | 2.023 | 1.595 | 2.603 | system bench, int1 extracted, other blocks schematic |
-| FoM_S with the model's SNDR | dB | 145.7 | 145.9 | 145.1 | sndr bench (model) and system bench (transistors) |
+| Power while converting | mW | 2.023 | 1.595 | 2.601 | system bench, int1 extracted, other blocks schematic |
+| FoM_S with the model's SNDR | dB | 146.3 | 145.9 | 145.3 | sndr bench (model) and system bench (transistors) |
 | FoM_S with the transistor SNDR estimate | dB | 148.2 | 146.1 | 148.5 | make spectrum of commit f271885 (noiseless transistors with the model's noise) and system bench |
 <!-- end power -->
 

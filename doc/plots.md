@@ -19,19 +19,19 @@ The picture shows the code and the count of 32 MHz cycles over eight oscillator 
 
     python3 plots/calibration.py build/signoff/modulator/report.json
 
-This rewrites calibration_trials.csv from the run and redraws the picture. The recorded data come from the CI run of commit bcdb096 on 2026-12-21 (calibrated codes 12 at tt, 3 at ss_cold and 26 at ff_hot).
+This rewrites calibration_trials.csv from the run and redraws the picture. The recorded data come from the CI run of commit cab60d1 on 2026-12-22 (calibrated codes 12 at tt, 3 at ss_cold and 25 at ff_hot).
 
 ## Oscillator frequency against code
 
-`make oscsweep` runs plots/oscillator.sp at codes 0, 4, 8, ..., 28 and 31 at each corner, one oscillator with its own bias cell per run. Two corners run side by side with one code at a time in each, so at most two simulations run at once. The deck times eight periods from the seventh rising edge after the operating point, as the supply testbench does, and stops after the fifteenth edge at ss_cold. The picture marks 2 MHz (a count of 128), every code of the bank and the calibrated code of each corner from the calibration search above. The recorded run of 2026-12-20 at commit 958990d (`python3 plots/oscsweep.py -j 1`, one corner at a time beside a spectrum run) took 8.5, 10.2 and 11.2 CPU-minutes at tt, ss_cold and ff_hot (29.9 in all).
+`make oscsweep` runs plots/oscillator.sp at codes 0, 4, 8, ..., 28 and 31 at each corner, one oscillator with its own bias cell per run. Two corners run side by side with one code at a time in each, so at most two simulations run at once. The deck times eight periods from the seventh rising edge after the operating point, as the supply testbench does, and stops after the fifteenth edge at ss_cold. The picture marks 2 MHz (a count of 128), every code of the bank and the calibrated code of each corner from the calibration search above. The recorded run of 2026-12-22 at commit f35a4d2 (`make oscsweep`, two corners at a time, beside other simulations for part of the run) took 4.6, 4.4 and 6.0 CPU-minutes at tt, ss_cold and ff_hot (15.0 in all).
 
-At the same code and corner, the oscillator alone on its bias cell runs 0.25 to 0.66% slower than in the system bench's search, over the ten trials that share a swept code (codes 8, 12 twice and 16 at tt, 4, 8 and 16 at ss_cold, 16, 24 and 28 at ff_hot, in the CI run above). At tt, for example, code 16 gives 1.850 MHz here and 1.858 MHz in the search. Interpolated between the swept codes, the curves cross 2 MHz at codes 2.9 at ss_cold, 26.0 at ff_hot and 12.3 at tt. The search chose 3, 26 and 12. At tt the system bench's oscillator counted 127 at code 12 and 130 at code 13.
+At the same code and corner, the oscillator alone on its bias cell runs 0.00 to 0.20% faster than in the system bench's search, over the eleven trials that share a swept code (codes 8, 12 twice and 16 at tt, 4 twice, 8 and 16 at ss_cold, 16, 24 and 28 at ff_hot, in the CI run above). At ff_hot, for example, code 16 gives 2.373 MHz here and 2.368 MHz in the search. Interpolated between the swept codes, the curves cross 2 MHz at codes 3.3 at ss_cold, 25.7 at ff_hot and 12.2 at tt. The search chose 3, 25 and 12. At ff_hot the system bench's oscillator counted 127 at code 25 and 129 at code 26.
 
 ## Transistor spectrum
 
 `make spectrum` runs plots/spectrum_bench.py at tt, ss_cold and ff_hot side by side, one simulation at each corner at a time, and then records each corner with plots/spectrum.py from the log of its run, a failure included. `make spectrum-tt` (or ss_cold, ff_hot) runs one corner alone, and `SPECTRUM_CYCLES=4096` on the make command line sets a shorter record.
 
-The loop of bias, int1, int2, comparator and dac runs on transistors at the corner's calibrated code, without the oscillator and the controller. The codes (12 at tt, 3 at ss_cold and 26 at ff_hot) are held in a table in the bench and come from the system bench's calibration search in the CI run of commit 8d002c8, which ran with device bypass, reltol 1e-3 and a 3 ns step. The CI run of commit bcdb096, at the present settings and with the quantizer's enable, found the same three codes. The sensor drives a coherent sine near 90 kHz (89.84 kHz over 8192 cycles, 101.56 kHz over 4096) through 500 Ohm a side, sized for -6 dBFS at the pins with the nominal 20 kOhm input resistors, and the clock comes through 50 Ohm with 200 ps edges. The integrators are released at 2 us and the bench takes 8192 bits (by default) at the rising clock edges from 128 cycles later. The deck runs at the loop decks' simulator options and largest step, which it takes from the system bench, on one thread.
+The loop of bias, int1, int2, comparator and dac runs on transistors at the corner's calibrated code, without the oscillator and the controller. The codes (12 at tt, 3 at ss_cold and 26 at ff_hot) are held in a table in the bench and come from the system bench's calibration search in the CI run of commit 8d002c8, which ran with device bypass, reltol 1e-3 and a 3 ns step. The CI run of commit bcdb096, at the present settings and with the quantizer's enable, found the same three codes. The CI run of commit cab60d1, with the relax comparator whose delay holds across the supply, found code 25 at ff_hot, where codes 25 and 26 counted 127 and 129, and the spectra were not run again. The sensor drives a coherent sine near 90 kHz (89.84 kHz over 8192 cycles, 101.56 kHz over 4096) through 500 Ohm a side, sized for -6 dBFS at the pins with the nominal 20 kOhm input resistors, and the clock comes through 50 Ohm with 200 ps edges. The integrators are released at 2 us and the bench takes 8192 bits (by default) at the rising clock edges from 128 cycles later. The deck runs at the loop decks' simulator options and largest step, which it takes from the system bench, on one thread.
 
 The same bench first measures the model's parameters at the corner with the block decks of the sndr bench. The model then calibrates, holds the same code and converts the same source amplitude and frequency through the same source resistance, 32 records of the transistor record's length in one run, once with every noise source at zero and once with them all. Each record holds:
 

@@ -1,6 +1,6 @@
 # oscillator: supply shift at the calibrated code
 
-The supply bench held the nominal code 14 at every corner, and it met the row at 0.81% at ss_cold. At ss_cold the calibration settles on code 3, where the period is 503 ns instead of 653 ns. A scratch copy of the bench at code 3 gave 1.9873 MHz at 1.62 V and 2.0130 MHz at 1.98 V, a shift of 1.30% against the row's 1%. The same copy gave 0.47% at tt on code 12 and 0.01% at ff_hot on code 26. The bench now times the oscillator at the calibrated code as well (see the description of the oscillator), and before the fix it missed the row at ss_cold with 1.296%.
+The supply bench held the nominal code 14 at every corner, and it met the row at 0.81% at ss_cold. At ss_cold the calibration settles on code 3, where the period is 503 ns instead of 653 ns. A scratch copy of the bench at code 3 gave 1.9873 MHz at 1.62 V and 2.0130 MHz at 1.98 V, a shift of 1.30% against the row's 1%. The same copy gave 0.47% at tt on code 12 and 0.01% at ff_hot on code 26. The bench now times the oscillator at the calibrated code as well (see the description of the oscillator), and before the fix it missed the row at ss_cold with 1.296%. With the former comparator, runs at the bench's settings (reltol 1e-4, 1 ns step) came within 0.01% of reference runs at reltol 1e-5 and a 0.25 ns step at codes 12, 3 and 26, and a 2 ns step put the frequency 0.17% high at ff_hot. The bench moves the running oscillator from code 14 to the calibrated code, and the frequency it timed there came within 0.01% of runs that started on that code.
 
 ## Cause
 

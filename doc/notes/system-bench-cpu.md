@@ -115,3 +115,7 @@ In the CI run of commit bcdb096, alone on the machine with the three corners sid
 ## CI run of commit 18186f8
 
 The relax comparator chattered at 250 to 750 MHz for up to 1 us after its enable at ss_cold, and in the calibrate-and-convert deck the 2 us after reset release took 24453 accepted time points against about 4400 for every other 2 us. relax now holds its state until the oscillator integrator's common mode has settled (note on the relax chatter at start-up). In the CI run of 2026-12-22 on commit 18186f8 (clean clone, empty HOME, one simulation outside CI beside it for part of the run) the system bench took 40.5, 43.6 and 42.9 CPU-minutes at tt, ss_cold and ff_hot, against 39.3, 51.4 and 40.7 in the run of commit 9b6b01a. The calibrate-and-convert deck alone took 2308, 2524 and 2463 s as the bench printed them. The deck now also carries the common-mode buffer, whose pin sets the sensor's common mode, and a scratch run at tt before the relax change took 2275 s against 2205 s without it, on a machine that ran other simulations. The whole CI run took 195.5 CPU-minutes (from /usr/bin/time) against 212, under the 200 that a machine with 2 cores allows, with a margin of 4.5 CPU-minutes that lies within the day-to-day spread of this machine.
+
+## CI run of commit cab60d1
+
+The relax comparator now holds its delay across the supply (note on the oscillator supply shift at the calibrated code). In the CI run of 2026-12-22 on commit cab60d1 (clean clone, empty HOME, alone on the machine) the system bench took 22.3, 25.0 and 25.5 CPU-minutes at tt, ss_cold and ff_hot, and the calibrate-and-convert deck alone 1281, 1434 and 1449 s as the bench printed them, against 2308, 2524 and 2463 s in the run of commit 18186f8. Most of that fall is the host, not the circuit: benches without relax took about half their former CPU minutes too (flow 3.5 against 6.6, stability 1.1 against 2.3). The first 30 us of the tt deck (supply ramp, reset, the wait and three trials) ran side by side with the former and the present relax on this host, and took 326 and 357 s with 76015 and 76428 accepted time points, so the new comparator costs the search about 9%.
